@@ -1,7 +1,9 @@
 * efuse_cell
 .subckt efuse_cell BL WL VSS rfuse=1k
-* fuse element
+* FUSE ELEMENT
 Rfuse BL mid {rfuse}
-* select: 4 um keeps R_on near 150 ohm at ss_cold
-XMsel mid WL VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u
+
+* SELECT
+* 4 um at minimum length: R_on about 210 ohm at ss_cold with a 1.08 V word line (limit 300 ohm)
+XMsel mid WL VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 .ends efuse_cell

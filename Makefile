@@ -1,0 +1,43 @@
+# Edesense build and test
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+BENCH ?= read
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGIC := build/logic/edesense_logic.spice
+
+.PHONY: all logic read sim test pending clean
+
+all: logic
+
+# LOGIC
+logic: $(LOGIC)
+
+$(LOGIC): rtl/edesense_seq.sv $(wildcard logic/*)
+	bash logic/build.sh
+
+# MAIN JOB
+read: logic
+	signoff sim signoff/edesense.toml read --corner tt
+	@python3 benches/show_word.py build/signoff/edesense.sim.read/spec/read/tt/run.log
+
+sim: logic
+	signoff sim signoff/edesense.toml $(BENCH) --corner $(CORNER)
+
+# TESTS
+test: logic
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

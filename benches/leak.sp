@@ -1,0 +1,73 @@
+* power-down leakage of the shadow bit and the sequencer
+.include $ROOT/build/logic/edesense_logic.spice
+
+* SUPPLIES
+* Each part has its own source so that its current can be read alone.
+Vbit0  vdd_bit0  0 {vdd}
+Vbit1  vdd_bit1  0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* SHADOW BITS
+* Both are cleared, then bit 1 is written with D = 1; D and LD then rest low as in power-down.
+Vclr   clr_source 0 pulse(0 {vdd} 20n 150p 150p 20n 1)
+Rclr   clr_source clr 200
+Vld    ld_source  0 pulse(0 {vdd} 100n 150p 150p 20n 1)
+Rld    ld_source  ld 200
+Vd1    d1_source  0 pwl(0 0 80n 0 80.15n {vdd} 140n {vdd} 140.15n 0)
+Rd1    d1_source  d1 200
+Rd0    d0 0 200
+Xbit0  vdd_bit0 0 d0 ld clr q0 shadow_bit
+Xbit1  vdd_bit1 0 d1 ld clr q1 shadow_bit
+XCq0   q0 0 cap_cmim w=3.2u l=3.2u
+XCq1   q1 0 cap_cmim w=3.2u l=3.2u
+
+* SEQUENCER INTO POWER-DOWN
+* Reset, a released start (supply up, settle count running), then PD high with CLK stopped low.
+Vrst   rst_source 0 pwl(0 0 20n 0 20.15n {vdd})
+Rrst   rst_source rst_n 200
+Vpd    pd_source  0 pwl(0 {vdd} 30n {vdd} 30.15n 0 200n 0 200.15n {vdd})
+Rpd    pd_source  pd 200
+Vclk   clk_source 0 pulse(0 {vdd} 40n 150p 150p 9.85n 20n 8)
+Rclk   clk_source clk 200
+Rqr0 qr0 0 200
+Rqr1 qr1 0 200
+Rqr2 qr2 0 200
+Rqr3 qr3 0 200
+Rqr4 qr4 0 200
+Rqr5 qr5 0 200
+Rqr6 qr6 0 200
+Rqr7 qr7 0 200
+Xlogic vdd_logic 0 clk rst_n pd qr0 qr1 qr2 qr3 qr4 qr5 qr6 qr7 ready
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ldl0 ldl1 ldl2 ldl3 clrl hdr_n en wli0 wli1 wli2 wli3 rdi goi edesense_logic
+
+.save i(Vbit0) i(Vbit1) i(Vlogic) v(q0) v(q1) v(hdr_n) v(en) v(xlogic.vddl)
+.tran 0.1n 20u 0 10n
+
+.control
+run
+meas tran bit0_amp avg i(Vbit0) from=19u to=20u
+meas tran bit1_amp avg i(Vbit1) from=19u to=20u
+meas tran logic_amp avg i(Vlogic) from=19u to=20u
+meas tran q0_end find v(q0) at=20u
+meas tran q1_end find v(q1) at=20u
+meas tran vddl_top max v(xlogic.vddl) from=150n to=200n
+meas tran vddl_end find v(xlogic.vddl) at=20u
+meas tran hdr_n_end find v(hdr_n) at=20u
+let shadow_bit0_na = -bit0_amp*1e9
+let shadow_bit1_na = -bit1_amp*1e9
+let logic_pd_na = -logic_amp*1e9
+let q0_held_mv = q0_end*1e3
+let q1_held_mv = q1_end*1e3
+echo "shadow_bit0_na = $&shadow_bit0_na"
+echo "shadow_bit1_na = $&shadow_bit1_na"
+echo "logic_pd_na = $&logic_pd_na"
+echo "q0_held_mv = $&q0_held_mv"
+echo "q1_held_mv = $&q1_held_mv"
+let logic_supply_on_mv = vddl_top*1e3
+let logic_supply_pd_mv = vddl_end*1e3
+let hdr_n_pd_mv = hdr_n_end*1e3
+echo "logic_supply_on_mv = $&logic_supply_on_mv"
+echo "logic_supply_pd_mv = $&logic_supply_pd_mv"
+echo "hdr_n_pd_mv = $&hdr_n_pd_mv"
+.endc
+.end

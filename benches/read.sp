@@ -1,0 +1,229 @@
+edesense read: pattern and complement, power-down between, then power-down current
+
+.include $ROOT/cells/efuse_array.spice
+.include $ROOT/cells/shadow_reg.spice
+.include $ROOT/cells/edesense.spice
+.include $ROOT/build/logic/edesense_logic.spice
+
+.param t_reset=50n t_release1=200n t_down1=1.0u t_swap=1.1u t_release2=1.2u t_down2=2.0u
+.param t_end=10u iref_scale=1
+
+* SUPPLIES
+* The macro's VDD comes through 0.1 ohm of grid; the pin drivers have a supply of their own so that
+* the energy counts only the macro.
+Vsupply vsupply 0 {vdd}
+Rgrid vsupply VDD 0.1
+Vpins vpins 0 {vdd}
+
+* CLOCK
+* Stopped low while PD = 1, restarted one cycle after PD falls; enable edges fall in the low phase.
+Vclock clock_raw 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)
+Vclock_enable clock_enable 0 pwl(0 0 {t_release1+20n} 0 {t_release1+20.1n} {vdd} {t_down1} {vdd}
++ {t_down1+0.1n} 0 {t_release2+20n} 0 {t_release2+20.1n} {vdd} {t_down2} {vdd} {t_down2+0.1n} 0)
+Xclock_gate clock_gated clock_raw clock_enable vpins 0 sg13g2_and2_1
+Xclock_driver CLK clock_gated vpins 0 sg13g2_buf_4
+
+* CONTROL PINS
+Vpd pd_raw 0 pwl(0 {vdd} {t_release1} {vdd} {t_release1+0.2n} 0 {t_down1} 0 {t_down1+0.2n} {vdd}
++ {t_release2} {vdd} {t_release2+0.2n} 0 {t_down2} 0 {t_down2+0.2n} {vdd})
+Xpd_driver PD pd_raw vpins 0 sg13g2_buf_2
+Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
+Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
+
+* REFERENCE CURRENT
+* The chip's 15 uA sink: holds its current above 0.2 V and falls to zero at 0 V.
+Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))
+
+* MACRO
+Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
++ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 edesense rf_0_0=8k rf_0_1=1k rf_0_2=8k
++ rf_0_3=1k rf_0_4=1k rf_0_5=8k rf_0_6=1k rf_0_7=8k rf_1_0=1k rf_1_1=1k rf_1_2=8k rf_1_3=8k
++ rf_1_4=8k rf_1_5=8k rf_1_6=1k rf_1_7=1k rf_2_0=8k rf_2_1=1k rf_2_2=1k rf_2_3=8k rf_2_4=1k
++ rf_2_5=1k rf_2_6=8k rf_2_7=8k rf_3_0=1k rf_3_1=1k rf_3_2=1k rf_3_3=1k rf_3_4=1k rf_3_5=1k
++ rf_3_6=1k rf_3_7=1k
+
+* PIN LOADS
+Xload_ready ready_in READY vpins 0 sg13g2_inv_1
+Xload0 q0_in Q0 vpins 0 sg13g2_inv_1
+Xload1 q1_in Q1 vpins 0 sg13g2_inv_1
+Xload2 q2_in Q2 vpins 0 sg13g2_inv_1
+Xload3 q3_in Q3 vpins 0 sg13g2_inv_1
+Xload4 q4_in Q4 vpins 0 sg13g2_inv_1
+Xload5 q5_in Q5 vpins 0 sg13g2_inv_1
+Xload6 q6_in Q6 vpins 0 sg13g2_inv_1
+Xload7 q7_in Q7 vpins 0 sg13g2_inv_1
+Xload8 q8_in Q8 vpins 0 sg13g2_inv_1
+Xload9 q9_in Q9 vpins 0 sg13g2_inv_1
+Xload10 q10_in Q10 vpins 0 sg13g2_inv_1
+Xload11 q11_in Q11 vpins 0 sg13g2_inv_1
+Xload12 q12_in Q12 vpins 0 sg13g2_inv_1
+Xload13 q13_in Q13 vpins 0 sg13g2_inv_1
+Xload14 q14_in Q14 vpins 0 sg13g2_inv_1
+Xload15 q15_in Q15 vpins 0 sg13g2_inv_1
+Xload16 q16_in Q16 vpins 0 sg13g2_inv_1
+Xload17 q17_in Q17 vpins 0 sg13g2_inv_1
+Xload18 q18_in Q18 vpins 0 sg13g2_inv_1
+Xload19 q19_in Q19 vpins 0 sg13g2_inv_1
+Xload20 q20_in Q20 vpins 0 sg13g2_inv_1
+Xload21 q21_in Q21 vpins 0 sg13g2_inv_1
+Xload22 q22_in Q22 vpins 0 sg13g2_inv_1
+Xload23 q23_in Q23 vpins 0 sg13g2_inv_1
+Xload24 q24_in Q24 vpins 0 sg13g2_inv_1
+Xload25 q25_in Q25 vpins 0 sg13g2_inv_1
+Xload26 q26_in Q26 vpins 0 sg13g2_inv_1
+Xload27 q27_in Q27 vpins 0 sg13g2_inv_1
+Xload28 q28_in Q28 vpins 0 sg13g2_inv_1
+Xload29 q29_in Q29 vpins 0 sg13g2_inv_1
+Xload30 q30_in Q30 vpins 0 sg13g2_inv_1
+Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
+
+* The whole macro stalls ('timestep too small') where the eight cores fire at once with gear
+* integration or a current tolerance of 1 pA; the trapezoidal rule with 100 pA runs through. KLU
+* cuts the run time by about three.
+.options method=trap reltol=1e-4 abstol=1e-10 klu
+.save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(IREF)
++ I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
++ I(v.xtop.vprobe_column) I(v.xtop.vprobe_core) I(v.xtop.vprobe_driver)
++ V(Q0) V(Q1) V(Q2) V(Q3) V(Q4) V(Q5) V(Q6) V(Q7) V(Q8) V(Q9) V(Q10) V(Q11) V(Q12) V(Q13) V(Q14)
++ V(Q15) V(Q16) V(Q17) V(Q18) V(Q19) V(Q20) V(Q21) V(Q22) V(Q23) V(Q24) V(Q25) V(Q26) V(Q27)
++ V(Q28) V(Q29) V(Q30) V(Q31)
+
+.csparam t_release1={t_release1} t_down1={t_down1} t_swap={t_swap} t_release2={t_release2}
+.csparam t_down2={t_down2} t_end={t_end} vhalf={vdd/2}
+
+.control
+* FIRST READ, THEN THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
+stop when time = $&t_swap
+tran 20p $&t_end 0 2n
+let row = 0
+while row < 4
+  let col = 0
+  while col < 8
+    set row_name = "$&row"
+    set col_name = "$&col"
+    let ohms = @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance]
+    if ohms > 4.5k
+      alter @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance] = 1k
+    else
+      alter @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance] = 8k
+    end
+    let col = col + 1
+  end
+  let row = row + 1
+end
+resume
+
+* WORDS READ
+compose pattern values 1 0 1 0 0 1 0 1 0 0 1 1 1 1 0 0 1 0 0 1 0 0 1 1 0 0 0 0 0 0 0 0
+meas tran t_wake1 when v(PD)=$&vhalf fall=1
+meas tran t_ready1 when v(READY)=$&vhalf rise=1 td=$&t_release1
+meas tran t_wake2 when v(PD)=$&vhalf fall=2
+meas tran t_ready2 when v(READY)=$&vhalf rise=1 td=$&t_release2
+let errors = 0
+let t_first = t_ready1 + 20n
+let t_second = t_ready2 + 20n
+let byte_first = vector(4) * 0
+let byte_second = vector(4) * 0
+let row = 0
+while row < 4
+  let col = 0
+  while col < 8
+    let bit = 8 * row + col
+    meas tran q_first find v(Q$&bit) at=$&t_first
+    meas tran q_second find v(Q$&bit) at=$&t_second
+    let b_first = q_first gt vhalf
+    let b_second = q_second gt vhalf
+    let errors = errors + (b_first ne pattern[bit]) + (b_second ne (1 - pattern[bit]))
+    let byte_first[row] = byte_first[row] + b_first * 2^col
+    let byte_second[row] = byte_second[row] + b_second * 2^col
+    let col = col + 1
+  end
+  let row = row + 1
+end
+let row0_first = byte_first[0]
+let row1_first = byte_first[1]
+let row2_first = byte_first[2]
+let row3_first = byte_first[3]
+let row0_second = byte_second[0]
+let row1_second = byte_second[1]
+let row2_second = byte_second[2]
+let row3_second = byte_second[3]
+
+* READY MUST FALL AT ONCE WHEN PD RISES
+let t_check = t_down1 + 10n
+meas tran ready_in_pd find v(READY) at=$&t_check
+let stale_ready = ready_in_pd gt vhalf
+
+* WAKE-UP
+let wake_first = t_ready1 - t_wake1
+let wake_second = t_ready2 - t_wake2
+let wake_us = 1e6 * wake_first
+if wake_second > wake_first
+  let wake_us = 1e6 * wake_second
+end
+
+* ENERGY OF THE FIRST READ, PD RELEASE TO HEADER OFF
+meas tran t_off when v(xtop.HDR_N)=$&vhalf rise=1 td=$&t_release1
+let t_stop = t_off + 20n
+let p_total = -v(VDD)*i(Vsupply)
+let p_header = v(VDD)*i(v.xtop.vprobe_header)
+let p_logic = v(VDD)*(i(v.xtop.vprobe_logic) + i(v.xtop.vprobe_shadow))
+let p_bias = v(xtop.VDDG)*i(v.xtop.vprobe_bias)
+let p_column = v(xtop.VDDG)*i(v.xtop.vprobe_column)
+let p_core = v(xtop.VDDG)*i(v.xtop.vprobe_core)
+let p_driver = v(xtop.VDDG)*i(v.xtop.vprobe_driver)
+meas tran e_total integ p_total from=$&t_wake1 to=$&t_stop
+meas tran e_header integ p_header from=$&t_wake1 to=$&t_stop
+meas tran e_logic integ p_logic from=$&t_wake1 to=$&t_stop
+meas tran e_bias integ p_bias from=$&t_wake1 to=$&t_stop
+meas tran e_column integ p_column from=$&t_wake1 to=$&t_stop
+meas tran e_core integ p_core from=$&t_wake1 to=$&t_stop
+meas tran e_driver integ p_driver from=$&t_wake1 to=$&t_stop
+let energy_pj = 1e12 * e_total
+let energy_read_pj = 1e12 * e_column
+let energy_bias_pj = 1e12 * e_bias
+let energy_gated_pj = 1e12 * (e_header - e_column - e_bias - e_core - e_driver)
+let energy_comparator_pj = 1e12 * e_core
+let energy_logic_pj = 1e12 * (e_logic + e_driver)
+
+* POWER-DOWN CURRENT, WORD HELD, CLK STOPPED
+let t_leak = t_end - 2u
+let i_total = -i(Vsupply)
+let i_logic = i(v.xtop.vprobe_logic)
+let i_shadow = i(v.xtop.vprobe_shadow)
+let i_gated = i(v.xtop.vprobe_header)
+meas tran pd_total avg i_total from=$&t_leak to=$&t_end
+meas tran pd_logic avg i_logic from=$&t_leak to=$&t_end
+meas tran pd_shadow avg i_shadow from=$&t_leak to=$&t_end
+meas tran pd_gated avg i_gated from=$&t_leak to=$&t_end
+meas tran vddg_pd avg v(xtop.VDDG) from=$&t_leak to=$&t_end
+let ipd_na = 1e9 * pd_total
+let ipd_logic_na = 1e9 * pd_logic
+let ipd_shadow_na = 1e9 * pd_shadow
+let ipd_gated_na = 1e9 * pd_gated
+let vddg_pd_mv = 1e3 * vddg_pd
+
+echo "bit_errors = $&errors"
+echo "stale_ready = $&stale_ready"
+echo "row0_first = $&row0_first"
+echo "row1_first = $&row1_first"
+echo "row2_first = $&row2_first"
+echo "row3_first = $&row3_first"
+echo "row0_second = $&row0_second"
+echo "row1_second = $&row1_second"
+echo "row2_second = $&row2_second"
+echo "row3_second = $&row3_second"
+echo "wake_us = $&wake_us"
+echo "energy_pj = $&energy_pj"
+echo "energy_read_pj = $&energy_read_pj"
+echo "energy_bias_pj = $&energy_bias_pj"
+echo "energy_gated_pj = $&energy_gated_pj"
+echo "energy_comparator_pj = $&energy_comparator_pj"
+echo "energy_logic_pj = $&energy_logic_pj"
+echo "ipd_na = $&ipd_na"
+echo "ipd_logic_na = $&ipd_logic_na"
+echo "ipd_shadow_na = $&ipd_shadow_na"
+echo "ipd_gated_na = $&ipd_gated_na"
+echo "vddg_pd_mv = $&vddg_pd_mv"
+.endc
+.end

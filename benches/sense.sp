@@ -1,0 +1,203 @@
+Edesense sense slice: header, bias, array, eight columns on shared RDN and GO
+
+* SUPPLY AND REFERENCE SINK
+.param iref_scale=1
+Vsupply VDD 0 {vdd}
+Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))
+
+* TIMING
+* Release at 10 ns, then a settle count of 7 cycles, then rows every two 20 ns cycles as the
+* sequencer steps them.
+.param edge=150p cycle=20n release=10n settle=140n
+.param row0={release+settle} row1={row0+2*cycle} row2={row1+2*cycle} row3={row2+2*cycle}
+.param fire_delay={cycle/2}
+
+* FUSE PATTERN
+* Row 0 all blown, row 1 all intact, rows 2 and 3 alternate in opposite phase.
+.param blown=8k intact=1k
+
+* CONTROL FROM THE ALWAYS-ON DOMAIN
+* Ideal steps into kit buffers on VDD, so each pin sees a real driver.
+Vhdr_step hdr_step 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
+Ven_step en_step 0 PWL(0 0 {release} 0 {release+edge} {vdd})
+Vwl0_step wl0_step 0 PWL(0 0 {row0} 0 {row0+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0)
+Vwl1_step wl1_step 0 PWL(0 0 {row1} 0 {row1+edge} {vdd} {row1+cycle} {vdd} {row1+cycle+edge} 0)
+Vwl2_step wl2_step 0 PWL(0 0 {row2} 0 {row2+edge} {vdd} {row2+cycle} {vdd} {row2+cycle+edge} 0)
+Vwl3_step wl3_step 0 PWL(0 0 {row3} 0 {row3+edge} {vdd} {row3+cycle} {vdd} {row3+cycle+edge} 0)
+Vrd_step rd_step 0 PWL(0 0
++ {row0} 0 {row0+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0
++ {row1} 0 {row1+edge} {vdd} {row1+cycle} {vdd} {row1+cycle+edge} 0
++ {row2} 0 {row2+edge} {vdd} {row2+cycle} {vdd} {row2+cycle+edge} 0
++ {row3} 0 {row3+edge} {vdd} {row3+cycle} {vdd} {row3+cycle+edge} 0)
+Vgo_step go_step 0 PWL(0 0
++ {row0+fire_delay} 0 {row0+fire_delay+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0
++ {row1+fire_delay} 0 {row1+fire_delay+edge} {vdd} {row1+cycle} {vdd} {row1+cycle+edge} 0
++ {row2+fire_delay} 0 {row2+fire_delay+edge} {vdd} {row2+cycle} {vdd} {row2+cycle+edge} 0
++ {row3+fire_delay} 0 {row3+fire_delay+edge} {vdd} {row3+cycle} {vdd} {row3+cycle+edge} 0)
+Xbuf_hdr HDR_N hdr_step VDD 0 sg13g2_buf_2
+Xbuf_en EN en_step VDD 0 sg13g2_buf_2
+Xbuf_wl0 WLI0 wl0_step VDD 0 sg13g2_buf_2
+Xbuf_wl1 WLI1 wl1_step VDD 0 sg13g2_buf_2
+Xbuf_wl2 WLI2 wl2_step VDD 0 sg13g2_buf_2
+Xbuf_wl3 WLI3 wl3_step VDD 0 sg13g2_buf_2
+Xbuf_rd RDI rd_step VDD 0 sg13g2_buf_2
+Xbuf_go GOI go_step VDD 0 sg13g2_buf_2
+
+* GATED DOMAIN
+Xheader VDD VDDG HDR_N 0 header
+Xbias VDDG 0 IREF EN VBP bias
+Xdriver VDDG 0 WLI0 WLI1 WLI2 WLI3 RDI GOI WL0 WL1 WL2 WL3 RDN GO gdrv
+
+* ARRAY
+.include $ROOT/cells/efuse_array.spice
+Xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 0 efuse_array
++ rf_0_0={blown} rf_0_1={blown} rf_0_2={blown} rf_0_3={blown}
++ rf_0_4={blown} rf_0_5={blown} rf_0_6={blown} rf_0_7={blown}
++ rf_1_0={intact} rf_1_1={intact} rf_1_2={intact} rf_1_3={intact}
++ rf_1_4={intact} rf_1_5={intact} rf_1_6={intact} rf_1_7={intact}
++ rf_2_0={blown} rf_2_1={intact} rf_2_2={blown} rf_2_3={intact}
++ rf_2_4={blown} rf_2_5={intact} rf_2_6={blown} rf_2_7={intact}
++ rf_3_0={intact} rf_3_1={blown} rf_3_2={intact} rf_3_3={blown}
++ rf_3_4={intact} rf_3_5={blown} rf_3_6={intact} rf_3_7={blown}
+
+* COLUMNS
+Xfront0 VDDG 0 VBP RDN BL0 REF0 col_front
+Xfront1 VDDG 0 VBP RDN BL1 REF1 col_front
+Xfront2 VDDG 0 VBP RDN BL2 REF2 col_front
+Xfront3 VDDG 0 VBP RDN BL3 REF3 col_front
+Xfront4 VDDG 0 VBP RDN BL4 REF4 col_front
+Xfront5 VDDG 0 VBP RDN BL5 REF5 col_front
+Xfront6 VDDG 0 VBP RDN BL6 REF6 col_front
+Xfront7 VDDG 0 VBP RDN BL7 REF7 col_front
+Xcore0 VDDG 0 BL0 REF0 GO Q0 sense_core
+Xcore1 VDDG 0 BL1 REF1 GO Q1 sense_core
+Xcore2 VDDG 0 BL2 REF2 GO Q2 sense_core
+Xcore3 VDDG 0 BL3 REF3 GO Q3 sense_core
+Xcore4 VDDG 0 BL4 REF4 GO Q4 sense_core
+Xcore5 VDDG 0 BL5 REF5 GO Q5 sense_core
+Xcore6 VDDG 0 BL6 REF6 GO Q6 sense_core
+Xcore7 VDDG 0 BL7 REF7 GO Q7 sense_core
+
+* OUTPUT LOADS
+* Each Q drives an isolation and2 in the always-on logic.
+Xload0 qa0 Q0 VDD VDD 0 sg13g2_and2_1
+Xload1 qa1 Q1 VDD VDD 0 sg13g2_and2_1
+Xload2 qa2 Q2 VDD VDD 0 sg13g2_and2_1
+Xload3 qa3 Q3 VDD VDD 0 sg13g2_and2_1
+Xload4 qa4 Q4 VDD VDD 0 sg13g2_and2_1
+Xload5 qa5 Q5 VDD VDD 0 sg13g2_and2_1
+Xload6 qa6 Q6 VDD VDD 0 sg13g2_and2_1
+Xload7 qa7 Q7 VDD VDD 0 sg13g2_and2_1
+
+.save v(VDDG) v(VBP) v(IREF) v(EN) v(RDN) v(GO) v(xfront0.vclamp)
++ v(BL0) v(BL1) v(BL2) v(BL3) v(BL4) v(BL5) v(BL6) v(BL7)
++ v(REF0) v(REF1) v(REF2) v(REF3) v(REF4) v(REF5) v(REF6) v(REF7)
++ v(xcore0.fire) v(xcore1.fire) v(xcore2.fire) v(xcore3.fire)
++ v(xcore4.fire) v(xcore5.fire) v(xcore6.fire) v(xcore7.fire)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
+
+.tran 25p {row3+3*cycle}
+
+.control
+run
+
+* CONTROL EDGES, FROM THE GATED DOMAIN
+* Each edge is searched after the one before it, since RDN rises with VDDG at release.
+let ok = 1
+meas tran t_en when v(en)=0.6 rise=1
+let t_ref = t_en
+foreach r 0 1 2 3
+  let t_rd_$r = -1
+  let t_go_$r = -1
+  let t_off_$r = -1
+  meas tran t_rd_$r when v(rdn)=0.6 fall=1 td=$&t_ref
+  let t_rd = t_rd_$r
+  meas tran t_go_$r when v(go)=0.6 rise=1 td=$&t_rd
+  let t_go = t_go_$r
+  meas tran t_off_$r when v(rdn)=0.6 rise=1 td=$&t_go
+  if t_rd_$r < t_ref
+    let ok = 0
+  end
+  if (t_go_$r < t_rd_$r) or (t_off_$r < t_go_$r)
+    let ok = 0
+  end
+  let t_ref = t_off_$r
+end
+
+* SETTLING FROM RELEASE
+* Final level: just before row 0 turns its sources on
+let t_final = t_rd_0 - 0.5n
+meas tran vbp_final find v(vbp) at=$&t_final
+meas tran vddg_final find v(vddg) at=$&t_final
+meas tran clamp_final find v(xfront0.vclamp) at=$&t_final
+let before = time lt t_final
+let vbp_out = abs(v(vbp) - vbp_final) gt 0.005*vbp_final
+let vddg_out = abs(v(vddg) - vddg_final) gt 0.005*vddg_final
+* The clamp gate comes down onto its level from above, which costs nothing; only a gate still low
+* would clip a blown bit line.
+let clamp_low = v(xfront0.vclamp) lt 0.995*clamp_final
+let vbp_settle_ns = (vecmax(time*vbp_out*before) - t_en)*1e9
+let vddg_settle_ns = (vecmax(time*vddg_out*before) - t_en)*1e9
+let clamp_ready_ns = (vecmax(time*clamp_low*before) - t_en)*1e9
+
+* EACH ROW AND COLUMN AT ITS FIRING INSTANT
+let min_diff = 1
+let min_intact = 1
+let min_blown = 1
+let droop = 0
+let iref_min = 10
+foreach r 0 1 2 3
+  let t_go = t_go_$r
+  let t_rd = t_rd_$r
+  let t_pre = t_go - 0.2n
+  let t_end = t_off_$r
+  meas tran vddg_pre find v(vddg) at=$&t_pre
+  meas tran vddg_low min v(vddg) from=$&t_go to=$&t_end
+  let droop = max(droop, vddg_pre - vddg_low)
+  meas tran iref_low min v(iref) from=$&t_rd to=$&t_end
+  let iref_min = min(iref_min, iref_low)
+  let half = 0.5*vddg_pre
+  foreach c 0 1 2 3 4 5 6 7
+    let t_fire = -1
+    meas tran t_fire when v(xcore{$c}.fire)=$&half rise=1 td=$&t_go
+    if (t_fire < t_go) or (t_fire > t_end)
+      let ok = 0
+      echo "no firing: row $r column $c"
+    else
+      meas tran v_bl find v(bl$c) at=$&t_fire
+      meas tran v_ref find v(ref$c) at=$&t_fire
+      * same pattern as the array's parameters above
+      let rr = $r
+      let cc = $c
+      let even = floor(cc/2)*2 eq cc
+      let is_blown = (rr eq 0) or ((rr eq 2) and even) or ((rr eq 3) and not even)
+      let diff = (v_bl - v_ref)*(2*is_blown - 1)
+      let min_diff = min(min_diff, diff)
+      if is_blown
+        let min_blown = min(min_blown, diff)
+      else
+        let min_intact = min(min_intact, diff)
+      end
+    end
+  end
+end
+
+* FIGURES
+if ok
+  let min_diff_mv = min_diff*1000
+  let min_diff_intact_mv = min_intact*1000
+  let min_diff_blown_mv = min_blown*1000
+  let vddg_droop_mv = droop*1000
+  echo "min_diff_mv = $&min_diff_mv"
+  echo "min_diff_intact_mv = $&min_diff_intact_mv"
+  echo "min_diff_blown_mv = $&min_diff_blown_mv"
+  echo "vddg_droop_mv = $&vddg_droop_mv"
+  echo "iref_min_v = $&iref_min"
+  echo "vbp_settle_ns = $&vbp_settle_ns"
+  echo "vddg_settle_ns = $&vddg_settle_ns"
+  echo "clamp_ready_ns = $&clamp_ready_ns"
+else
+  echo "sense slice: a control edge or a firing instant was not found"
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+"""Print the two words of a read bench log in hexadecimal beside the words they should equal."""
+import re
+import sys
+
+PATTERN = (0xA5, 0x3C, 0xC9, 0x00)  # rows 0..3 of the first read; the second read is the complement
+
+
+def rows(log_text, read):
+    found = dict(re.findall(rf"^row([0-3])_{read} = ([0-9.eE+-]+)\s*$", log_text, re.M))
+    if sorted(found) != ["0", "1", "2", "3"]:
+        raise ValueError(f"the log lacks the four row lines of the {read} read")
+    return [int(float(found[str(row)])) for row in range(4)]
+
+
+def word(row_bytes):
+    return sum(byte << (8 * row) for row, byte in enumerate(row_bytes))
+
+
+def main(path):
+    text = open(path).read()
+    expected = {"first": word(PATTERN), "second": word(PATTERN) ^ 0xFFFFFFFF}
+    for read in ("first", "second"):
+        got = word(rows(text, read))
+        wrong = bin(got ^ expected[read]).count("1")
+        verdict = "correct" if wrong == 0 else f"{wrong} bits wrong"
+        print(f"{read} read: Q = 0x{got:08X}, expected 0x{expected[read]:08X}, {verdict}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

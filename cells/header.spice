@@ -1,0 +1,20 @@
+* header
+.subckt header VDD VDDG HDR_N VSS
+
+* GATE DRIVER
+* Thick-oxide inverters on VDD. In power-down the last stage holds the gate at VDD through an hv
+* pMOS, so no thin-oxide device sits across the supply.
+XMfirst_p hdrb HDR_N VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMfirst_n hdrb HDR_N VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMlast_p gate hdrb VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
+XMlast_n gate hdrb VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+
+* SWITCH
+* 1 mm: R_on about 24 ohm at ss_cold (limit 30 ohm), gate about 2.0 pF
+XMswitch VDDG gate VDD VDD sg13_hv_pmos w=1000u l=0.4u ng=100 ad=170p as=173.4p pd=1034u ps=1054.7u
+
+* DECAP
+* MIM, not MOS: it leaks nothing when VDDG collapses in power-down. 2 x 1.2 pF typical.
+XCdecap_a VDDG VSS cap_cmim w=28u l=28u
+XCdecap_b VDDG VSS cap_cmim w=28u l=28u
+.ends header

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading and hand calculation only. Each case
+below held for the plan, which was changed to fix it. No limit of the specification was eased.
+The status of each covering test or run is kept in the review table of ``docs/review.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - PD was seen only through the clock that power-down stops. PD rising in row 1 with CLK
+       stopped left the header, bias and 16 sources on (about 255 uA), a PD pulse with CLK stopped
+       was never seen, and power-up with PD = 1 and no CLK never started a read.
+     - serious
+     - PD = 1 acts asynchronously (safe state, read-request flag also set by RST_N); only the
+       release is synchronised, on the ungated CLK.
+     - ``logic`` bench (PD in every phase with CLK stopped, short PD pulses, power-up with PD = 1
+       and no CLK); transistor run with PD in row 1 at ff_hot, then a full re-read.
+   * - R2
+     - The isolation clamp and decoded strobes could corrupt the held word: ISO_N falling one and2
+       delay after the edge that ends LD[3] wrote zeros into Q24 to Q31, and counter decodes
+       glitched on multi-bit steps.
+     - serious
+     - Every signal toward the analog blocks and the shadow register comes straight from a
+       flip-flop; one full cycle with every LD low before ISO_N falls; in an abort LD falls first.
+     - ``read`` with row 3 all blown once (pattern and complement, rows all different) at every
+       corner; an assertion on ISO_N against LD; transistor run with PD timed into each LD window.
+   * - R3
+     - Glitch-free strobes need about 15 flip-flops, not 8.
+     - minor
+     - Budget of 16 flip-flops, leakage split again (merged into R2 and R5).
+     - Cell count of the synthesised netlist.
+   * - R4
+     - VDDG droop when eight comparators fire together was not budgeted, and a one-column bench
+       would hide it (0.1 to 0.2 V at ss_cold through a 118 ohm header).
+     - serious
+     - Header sized for the burst (30 ohm or less at ss_cold), VDDG decap of 2 pF or more; the
+       ``sense`` bench is the real slice with eight columns on shared RDN and GO.
+     - ``sense`` at every corner with all-blown, all-intact and mixed rows: VDDG droop, IREF
+       minimum and the differential at the firing instant.
+   * - R5
+     - A long-channel lv shadow latch tunnels through its 2 nm oxide (about 1 nA a bit at 85 C).
+     - serious
+     - Shadow bit from hv devices; the header driver's last stage hv; the sequencer parked in
+       low-leakage states.
+     - ``read`` at ff_hot prints the power-down current split by part; a leakage run of one
+       shadow bit holding 0 and 1 and of the synthesised sequencer.
+   * - R6
+     - Bias start-up at ss_cold could not both keep IREF in compliance and settle in 16 cycles.
+     - serious
+     - IREF compliance at 0.2 V, master V_SG of 0.8 V or less at ss_cold, a fast start, and a
+       settle count derived from the measured settling with 2x margin.
+     - ``sense`` at ss_cold from EN = 0: least V(IREF), VBP settling time, the differential at
+       row 0's firing instant.
+   * - R7
+     - A 10 ns GO kept the preamplifier and the replica burning after the decision (about 370 fJ).
+     - serious
+     - The firing latch turns off its own preamplifier tail and replica.
+     - ``comp`` with the macro's 10 ns GO: energy before and after the decision.
+   * - R8
+     - Energy lines were under-counted (about 64 pJ, not 50).
+     - minor
+     - Budget of 61 pJ with every line.
+     - ``read`` at tt splits the energy by line with zero-volt probes on each supply branch.
+   * - R9
+     - IREF absent, late or off-value at wake gives a wrong word with READY = 1.
+     - serious
+     - The datasheet states the IREF tolerance and timing; ``sense`` sweeps it; an IREF-present
+       flag that holds the read is planned.
+     - ``sense`` at 0.8 and 1.2 times IREF; a transistor run with IREF 1 us late.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - READY stayed high from the previous read through power-down. After fuses were blown and PD
+       was cycled, a controller waiting for READY = 1 took the old word in the 80 ns before the
+       synchronised release cleared READY, or raised PD again so the new word was never read.
+     - serious
+     - READY is cleared asynchronously while PD = 1; Q stays held. READY = 1 after a release
+       always means that a new read has completed.
+     - ``read`` checks READY 10 ns after PD rises (``stale_ready``) between its two reads, whose
+       words differ in every bit; a second wake-up in the ``logic`` bench.

@@ -1,0 +1,79 @@
+* ALWAYS-ON SHELL OF THE SEQUENCER
+* In power-down the stdcell sequencer sits behind a thick-oxide header and loses its supply: at
+* ff_hot each lv flip-flop leaks about 20 nA, so only hv devices stay powered. Every output is
+* held by an hv gate, LD, WL, RD, GO, EN and READY first, D a few ns later.
+
+.subckt logic_inv VDD VSS A Y
+XMp Y A VDD VDD sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMn Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends logic_inv
+
+.subckt logic_nand2 VDD VSS A B Y
+XMpa Y A VDD VDD sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpb Y B VDD VDD sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMna Y A mid VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnb mid B VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends logic_nand2
+
+* output AND with a stronger last stage for the shadow register rows (8 hv gates and wire)
+.subckt logic_and2 VDD VSS A B X
+Xnand VDD VSS A B Xb logic_nand2
+XMp X Xb VDD VDD sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMn X Xb VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends logic_and2
+
+* slow inverter of the power-down delay: long devices into a MIM load
+.subckt logic_slow_inv VDD VSS A Y
+XMp Y A VDD VDD sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMn Y A VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XC Y VSS cap_cmim w=3u l=3u
+.ends logic_slow_inv
+
+.subckt edesense_logic VDD VSS CLK RST_N PD QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
++ D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN WLI0 WLI1 WLI2 WLI3 RDI GOI
+
+* SEQUENCER SUPPLY
+* The header follows PD itself. The sequencer is reset at once by PD and released only after
+* pd_late_n has risen, once vddl is up; a short PD pulse still resets it and so requests a read.
+XMheader vddl PD VDD VDD sg13_hv_pmos w=60u l=0.4u ng=12 ad=10.2p as=10.2p pd=64u ps=64u
+* decap for the clock-edge charge, about 2 pF
+XCdecap vddl VSS cap_cmim w=36u l=36u
+
+* POWER-DOWN TIMING
+Xpd_n      VDD VSS PD pd_n logic_inv
+Xpd_slow1  VDD VSS PD slow1 logic_slow_inv
+Xpd_slow2  VDD VSS slow1 slow2 logic_slow_inv
+Xpd_late_n VDD VSS slow2 pd_late_n logic_inv
+Xactive    VDD VSS pd_n pd_late_n active logic_and2
+Xreset     VDD VSS RST_N active reset_n logic_and2
+Xclear     VDD VSS RST_N CLR logic_inv
+
+* SEQUENCER
+Xcore vddl VSS CLK reset_n VSS QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 ready_core
++ d_core0 d_core1 d_core2 d_core3 d_core4 d_core5 d_core6 d_core7 ld_core0 ld_core1 ld_core2 ld_core3
++ clr_core hdr_n_core en_core wl_core0 wl_core1 wl_core2 wl_core3 rd_core go_core edesense_seq
+
+* OUTPUT HOLD
+Xhdr_n VDD VSS en_core active HDR_N logic_nand2
+Xen    VDD VSS HDR_N EN logic_inv
+Xready VDD VSS ready_core active READY logic_and2
+Xld0   VDD VSS ld_core0 active LD0 logic_and2
+Xld1   VDD VSS ld_core1 active LD1 logic_and2
+Xld2   VDD VSS ld_core2 active LD2 logic_and2
+Xld3   VDD VSS ld_core3 active LD3 logic_and2
+Xwl0   VDD VSS wl_core0 active WLI0 logic_and2
+Xwl1   VDD VSS wl_core1 active WLI1 logic_and2
+Xwl2   VDD VSS wl_core2 active WLI2 logic_and2
+Xwl3   VDD VSS wl_core3 active WLI3 logic_and2
+Xrd    VDD VSS rd_core active RDI logic_and2
+Xgo    VDD VSS go_core active GOI logic_and2
+* D is held by pd_late_n alone, so in an abort it falls a few ns after every LD.
+Xd0    VDD VSS d_core0 pd_late_n D0 logic_and2
+Xd1    VDD VSS d_core1 pd_late_n D1 logic_and2
+Xd2    VDD VSS d_core2 pd_late_n D2 logic_and2
+Xd3    VDD VSS d_core3 pd_late_n D3 logic_and2
+Xd4    VDD VSS d_core4 pd_late_n D4 logic_and2
+Xd5    VDD VSS d_core5 pd_late_n D5 logic_and2
+Xd6    VDD VSS d_core6 pd_late_n D6 logic_and2
+Xd7    VDD VSS d_core7 pd_late_n D7 logic_and2
+.ends edesense_logic

@@ -1,0 +1,64 @@
+# Design notes
+
+Each note is a failure met while designing, with its cause and the fix. Figures name the bench and
+corner that showed them; scratch runs are called so.
+
+## Sense comparator (`sense_core`)
+
+- **Preamplifier gain of about 3 at the firing instant.** The first input pair (2u/0.4u on a
+  1u/1u tail) ran at high overdrive, so the latch offset dominated. The pair became 3u/0.3u (W/L of
+  10, near weak inversion), the tail was halved and the latch fires later, for a gain of about 5.
+- **Offset sigma of 4.2 mV over 50 samples.** A 20 mV step on one latch input moved the input
+  offset by 4.1 mV, so the 1u/0.13u latch pair added about 1.8 mV at the input. The latch inputs
+  became 2u/0.2u and t_amp went from 1.3 to 1.5 ns (gain about 6.5): 3.64 mV at tt (`offset`,
+  50 samples).
+- **The replica delay cost as much charge as the preamplifier (22 fC each).** Its keeper pulls the
+  replica node to VDDG after the trip. The replica devices went to a quarter width with a smaller
+  capacitor and smaller trip and GO inverters.
+- **The hold latch sat metastable at the operating point at ss_cold (Q = 0.55 V).** Capacitors are
+  open at DC. Two minimum MIM capacitors now bias the hold latch so Q wakes at 0 when VDDG rises;
+  this was checked with 10 ns and 1 us VDDG ramps at every corner (scratch runs). `comp` measures
+  the second and third decisions, and `offset` reads Q after a forced decision.
+- **Offset bench compared against an unknown supply.** `vdd` is a parameter that `.control` cannot
+  read, so every comparison went one way and the offset read +40 mV. The bench compares against a
+  measured V(VDDG).
+- **Noise bench.** Its 1 MH holding inductors stalled the transient, so they are 1 nH for the
+  transient and altered to 1 MH for `.noise`; ngspice saved no noise spectra under a `.save` list,
+  so the deck saves all before `noise`.
+
+## Column front end, bias, header and row driver
+
+- **The fast start held VBP low.** A 1/16 sense copy against a 6.5 uA sink settled half on (V_SG
+  0.94 V, IREF at 0.25 V). A quarter-size copy and a 1.7 uA sink (0.5u/40u) let go at about 45% of
+  the final current.
+- **A diode clamp cannot meet both targets over corners.** A diode nMOS passes 1.5 nA/um at 0.35 V
+  at ss_cold but leaks 8.4 nA/um at 125 mV at ff_hot. Each side now has a series nMOS clamp whose
+  gate comes from a per-column replica (about 0.14 V above the clamp level), and an 8 um diode
+  shunt that steals 0.63% of the read current at 125 mV at ff_hot.
+- **The clamp gate was kicked by an open fuse.** When the clamp pinched off, coupling lifted its
+  gate by 0.25 V and the open bit line reached 0.55 V. A 600 fF hold capacitor on the gate and a
+  narrower clamp (8 to 4 um) bring it to 0.34 V in a steady-state scratch run.
+- **The clamp gate settled in 270 ns with its hold capacitor to VSS.** With the short settle count
+  that would clip blown bit lines in row 0. The capacitor returns to VDDG, so release lifts the
+  gate and it settles from above in 8 ns or less.
+- **Open item: an open fuse reaches 0.37 to 0.40 V at ss_cold in the slice**, above the 0.35 V
+  target of the plan (not a limit of the specification). Row 0 is worst because the clamp gate
+  is still settling from above. The bit still reads as blown.
+
+## Sequencer and shadow register
+
+- **The sequencer leaked 514 nA in power-down at ff_hot against its 140 nA budget.** Each lv
+  flip-flop leaks about 20 nA at 85 C whatever state it is parked in (under 10% between states),
+  not the 3 to 7 nA of the plan. Every sequencer state is reset in power-down anyway, so the
+  stdcell core now sits on its own supply behind a 60 um hv switch that PD turns off, with 2 pF of
+  MIM decoupling. 28 always-on hv gates hold its outputs: HDR_N high, and LD, WL, RD, GO, EN and
+  READY low within about 2 ns; D is held by a signal about 11 ns late, so it always falls after LD
+  (design review R2). The sequencer leaks 1.65 nA at ff_hot (`leak`).
+- **A delay chain with an even number of inversions.** The core's reset followed PD the wrong way
+  and EN dropped in the middle of a read. The chain has three inversions.
+- **Short PD pulses set no read request.** The reset was asserted and released on the slow path, so
+  a pulse shorter than the delay never reset the core. The reset now asserts on the fast path and
+  releases on the slow one.
+- **17 flip-flops with GO on a falling-edge flop.** GO is a latch open while the gated clock is low
+  and cleared when RD falls; the first synchroniser flop becomes the top bit of the settle counter
+  once EN is up. The sequencer has 15 flip-flops with the settle count of 7 cycles.
