@@ -19,7 +19,24 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet). "read tt" is `signoff sim
+signoff/edesense.toml read --corner tt`; the other runs are `signoff sim` of the named bench at the
+named corners, all of this landing's netlists. The whole-macro read does not yet run to the end at
+the four corners other than tt (see `signoff/pending` and the design notes).
+
+| row (limit) | figure | corners | run |
+|---|---|---|---|
+| bits correct (0 wrong) | 0 of 64 wrong (pattern 0x00C93CA5, then its complement) | tt; others not measured | read tt |
+| wake-up to READY (2 us) | 0.366 us | tt; others not measured | read tt |
+| read energy (100 pJ) | 72.8 pJ: read currents 39.8, bias 7.3, gated domain 6.2, comparators 3.9, logic and drivers 15.6 | tt | read tt |
+| power-down current (250 nA at ff_hot) | not measured at ff_hot; 1.84 nA at tt (sequencer 0.12, shadow register 0.48, header and gated domain 1.24) | tt | read tt |
+| sense margin (30 mV) | 51.3 mV worst (ss_cold); 62.0 mV at tt | all five | sense |
+| comparator offset sigma (6 mV, extracted) | 3.64 mV, 50 samples, schematic | tt | offset --samples 50 |
+| comparator energy (300 fJ, extracted) | 121 fJ, schematic (73.7 before the decision, 6.3 after) | tt | comp |
+| comparator noise (0.5 mV, stretch) | 0.41 mV at tt, 0.49 mV worst (ff_hot), estimate from .noise | all five | noise |
+| READY low in power-down (project row) | 0 reads with READY high 10 ns after PD rises | tt | read tt |
+
+The sequencer synthesises to 46 standard cells with 15 flip-flops (settle count 7 cycles).
 
 ## Pins
 

@@ -62,3 +62,29 @@ corner that showed them; scratch runs are called so.
 - **17 flip-flops with GO on a falling-edge flop.** GO is a latch open while the gated clock is low
   and cleared when RD falls; the first synchroniser flop becomes the top bit of the settle counter
   once EN is up. The sequencer has 15 flip-flops with the settle count of 7 cycles.
+
+## Whole-macro read bench
+
+- **ngspice stops the whole-macro read with 'timestep too small' at every corner but tt.** The
+  step falls to 1e-21 s from a converged point, at the release of PD (ss_cold, sf_cold) or at the
+  first GO (ff_hot, fs_hot), and the node named is always the macro's VDD. A step that small means
+  that Newton iteration fails where capacitors pin every node, so the cause is a model evaluation,
+  not the integration. An operating point taken with PD = 0 at ss_cold came out NaN at every node;
+  it converged once the cores, the columns or the sequencer were removed, and also once the eight
+  isolation clamps (thin-oxide and2 gates driven by QR from the gated domain) were made of hv
+  devices. The working hypothesis is that Newton steps across thin-oxide gates that tie the gated
+  VDDG island to the always-on logic overflow the gate-current exponentials. What was tried in
+  scratch runs without success at the failing corners: gear and trapezoidal integration, reltol
+  1e-3 to 5e-3, abstol 1e-11 to 1e-9, vntol 1e-5, itl4 of 200, gmin of 1e-10, rshunt of 1e10 to
+  1e12, KLU and Sparse, 1 nF of supply decoupling, an ideal supply, a sequencer that stays powered,
+  hv isolation clamps, and plain capacitors in place of the MIM models. The tt run passes with
+  trapezoidal integration, abstol of 100 pA, KLU, a step ceiling of 2 ns and 0.1 ohm of supply
+  grid; gear or 1 pA stopped it at the first GO. This stays open.
+- **A `>` in a `.control` let line is a redirection.** `let b = q > vhalf` wrote a file named
+  vhalf and left b equal to q, so every bit read as wrong. The comparisons use `gt`.
+- **The fuse swap.** The bench changes all 32 fuses to the complement while PD = 1 by stopping the
+  transient, altering each fuse resistor and resuming, so one run reads both words with a
+  power-down between them.
+- **The sense slice starts from an operating point that only the transient fallback finds.**
+  signoff notes it: the gated domain floats behind the open header at time zero. The figures are
+  taken well after release, and the slice is driven from EN = 0 as the design review asks.
