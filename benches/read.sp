@@ -77,9 +77,9 @@ Xload29 q29_in Q29 vpins 0 sg13g2_inv_1
 Xload30 q30_in Q30 vpins 0 sg13g2_inv_1
 Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
-* The whole macro stalls ('timestep too small') where the eight cores fire at once with gear
-* integration or a current tolerance of 1 pA; the trapezoidal rule with 100 pA runs through. KLU
-* cuts the run time by about three.
+* At tt the whole macro stalls ('timestep too small') where the eight cores fire at once with
+* gear integration or a current tolerance of 1 pA; the trapezoidal rule with 100 pA runs through.
+* The other corners still stall with these settings. KLU runs about 1.5 times faster than Sparse.
 .options method=trap reltol=1e-4 abstol=1e-10 klu
 .save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(IREF)
 + I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
