@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation only. Each case
 below held for the plan, which was changed to fix it. No limit of the specification was eased.
-The status of each covering test or run is kept in the review table of ``docs/review.md``.
+The status of each covering test or run is kept in the review table of ``doc/review.md``.
 
 First review
 ------------
