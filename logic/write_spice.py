@@ -20,6 +20,30 @@ PINS = (
 )
 SUPPLIES = ("VDD", "VSS")
 
+# WIRE-LOAD TABLE
+# The specification asks that schematics be simulated with estimated wire loads, and neither the
+# synthesised core nor the hand-written hv shell is drawn. Each signal net gets a grounded capacitor
+# from its fanout (the cell pins it reaches, driver excluded). Basis: a block of about fifty cells,
+# about 30 um across, routed on Metal2 and Metal3 at about 0.2 fF per um (the kit's area and fringe
+# capacitance of a minimum-width line over the lower metals); a net runs about 5 um to leave its
+# driver and about 2.5 um more for each pin it reaches, so 1 fF plus 0.5 fF per pin. Nets of more
+# than eight pins (the clock and the reset) follow the same slope.
+WIRE_FF_BASE = 1.0
+WIRE_FF_PER_PIN = 0.5
+WIRE_LOAD_FF = {fanout: WIRE_FF_BASE + WIRE_FF_PER_PIN * fanout for fanout in range(1, 9)}
+
+
+def wire_load_ff(fanout):
+    """Estimated wire capacitance of a net, fF, from the wire-load table above."""
+    if fanout < 1:
+        return WIRE_FF_BASE
+    return WIRE_LOAD_FF.get(fanout, WIRE_FF_BASE + WIRE_FF_PER_PIN * fanout)
+
+
+def wire_loads(nets, prefix):
+    """Capacitor lines for each net, given as a dict of node name to fanout."""
+    return [f"C{prefix}_{node} {node} VSS {wire_load_ff(fanout):g}f" for node, fanout in sorted(nets.items())]
+
 
 def kit_pin_orders(path):
     orders = {}
@@ -77,6 +101,7 @@ def convert(netlist, kit, top):
 
     lines = []
     counts = {}
+    fanout = {}
     for name, cell in sorted(module["cells"].items(), key=lambda item: (item[0].startswith("$"), item[0])):
         kind = cell["type"]
         if kind not in kit:
@@ -96,13 +121,51 @@ def convert(netlist, kit, top):
             if isinstance(bit, str):
                 raise SystemExit(f"pin {pin} of {name} is tied to constant {bit}; map constants to tie cells")
             nodes.append(names[bit])
+            fanout.setdefault(names[bit], 0)
+            if cell["port_directions"].get(pin) == "input":
+                fanout[names[bit]] += 1
         if name.startswith("$"):
             instance = f"Xg{len(lines)}"
         else:
             instance = "X" + re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
         lines.append(f"{instance} {' '.join(nodes)} {kind}")
         counts[kind] = counts.get(kind, 0) + 1
-    return lines, counts
+    return lines + wire_loads(fanout, "wire"), counts
+
+
+SHELL_INPUTS = {"CLK", "RST_N", "PD"} | {f"QR{c}" for c in range(8)}
+
+
+def shell_with_wire_loads(text, subckt="edesense_logic"):
+    """The hv shell with a wire load on each signal net of its top subcircuit.
+
+    The shell's instances are read from its X lines; a net's fanout is the number of instance pins
+    on it less one for its driver (each net of the shell has one driver). Ports are loaded too,
+    their pins outside the shell excepted. Supplies get no load.
+    """
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", subckt])
+    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == [".ends"])
+    statements = []
+    for line in lines[start + 1:end]:
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line)
+    pins = {}
+    for statement in statements:
+        words = statement.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        for node in nodes:
+            if node in SUPPLIES or node == "vddl":
+                continue
+            pins[node] = pins.get(node, 0) + 1
+    # the shell's inputs are driven from outside it, every other net by one of its own instances
+    loads = wire_loads({node: count - (node not in SHELL_INPUTS) for node, count in pins.items()}, "wire")
+    block = ["* WIRE LOADS (written by logic/write_spice.py from its wire-load table)"] + loads
+    return "\n".join(lines[:end] + block + lines[end:]) + "\n"
 
 
 def main():
@@ -125,7 +188,7 @@ def main():
         out.write("\n".join(lines) + "\n")
         out.write(f".ends {CORE}\n\n")
         with open(args.shell) as shell:
-            out.write(shell.read())
+            out.write(shell_with_wire_loads(shell.read()))
 
     flops = sum(n for kind, n in counts.items() if kind.startswith("sg13g2_df") or kind.startswith("sg13g2_sdf"))
     latches = sum(n for kind, n in counts.items() if kind.startswith("sg13g2_dl") and "dlygate" not in kind)

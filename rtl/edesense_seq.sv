@@ -34,7 +34,6 @@ module edesense_seq #(
   localparam logic [COUNT_BITS-1:0] TAIL  = COUNT_BITS'(TOGGLE + 2);  // every ld low
 
   logic                  arst_n;      // power-down or reset
-  logic                  iso_rst_n;   // arst_n, late
   logic                  gclk;
   logic                  sync;        // first sync stage, then upper count bit
   logic                  iso_n;
@@ -74,9 +73,12 @@ module edesense_seq #(
     end
 
   // ISOLATION ENABLE
-  // Its reset comes late so that in an abort every ld is low before the clamps close.
-  always_ff @(posedge gclk or negedge iso_rst_n)
-    if (!iso_rst_n) iso_n <= 1'b0;
+  // Reset by the same reset as the count (design review V1): a reset later than the count's, through
+  // a delay cell, swallowed a runt reset, which left iso_n high at the TAIL count and so raised READY
+  // with rows unread. The abort order needs no delay here: PD forces every LD low in the always-on
+  // shell before the core's reset falls, and RST_N clears the shadow register through CLR.
+  always_ff @(posedge gclk or negedge arst_n)
+    if (!arst_n)    iso_n <= 1'b0;
     else if (iso_n) iso_n <= ~last_cycle;
     else            iso_n <= ~sync & (count == LAST);
 
@@ -85,7 +87,6 @@ module edesense_seq #(
   // EN and HDR_N are the two outputs of one flip-flop.
   (* keep *) sg13g2_dfrbp_1 power_flop (.CLK(clk), .D(en_next), .RESET_B(arst_n), .Q(en), .Q_N(hdr_n));
   (* keep *) sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(en), .GCLK(gclk));
-  (* keep *) sg13g2_dlygate4sd3_1 iso_delay (.A(arst_n), .X(iso_rst_n));
   // GO is open while the gated clock is low and is cleared as soon as RD falls.
   (* keep *) sg13g2_dllrq_1 go_latch (.D(rd), .GATE_N(gclk), .RESET_B(rd), .Q(go));
   for (genvar c = 0; c < 8; c++) begin : clamp
@@ -100,7 +101,6 @@ module edesense_seq #(
   assign hdr_n = ~en;
   always_latch if (!clk) gate_latched = en;
   assign gclk = clk & gate_latched;
-  assign #0.3 iso_rst_n = arst_n;
   always_latch
     if (!rd)        go = 1'b0;
     else if (!gclk) go = rd;
