@@ -17,7 +17,12 @@ Vpins vpins 0 {vdd}
 
 * CLOCK
 * Stopped low while PD = 1, restarted one cycle after PD falls; enable edges fall in the low phase.
-Vclock clock_raw 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)
+* The 50 MHz source runs only over the two reads (a pulse count each, on one phase grid), so that
+* the power-down stretches carry no clock breakpoints and the run takes long steps there.
+.param cycles1={floor((t_down1+20n)/20n)+1} start2={20n*floor(t_release2/20n)+5n}
+.param cycles2={floor((t_down2-start2+20n)/20n)+2}
+Vclock_first clock_raw clock_second pulse(0 {vdd} 5n 150p 150p 9.85n 20n {cycles1})
+Vclock_second clock_second 0 pulse(0 {vdd} {start2} 150p 150p 9.85n 20n {cycles2})
 Vclock_enable clock_enable 0 pwl(0 0 {t_release1+20n} 0 {t_release1+20.1n} {vdd} {t_down1} {vdd}
 + {t_down1+0.1n} 0 {t_release2+20n} 0 {t_release2+20.1n} {vdd} {t_down2} {vdd} {t_down2+0.1n} 0)
 Xclock_gate clock_gated clock_raw clock_enable vpins 0 sg13g2_and2_1
@@ -77,10 +82,11 @@ Xload29 q29_in Q29 vpins 0 sg13g2_inv_1
 Xload30 q30_in Q30 vpins 0 sg13g2_inv_1
 Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
-* At tt the whole macro stalls ('timestep too small') where the eight cores fire at once with
-* gear integration or a current tolerance of 1 pA; the trapezoidal rule with 100 pA runs through.
-* The other corners still stall with these settings. KLU runs about 1.5 times faster than Sparse.
-.options method=trap reltol=1e-4 abstol=1e-10 klu
+* Gear integration: with the trapezoidal rule the read stopped ('timestep too small') where the
+* eight comparators fire together, at every corner (design notes, whole-macro read bench). A current
+* tolerance of 100 pA against the milliamperes of a firing; KLU runs about 1.5 times faster than
+* Sparse here.
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(IREF)
 + I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
 + I(v.xtop.vprobe_column) I(v.xtop.vprobe_core) I(v.xtop.vprobe_driver)
@@ -93,8 +99,9 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
 .control
 * FIRST READ, THEN THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
+* Steps of at most 50 ns: the clock's edges set the steps while it runs.
 stop when time = $&t_swap
-tran 20p $&t_end 0 2n
+tran 20p $&t_end 0 50n
 let row = 0
 while row < 4
   let col = 0
@@ -112,6 +119,19 @@ while row < 4
   let row = row + 1
 end
 resume
+
+* COMPLETENESS
+* A transient that stops ('timestep too small') leaves a short time vector, and a measurement that
+* finds no crossing keeps the -1 set before it. Figures are printed only from a run that reached
+* t_end with every crossing found; otherwise the deck prints where it stopped and no figure, so
+* that each row fails as unmeasured.
+let t_last = time[length(time)-1]
+let complete = t_last ge (t_end - 1n)
+let t_wake1 = -1
+let t_ready1 = -1
+let t_wake2 = -1
+let t_ready2 = -1
+let t_off = -1
 
 * WORDS READ
 compose pattern values 1 0 1 0 0 1 0 1 0 0 1 1 1 1 0 0 1 0 0 1 0 0 1 1 0 0 0 0 0 0 0 0
@@ -187,43 +207,88 @@ let energy_comparator_pj = 1e12 * e_core
 let energy_logic_pj = 1e12 * (e_logic + e_driver)
 
 * POWER-DOWN CURRENT, WORD HELD, CLK STOPPED
+* Two windows of 1 us at the end of the run: the current counts as settled when they agree within
+* 5%. It is split into the sequencer's always-on shell (the core is unpowered in power-down), the
+* shadow register, and the header with the gated domain behind it.
 let t_leak = t_end - 2u
+let t_mid = t_end - 1u
 let i_total = -i(Vsupply)
 let i_logic = i(v.xtop.vprobe_logic)
 let i_shadow = i(v.xtop.vprobe_shadow)
 let i_gated = i(v.xtop.vprobe_header)
-meas tran pd_total avg i_total from=$&t_leak to=$&t_end
-meas tran pd_logic avg i_logic from=$&t_leak to=$&t_end
-meas tran pd_shadow avg i_shadow from=$&t_leak to=$&t_end
-meas tran pd_gated avg i_gated from=$&t_leak to=$&t_end
-meas tran vddg_pd avg v(xtop.VDDG) from=$&t_leak to=$&t_end
+meas tran pd_early avg i_total from=$&t_leak to=$&t_mid
+meas tran pd_total avg i_total from=$&t_mid to=$&t_end
+meas tran pd_logic avg i_logic from=$&t_mid to=$&t_end
+meas tran pd_shadow avg i_shadow from=$&t_mid to=$&t_end
+meas tran pd_gated avg i_gated from=$&t_mid to=$&t_end
+meas tran vddg_pd avg v(xtop.VDDG) from=$&t_mid to=$&t_end
 let ipd_na = 1e9 * pd_total
+let ipd_early_na = 1e9 * pd_early
 let ipd_logic_na = 1e9 * pd_logic
 let ipd_shadow_na = 1e9 * pd_shadow
 let ipd_gated_na = 1e9 * pd_gated
 let vddg_pd_mv = 1e3 * vddg_pd
+let ipd_step_pct = 100 * abs(pd_total - pd_early) / abs(pd_total)
+let settled = ipd_step_pct le 5
 
-echo "bit_errors = $&errors"
-echo "stale_ready = $&stale_ready"
-echo "row0_first = $&row0_first"
-echo "row1_first = $&row1_first"
-echo "row2_first = $&row2_first"
-echo "row3_first = $&row3_first"
-echo "row0_second = $&row0_second"
-echo "row1_second = $&row1_second"
-echo "row2_second = $&row2_second"
-echo "row3_second = $&row3_second"
-echo "wake_us = $&wake_us"
-echo "energy_pj = $&energy_pj"
-echo "energy_read_pj = $&energy_read_pj"
-echo "energy_bias_pj = $&energy_bias_pj"
-echo "energy_gated_pj = $&energy_gated_pj"
-echo "energy_comparator_pj = $&energy_comparator_pj"
-echo "energy_logic_pj = $&energy_logic_pj"
-echo "ipd_na = $&ipd_na"
-echo "ipd_logic_na = $&ipd_logic_na"
-echo "ipd_shadow_na = $&ipd_shadow_na"
-echo "ipd_gated_na = $&ipd_gated_na"
-echo "vddg_pd_mv = $&vddg_pd_mv"
+* POWER-DOWN CURRENT DURING A LONG CLOCK STOP BETWEEN THE READS
+* Only where the reads are more than 2 us apart (a run with PD raised in mid-read and CLK stopped,
+* design review R1): the last microsecond before the second release.
+let stop_long = (t_release2 - t_down1) gt 2u
+if stop_long
+  let t_stop_from = t_release2 - 1u
+  meas tran pd_stop avg i_total from=$&t_stop_from to=$&t_release2
+  let ipd_stop_na = 1e9 * pd_stop
+end
+
+let found1 = (t_wake1 gt 0) and (t_ready1 gt 0) and (t_off gt 0)
+let found2 = (t_wake2 gt 0) and (t_ready2 gt 0)
+let t_last_ns = 1e9 * t_last
+echo "t_last_ns = $&t_last_ns"
+if complete
+  if found1
+    echo "row0_first = $&row0_first"
+    echo "row1_first = $&row1_first"
+    echo "row2_first = $&row2_first"
+    echo "row3_first = $&row3_first"
+    echo "stale_ready = $&stale_ready"
+    echo "energy_pj = $&energy_pj"
+    echo "energy_read_pj = $&energy_read_pj"
+    echo "energy_bias_pj = $&energy_bias_pj"
+    echo "energy_gated_pj = $&energy_gated_pj"
+    echo "energy_comparator_pj = $&energy_comparator_pj"
+    echo "energy_logic_pj = $&energy_logic_pj"
+  else
+    echo "first read incomplete: READY or the header's release was not found, no first-read figure"
+  end
+  if found2
+    echo "row0_second = $&row0_second"
+    echo "row1_second = $&row1_second"
+    echo "row2_second = $&row2_second"
+    echo "row3_second = $&row3_second"
+  else
+    echo "second read incomplete: READY was not found, no second-read figure"
+  end
+  if found1 and found2
+    echo "bit_errors = $&errors"
+    echo "wake_us = $&wake_us"
+  end
+  if stop_long
+    echo "ipd_stop_na = $&ipd_stop_na"
+  end
+  echo "ipd_early_na = $&ipd_early_na"
+  echo "ipd_step_pct = $&ipd_step_pct"
+  if settled
+    echo "ipd_na = $&ipd_na"
+    echo "ipd_logic_na = $&ipd_logic_na"
+    echo "ipd_shadow_na = $&ipd_shadow_na"
+    echo "ipd_gated_na = $&ipd_gated_na"
+    echo "vddg_pd_mv = $&vddg_pd_mv"
+  else
+    echo "power-down current not settled: the two windows differ by more than 5%, no ipd figure"
+  end
+else
+  echo "read incomplete: the transient stopped at t_last_ns, no figure printed"
+end
 .endc
 .end

@@ -100,3 +100,91 @@ Second review
        always means that a new read has completed.
      - ``read`` checks READY 10 ns after PD rises (``stale_ready``) between its two reads, whose
        words differ in every bit; a second wake-up in the ``logic`` bench.
+
+Review of the power-gated sequencer core
+----------------------------------------
+
+The first landing switched the sequencer's stdcell core off in power-down behind an hv switch, with
+an always-on shell of hv gates holding its outputs (the kit's lv flip-flops leak 21 to 26 nA each
+at ff_hot). This change was read against the specification, the plan, the netlists and the RTL,
+without simulation. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - A runt reset (0.2 to 0.4 ns on RST_N or PD) mid-read reset the count, but the delay cell
+       that reset iso_n swallowed it: iso_n stayed 1 at count 0, which is the TAIL count, so READY
+       rose about 60 ns later with rows unread.
+     - minor
+     - iso_n takes the count's own reset and the delay cell is gone; the shell already forces
+       every LD low before the core's reset falls.
+     - ``logic`` bench: a runt reset in every phase, READY = 1 only after four rows were read.
+   * - V2
+     - A logic bench driving the core's pd pin tests a path that the macro no longer has: PD acts
+       only through the hand-written shell.
+     - minor
+     - A behavioural SystemVerilog model of the shell around the core, driven by the ``logic``
+       bench.
+     - ``logic`` bench through the shell model; transistor runs of short PD pulses and of PD in
+       each phase at ss_cold and ff_hot.
+   * - V3
+     - A design note said that the core's reset releases on the slow path: for a PD pulse shorter
+       than the delay chain pd_late_n never falls, so the reset is exactly as short as PD, and near
+       the chain's length the core is reset twice. Both are harmless, as VDDL never dropped.
+     - minor
+     - The note is corrected (design notes, sequencer and shadow register).
+     - none needed
+
+Review of the first landing's runs
+----------------------------------
+
+The first landing's figures and runs were read against the specification and re-run on a clean
+clone. Each serious finding below has a test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The whole-macro read stopped with 'timestep too small' at ss_cold, ff_hot, sf_cold and
+       fs_hot, so no row of the read was measured there.
+     - serious
+     - Cause hunted by bisection and recorded in the design notes (whole-macro read bench).
+     - ``read`` at all five corners in ``signoff run``.
+   * - L2
+     - The tt pass depended on the pattern: a second fuse pattern stopped at the first clock edge.
+     - serious
+     - As L1.
+     - ``read`` at tt with a second pattern and fuses at both band edges, outside CI, recorded.
+   * - L3
+     - On a clean clone the tt read used its whole 20 minutes and did not finish (25.2 minutes of
+       one thread alone), so ``signoff run`` failed.
+     - serious
+     - The read's time per corner is measured and recorded; at most 12 minutes of one thread.
+     - Time of each corner's ``read`` recorded in the design notes.
+   * - L4
+     - A stopped transient still printed ``bit_errors = 0`` and ``ipd_na = 0``.
+     - serious
+     - The read prints figures only from a run that reached its end with every crossing found,
+       and the power-down current only when two windows agree within 5%.
+     - ``read`` with its end cut to 300 ns (``--at t_end=300n``): no figure printed, every row
+       unmeasured.
+   * - L5
+     - The read current was about 19.7 uA, 31% above the specification's 15 uA, as the sources sat
+       near 1 V of V_SD against the diode master's 0.6 V.
+     - serious
+     - The master's V_SD matched to the sources' (or a cascode).
+     - ``sense`` prints the least and greatest read current at the firing instant; rows
+       ``read_current_low`` and ``read_current_high`` at every corner.

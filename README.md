@@ -36,7 +36,7 @@ the four corners other than tt (see `signoff/pending` and the design notes).
 | comparator noise (0.5 mV, stretch) | 0.41 mV at tt, 0.49 mV worst (ff_hot), estimate from .noise | all five | noise |
 | READY low in power-down (project row) | 0 reads with READY high 10 ns after PD rises | tt | read tt |
 
-The sequencer synthesises to 46 standard cells with 15 flip-flops (settle count 7 cycles).
+The sequencer synthesises to 45 standard cells with 15 flip-flops (settle count 7 cycles).
 
 ## Pins
 

@@ -57,8 +57,28 @@ corner that showed them; scratch runs are called so.
 - **A delay chain with an even number of inversions.** The core's reset followed PD the wrong way
   and EN dropped in the middle of a read. The chain has three inversions.
 - **Short PD pulses set no read request.** The reset was asserted and released on the slow path, so
-  a pulse shorter than the delay never reset the core. The reset now asserts on the fast path and
-  releases on the slow one.
+  a pulse shorter than the delay never reset the core. The reset now asserts on the fast path
+  (`active`). Its release follows the slow path (`pd_late_n`) only for a PD pulse longer than the
+  delay chain: for a shorter pulse pd_late_n never falls, so the core's reset is exactly as short
+  as PD, and near the chain's length the core is reset twice. Both are harmless, as VDDL never
+  dropped and the read request is set either way (correction from the design review of the
+  power-gated core, V3).
+- **The sequencer's stdcell core does not stay on the always-on supply in power-down.** The
+  specification says that the sequencer stays on the always-on supply; in this macro only its hv
+  shell does. The lv stdcell core sits behind an hv switch that PD opens, because the kit's lv
+  flip-flops leak 21 to 26 nA each at ff_hot (sg13g2_dfrbpq_1 at ff, 85 C, 1.32 V: 20.9 nA holding
+  0, 25.8 nA holding 1, from a 200 ns transient with the states forced), so fifteen of them alone
+  would take over half of the power-down budget that the shadow register and header share. Every
+  core state is reset in power-down anyway; the shell holds the outputs, and a release always
+  starts a full read.
+- **A runt reset could raise READY with rows unread (design review V1).** iso_n had its own reset,
+  arst_n through a delay cell, so that in an abort every LD fell before the clamps closed. A 0.2 to
+  0.4 ns pulse on RST_N reset the count but was swallowed by the delay cell, leaving iso_n high at
+  count 0, which is the TAIL count: READY rose about 60 ns later with rows unread. iso_n now takes
+  the count's own reset; the delay cell is gone (45 cells, 15 flip-flops). The abort order needs no
+  delay: PD forces every LD low in the shell first, and RST_N clears the shadow register through
+  CLR. The `logic` bench with a runt reset in every phase, which is to show it, comes with the
+  rest of the logic and is listed in `signoff/pending`.
 - **17 flip-flops with GO on a falling-edge flop.** GO is a latch open while the gated clock is low
   and cleared when RD falls; the first synchroniser flop becomes the top bit of the settle counter
   once EN is up. The sequencer has 15 flip-flops with the settle count of 7 cycles.
