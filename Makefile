@@ -7,16 +7,26 @@ BENCH ?= read
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/edesense_logic.spice
+LAYOUT := build/layout/sense_core.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all logic read sim test pending clean
+.PHONY: all logic layout rules read sim test pending clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 logic: $(LOGIC)
 
 $(LOGIC): rtl/edesense_seq.sv $(wildcard logic/*)
 	bash logic/build.sh
+
+# LAYOUT
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sense_core.py
+	@mkdir -p $(dir $@)
+	klayout -zz -r layout/sense_core.py -rd out=$@
 
 # MAIN JOB
 read: logic

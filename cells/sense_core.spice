@@ -97,10 +97,10 @@ XMholdb_p1 holdb_s decide_p VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p
 XMholdb_p2 hold_bar hold holdb_s VDDG sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * POWER-UP STATE
-* Minimum MIM plates: hold_bar follows a rising VDDG while hold stays at VSS, so Q wakes at 0
-* with GO low.
-XCwake_bar hold_bar VDDG cap_cmim w=1.14u l=1.14u
-XCwake hold VSS cap_cmim w=1.14u l=1.14u
+* Least MIM plates: hold_bar follows a rising VDDG while hold stays at VSS, so Q wakes at 0
+* with GO low. 1.15 um, not the PCell's 1.14 um: the kit's deck refuses 1.2996 um2 (MIM.f, 1.3 um2).
+XCwake_bar hold_bar VDDG cap_cmim w=1.15u l=1.15u
+XCwake hold VSS cap_cmim w=1.15u l=1.15u
 
 * OUTPUT BUFFER
 * keeps the next stage's load off the hold latch
