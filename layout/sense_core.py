@@ -95,6 +95,7 @@ CAPS = [
 # Every terminal climbs on Metal2 to a Metal3 track of its channel: nsd below the nMOS row, gate
 # between the rows, psd above the pMOS row. Supply terminals run on Metal1 to their rail. A net
 # in more than one channel, or on a capacitor, is joined by vertical Metal4 links at the x given.
+# Grounded shields fence the input tracks from the preamplifier outputs and the latch clock.
 TRACKS = {
     "nsd": [
         ["go_bar", "en_mid", "rep_bar", "fire_bar", "out_m", "decide_p", "stack_m", "hold_bar"],
@@ -103,10 +104,13 @@ TRACKS = {
     "gate": [
         ["go_bar", "decide_p"],
         ["GO", "rep_bar", "fire_bar", "hold"],
-        ["tail_bar", "INP", "decide_m", "hold_bar"],
+        ["tail_bar", "decide_m", "hold_bar"],
         ["replica", "fire", "out_m"],
         ["VSS", "out_p"],
+        [("shield_low", 17.6, 23.4)],
+        ["INP"],
         ["INM"],
+        [("shield_high", 17.6, 23.4)],
     ],
     "psd": [
         ["go_bar", "rep_tail", "keep", "fire", "tail", "latch_tail", "hold_s", "holdb_s", "Q"],
@@ -120,6 +124,7 @@ LINKS = [
     ("go_bar", "go_n.right", ["nsd", "gate", "psd"]),
     ("tail_bar", "en_n1.left", ["nsd", "gate", "psd"]),
     ("VSS", 6.9, ["vss", "gate"]),
+    ("VSS", 18.0, ["vss", "gate:shield_low", "gate:shield_high"]),
     ("replica", "rep_reset.right", ["nsd", "gate", "psd"]),
     ("rep_bar", "trip_n.right", ["nsd", "gate", "psd"]),
     ("fire", "fire_n.right", ["nsd", "gate", "psd"]),
@@ -258,6 +263,7 @@ def build():
     vss_mid = RAIL // 2
     levels = {"vss": vss_mid}
     track_y = {}
+    fixed = {}
     nsd0 = RAIL + 600
     nmos_bottom = nsd0 + (len(TRACKS["nsd"]) - 1) * PITCH + 700
     gate0 = nmos_bottom + max(d["height"] for d in nmos) + 520 + 500
@@ -268,9 +274,12 @@ def build():
     for channel, first in (("nsd", nsd0), ("gate", gate0), ("psd", psd0)):
         for index, nets in enumerate(TRACKS[channel]):
             for net in nets:
-                if (channel, net) in track_y:
-                    fail(f"{net} has two tracks in {channel}")
-                track_y[(channel, net)] = first + index * PITCH
+                name, *reach = (net,) if isinstance(net, str) else net
+                if (channel, name) in track_y:
+                    fail(f"{name} has two tracks in {channel}")
+                track_y[(channel, name)] = first + index * PITCH
+                if reach:
+                    fixed[(channel, name)] = [nm(x) for x in reach]
 
     for device in nmos:
         device["bottom"] = nmos_bottom
@@ -360,15 +369,16 @@ def build():
     check_caps(plates)
 
     # TRACKS
-    extents = {}
+    extents = {key: list(reach) for key, reach in fixed.items()}
     for pin in pins:
         extents.setdefault((pin["channel"], pin["net"]), []).append(pin["x"])
     for net, x, stops in links:
         for stop in stops:
-            if stop in ("nsd", "gate", "psd"):
-                if (stop, net) not in track_y:
+            channel, _, name = stop.partition(":")
+            if channel in ("nsd", "gate", "psd"):
+                if (channel, name or net) not in track_y:
                     fail(f"link of {net} stops at {stop}, where it has no track")
-                extents.setdefault((stop, net), []).append(x)
+                extents.setdefault((channel, name or net), []).append(x)
     segments = {}
     for key, xs in extents.items():
         low, high = segment_extent(xs)
@@ -385,8 +395,9 @@ def build():
     for net, x, stops in links:
         ys = []
         for stop in stops:
-            if stop in ("nsd", "gate", "psd"):
-                y = track_y[(stop, net)]
+            channel, _, name = stop.partition(":")
+            if channel in ("nsd", "gate", "psd"):
+                y = track_y[(channel, name or net)]
                 drawing.square("Via3", x, y, 95)
             else:
                 y = stops_y[stop]
