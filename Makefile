@@ -28,6 +28,11 @@ $(LAYOUT): layout/sense_core.py
 	@mkdir -p $(dir $@)
 	klayout -zz -r layout/sense_core.py -rd out=$@
 
+# two kit rules measured by our own script on the drawn core (LU.b, wide-metal space)
+rules: $(LAYOUT)
+	python3 -m unittest layout/test_rules.py
+	python3 layout/rules.py $(LAYOUT)
+
 # MAIN JOB
 read: logic
 	signoff sim signoff/edesense.toml read --corner tt
