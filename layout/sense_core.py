@@ -436,6 +436,13 @@ def build():
         low, high, y = segments[(channel, port)]
         drawing.label("Metal3", port, (low + high) // 2, y, 100)
 
+    # PROBED NETS
+    # named in the top cell, so that benches reach them in a layout that no longer matches
+    for net, channel in (("fire", "nsd"), ("replica", "nsd"), ("out_p", "nsd"), ("out_m", "nsd")):
+        low, high, y = segments[(channel, net)]
+        drawing.top.shapes(drawing.layout.layer(*PIN_LAYERS["Metal3"][1])).insert(
+            db.Text(net, db.Trans((low + high) // 2, y)))
+
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     drawing.layout.write(OUT)
     return drawing, devices, pins, segments, spans
