@@ -1,9 +1,10 @@
-# Run as: klayout -zz -r layout/sense_core.py -rd out=build/layout/sense_core.gds
+# Run as: klayout -zz -r layout/sense_core.py -rd out=build/layout/sense_core.gds [-rd png=PLOT.png]
 import os
 import sys
 import klayout.db as db
 
 OUT = globals().get("out", "build/layout/sense_core.gds")
+PNG = globals().get("png")
 
 # LAYERS
 LAYERS = {
@@ -253,6 +254,8 @@ def segment_extent(xs):
 
 
 def build():
+    if db.Library.library_by_name("SG13_dev") is None:
+        fail("the kit's PCell library SG13_dev is not loaded: KLAYOUT_PATH must name the kit's klayout folder")
     drawing = Drawing()
     pmos = place_row(drawing, "pmos", PMOS_ROW, 1000)
     nmos = place_row(drawing, "nmos", NMOS_ROW, 1000)
@@ -445,7 +448,19 @@ def build():
 
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     drawing.layout.write(OUT)
+    if PNG:
+        plot(OUT, PNG)
     return drawing, devices, pins, segments, spans
+
+
+def plot(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1600, 600)
 
 
 # CHECKS
