@@ -24,7 +24,7 @@ PMOS_ROW = [
     ("en_p1", 0.5, 0.13, "VDDG", "GO", "tail_bar"),
     ("en_p2", 0.5, 0.13, "tail_bar", "rep_bar", "VDDG"),
     ("rep_tail", 0.15, 1.2, "VDDG", "tail_bar", "rep_tail"),
-    ("rep_in", 0.75, 0.3, "rep_tail", "VSS", "replica"),
+    ("rep_in", 0.75, 0.3, "rep_tail", "VSS", "replica", 6.97),
     ("keep", 0.3, 0.13, "replica", "rep_bar", "keep"),
     ("keep_go", 0.3, 0.13, "keep", "go_bar", "VDDG"),
     ("trip_p", 0.15, 0.13, "VDDG", "replica", "rep_bar"),
