@@ -88,3 +88,72 @@ corner that showed them; scratch runs are called so.
 - **The sense slice starts from an operating point that only the transient fallback finds.**
   signoff notes it: the gated domain floats behind the open header at time zero. The figures are
   taken well after release, and the slice is driven from EN = 0 as the design review asks.
+
+## Drawn sense core
+
+We draw `sense_core` with `layout/sense_core.py`, a klayout.db script that places the kit's PCells;
+`make layout` writes `build/layout/sense_core.gds`, and the plot `doc/sense_core_layout.png` comes
+from the same script (`-rd png=...`). Every transistor is one finger. The nMOS row stands on the
+VSS rail and its substrate tie, the pMOS row hangs from the VDDG rail and its well tie, and each
+terminal climbs on Metal2 to a Metal3 track in one of three channels: below the nMOS row, between
+the rows for the gates, and above the pMOS row. Nets that appear in more than one channel, and the
+MIM plates, are joined by vertical Metal4 links. Tracks and links are assigned by hand in tables
+at the top of the script, which checks them for collisions before it writes the GDS. The core is
+42.8 x 14.7 um.
+
+- The input pair is split into two 1.5 um fingers a side, placed A B B A between two dummies of
+  the same size with the right half mirrored, so both sides share one centroid. The latch inputs
+  are drawn the same way with 1 um fingers. The cross-coupled loads sit side by side between two
+  nMOS dummies. Every dummy has all its terminals on its own supply, and LVS drops it.
+- INP and INM run on their own tracks between two grounded Metal3 shields.
+- The probed nets (fire, replica, out_p, out_m) carry labels in the top cell, so benches still
+  reach them in a layout that no longer matches its schematic.
+
+Results of the drawn core, from `signoff run signoff/sense_core.toml` unless named otherwise:
+
+| check or row | result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 50 devices and 6 ports match |
+| capacitance extraction | 78.1 fF of wiring |
+| core_energy (300 fJ, tt) | 222.67 fJ |
+| core_firing (project row, at least 1.5 ns) | 2.80 ns tt, 4.01 ns ss_cold, 2.17 ns ff_hot |
+| comparator_offset (6 mV sigma), `signoff sim -j 1 signoff/edesense.toml offset --corner tt` | 3.92 mV, 50 samples |
+| comparator_energy (300 fJ), `signoff sim signoff/edesense.toml comp --corner tt` | 222.91 fJ |
+| LU.b, own measure (`make rules`) | worst N+ point 2.33 um from a substrate tie (20 um) |
+| wide-metal space, own measure (`make rules`) | 2.80 um between the Metal5 plates (0.24 um); no neighbour within 5.2 um of the Metal1 rails; no wide line elsewhere |
+
+- **The 1.14 um wake-up capacitors failed the kit's MIM.f.** The PCell's least plate of
+  1.14 x 1.14 um has 1.2996 um2, under the deck's floor of 1.3 um2. Both wake-up MIMs are 1.15 um
+  in the schematic and in the layout.
+- **TopMetal1 over the small MIMs was narrower than TM1.a allows.** The PCell insets the top plate
+  0.24 um inside the MIM, which leaves 1.12 um on the 1.6 um replica capacitor and 0.67 um on the
+  1.15 um ones, against 1.64 um. The script draws a 1.64 um TopMetal1 square over each plate (the
+  deck accepts the overhang) and takes the top plate out through TopVia1 to a Metal5 island.
+- **Facing gates and small via pads.** An nMOS and a pMOS gate of one net that face each other
+  across the gate channel merged their Via2 cuts into one 0.25 um cut (V2.a), so they share one
+  cut now. The first Via1 pads on narrow devices held 0.061 um2 of Metal1 (M1.d asks for 0.09) and
+  left a 45 nm Metal2 end cap (M2.c1 asks for 50 nm). The pads are 0.21 x 0.45 um with 50 nm caps.
+- **The cross-coupled loads' gate stubs met the input pair's.** Centred under the pair, the loads'
+  gates fell within 0.03 to 0.18 um of two input gates, and Metal2 stubs running to neighbouring
+  tracks collided (the script's own check). The loads now sit between the input gates, 0.69 um
+  from the nearest on both sides.
+- **The latch clock coupled into INP.** In the first layout INP's track lay between the tracks of
+  fire_bar and out_m, with 0.97 fF to fire_bar and 0.92 fF to out_m in the extraction, and INM had
+  0.37 fF to out_p. Grounded shields on both sides of the input tracks cut these to 0.03 fF and
+  under 0.08 fF.
+- **Extraction slows the replica more than the preamplifier.** The replica node carries 5.0 fF of
+  wiring beside the 3.8 fF of its capacitor, the preamplifier outputs 10.9 and 9.2 fF beside
+  13.5 fF each. The latch fires 2.80 ns after GO at tt instead of 1.5 ns on the schematic, and a
+  decision costs 223 fJ instead of 121 fJ (279 fJ at ff_hot, `signoff sim signoff/sense_core.toml
+  comp --corner ss_cold,ff_hot`). The longer integration leaves the offset at 3.92 mV against
+  3.64 mV on the schematic. If the energy needs margin, the first step is a shorter replica net:
+  its capacitor beside rep_in and the trip inverter next to both.
+- **The project row core_firing.** A replica that fires early still decides large inputs, so no
+  locked row of the core sees it. The row holds the firing delay of the extracted core above
+  1.5 ns, the schematic's firing point, which on the extracted outputs is a floor with margin
+  rather than a target.
+- **Our own wide-metal measure missed wide neighbours at first.** KLayout's separation check
+  between a layer and its own wide part is shielded by default, and each wide plate's own outline
+  shielded it, so two Metal5 plates 2.8 um apart showed nothing. `layout/rules.py` runs the check
+  unshielded (the least space is the same either way), and a test covers two wide lines.
