@@ -1,10 +1,9 @@
-# Run as: klayout -zz -r layout/sense_core.py -rd out=build/layout/sense_core.gds [-rd png=PLOT.png]
 import os
 import sys
 import klayout.db as db
 
-OUT = globals().get("out", "build/layout/sense_core.gds")
-PNG = globals().get("png")
+OUT = globals().get("out", "build/layout/sense_core.gds")  # klayout -zz -r ... -rd out=FILE.gds
+PNG = globals().get("png")  # -rd png=FILE.png also plots it
 
 # LAYERS
 LAYERS = {
@@ -145,7 +144,7 @@ LINKS = [
 GAP = 400          # active to active between devices
 PITCH = 420        # Metal3 track pitch
 RAIL = 1000        # supply rail width
-WIDE = 820         # half of TopMetal1's least width, rounded up
+WIDE = 820         # half of TopMetal1's least width
 
 
 def fail(message):
@@ -194,7 +193,9 @@ def place_row(drawing, kind, row, x_start):
     x = x_start
     for name, width, length, left, gate, right, *at in row:
         if at:
-            x = max(x, nm(at[0]))
+            if nm(at[0]) < x:
+                fail(f"{name} at {at[0]} um overlaps its left neighbour")
+            x = nm(at[0])
         cell, activ, poly, strips = measure(drawing, kind, width, length)
         dx = x - activ.left
         devices.append({
@@ -202,9 +203,7 @@ def place_row(drawing, kind, row, x_start):
             "height": activ.height(), "x0": x, "x1": x + activ.width(),
             "left": ((strips[0][0] + strips[0][1]) // 2 + dx, left),
             "right": ((strips[-1][0] + strips[-1][1]) // 2 + dx, right),
-            "strip": (strips[0][2] - activ.bottom, strips[0][3] - activ.bottom),
             "gate": ((poly.left + poly.right) // 2 + dx, poly.left + dx, poly.right + dx, gate),
-            "poly": (poly.bottom - activ.bottom, poly.top - activ.bottom),
             "dummy": left == gate == right,
         })
         x += activ.width() + GAP
@@ -241,8 +240,10 @@ def resolve(devices, where):
     if isinstance(where, (int, float)):
         return nm(where)
     name, side = where.split(".")
-    device = next(d for d in devices if d["name"] == name)
-    return device[side][0]
+    for device in devices:
+        if device["name"] == name:
+            return device[side][0]
+    fail(f"a link names {name}, which is not drawn")
 
 
 def segment_extent(xs):
@@ -450,7 +451,6 @@ def build():
     drawing.layout.write(OUT)
     if PNG:
         plot(OUT, PNG)
-    return drawing, devices, pins, segments, spans
 
 
 def plot(gds, png):
