@@ -24,9 +24,9 @@ PMOS_ROW = [
     ("en_p2", 0.5, 0.13, "tail_bar", "rep_bar", "VDDG"),
     ("rep_tail", 0.15, 1.2, "VDDG", "tail_bar", "rep_tail"),
     ("rep_in", 0.75, 0.3, "rep_tail", "VSS", "replica", 6.97),
+    ("trip_p", 0.15, 0.13, "VDDG", "replica", "rep_bar"),
     ("keep", 0.3, 0.13, "replica", "rep_bar", "keep"),
     ("keep_go", 0.3, 0.13, "keep", "go_bar", "VDDG"),
-    ("trip_p", 0.15, 0.13, "VDDG", "replica", "rep_bar"),
     ("fire_p", 0.6, 0.13, "VDDG", "rep_bar", "fire"),
     ("fireb_p", 1.0, 0.13, "VDDG", "fire", "fire_bar"),
     ("tail", 0.5, 1.0, "VDDG", "tail_bar", "tail"),
@@ -58,8 +58,8 @@ NMOS_ROW = [
     ("en_n1", 0.5, 0.13, "tail_bar", "GO", "en_mid"),
     ("en_n2", 0.5, 0.13, "en_mid", "rep_bar", "VSS"),
     ("rep_reset", 0.3, 0.13, "VSS", "go_bar", "replica", 6.97),
-    ("trip_n", 0.5, 0.13, "VSS", "replica", "rep_bar", 10.77),
-    ("fire_n", 0.3, 0.13, "VSS", "rep_bar", "fire"),
+    ("trip_n", 0.5, 0.13, "VSS", "replica", "rep_bar", 8.38),
+    ("fire_n", 0.3, 0.13, "VSS", "rep_bar", "fire", 11.98),
     ("fireb_n", 0.5, 0.13, "VSS", "fire", "fire_bar"),
     ("reset_p", 0.3, 0.13, "VSS", "go_bar", "out_p", 15.15),
     # cross-coupled loads, mirrored between dummies, gates clear of the input pair's
@@ -84,7 +84,7 @@ NMOS_ROW = [
 # CAPACITORS
 # name, side um, top plate net, bottom plate net, x of the MIM's left edge um
 CAPS = [
-    ("rep", 1.6, "replica", "VSS", 4.0),
+    ("rep", 1.6, "replica", "VSS", 6.83),
     ("int_p", 3.0, "out_p", "VSS", 15.4),
     ("int_m", 3.0, "out_m", "VSS", 22.4),
     ("wake", 1.15, "hold", "VSS", 34.0),
@@ -113,8 +113,8 @@ TRACKS = {
         [("shield_high", 17.6, 23.4)],
     ],
     "psd": [
-        ["go_bar", "rep_tail", "keep", "fire", "tail", "latch_tail", "hold_s", "holdb_s", "Q"],
-        ["tail_bar", "replica", "rep_bar", "fire_bar", "out_p", "stack_p", "hold"],
+        ["go_bar", "rep_tail", "rep_bar", "keep", "fire", "tail", "latch_tail", "hold_s", "holdb_s", "Q"],
+        ["tail_bar", "replica", "fire_bar", "out_p", "stack_p", "hold"],
         ["out_m", "stack_m"],
         ["decide_p", "hold_bar"],
         ["decide_m"],
@@ -123,7 +123,7 @@ TRACKS = {
 LINKS = [
     ("go_bar", "go_n.right", ["nsd", "gate", "psd"]),
     ("tail_bar", "en_n1.left", ["nsd", "gate", "psd"]),
-    ("VSS", 6.9, ["vss", "gate"]),
+    ("VSS", 5.9, ["vss", "gate"]),
     ("VSS", 18.0, ["vss", "gate:shield_low", "gate:shield_high"]),
     ("replica", "rep_reset.right", ["nsd", "gate", "psd"]),
     ("rep_bar", "trip_n.right", ["nsd", "gate", "psd"]),
