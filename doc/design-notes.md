@@ -115,11 +115,13 @@ Results of the drawn core, from `signoff run signoff/sense_core.toml` unless nam
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 50 devices and 6 ports match |
-| capacitance extraction | 78.1 fF of wiring |
-| core_energy (300 fJ, tt) | 222.67 fJ |
-| core_firing (project row, at least 1.5 ns) | 2.80 ns tt, 4.01 ns ss_cold, 2.17 ns ff_hot |
-| comparator_offset (6 mV sigma), `signoff sim -j 1 signoff/edesense.toml offset --corner tt` | 3.92 mV, 50 samples |
-| comparator_energy (300 fJ), `signoff sim signoff/edesense.toml comp --corner tt` | 222.91 fJ |
+| capacitance extraction | 77.3 fF of wiring |
+| core_energy (300 fJ, tt) | 216.3 fJ (178.7 fJ ss_cold, 272.2 fJ ff_hot) |
+| core_firing (project row, at least 1.5 ns) | 2.55 ns tt, 3.68 ns ss_cold, 1.96 ns ff_hot |
+| comparator_offset (6 mV sigma), `signoff sim -j 1 signoff/edesense.toml offset --corner tt` | OFFSET mV, 50 samples |
+| comparator_energy (300 fJ), `signoff sim -j 1 signoff/edesense.toml comp --corner tt` | COMPENERGY fJ |
+| fault dummy_device | caught by LVS (24 pMOS in the layout, 23 in the schematic) |
+| fault clock_phase | caught by core_firing (0.48 ns at ff_hot, 1.19 ns at ss_cold) |
 | LU.b, own measure (`make rules`) | worst N+ point 2.33 um from a substrate tie (20 um) |
 | wide-metal space, own measure (`make rules`) | 2.80 um between the Metal5 plates (0.24 um); no neighbour within 5.2 um of the Metal1 rails; no wide line elsewhere |
 
@@ -142,13 +144,14 @@ Results of the drawn core, from `signoff run signoff/sense_core.toml` unless nam
   fire_bar and out_m, with 0.97 fF to fire_bar and 0.92 fF to out_m in the extraction, and INM had
   0.37 fF to out_p. Grounded shields on both sides of the input tracks cut these to 0.03 fF and
   under 0.08 fF.
-- **Extraction slows the replica more than the preamplifier.** The replica node carries 5.0 fF of
-  wiring beside the 3.8 fF of its capacitor, the preamplifier outputs 10.9 and 9.2 fF beside
-  13.5 fF each. The latch fires 2.80 ns after GO at tt instead of 1.5 ns on the schematic, and a
-  decision costs 223 fJ instead of 121 fJ (279 fJ at ff_hot, `signoff sim signoff/sense_core.toml
-  comp --corner ss_cold,ff_hot`). The longer integration leaves the offset at 3.92 mV against
-  3.64 mV on the schematic. If the energy needs margin, the first step is a shorter replica net:
-  its capacitor beside rep_in and the trip inverter next to both.
+- **Extraction slows the replica more than the preamplifier.** In the first layout the replica
+  node carried 5.0 fF of wiring beside the 3.8 fF of its capacitor, and the preamplifier outputs
+  10.9 and 9.2 fF beside 13.5 fF each. The latch fired 2.80 ns after GO at tt instead of 1.5 ns on
+  the schematic, and a decision cost 223 fJ instead of 121 fJ (279 fJ at ff_hot). The trip
+  inverter now sits beside the replica devices with the replica capacitor above them, which
+  brings the replica's wiring to 4.3 fF, the firing to 2.55 ns and the energy to 216 fJ. Most of
+  what is left is the Metal4 link that joins the replica's three channels, 0.44 fF to the
+  neighbouring tail_bar track and 1.1 fF to rep_bar.
 - **The project row core_firing.** A replica that fires early still decides large inputs, so no
   locked row of the core sees it. The row holds the firing delay of the extracted core above
   1.5 ns, the schematic's firing point, which on the extracted outputs is a floor with margin
