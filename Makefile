@@ -28,7 +28,8 @@ $(LAYOUT): layout/sense_core.py
 	@mkdir -p $(dir $@)
 	klayout -zz -r layout/sense_core.py -rd out=$@
 
-# two kit rules measured by our own script on the drawn core (LU.b, wide-metal space)
+# RULES
+# LU.b and the wide-metal space, measured on the drawn core by our own script
 rules: $(LAYOUT)
 	python3 -m unittest layout/test_rules.py
 	python3 layout/rules.py $(LAYOUT)

@@ -97,8 +97,8 @@ XMholdb_p1 holdb_s decide_p VDDG VDDG sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p
 XMholdb_p2 hold_bar hold holdb_s VDDG sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * POWER-UP STATE
-* Least MIM plates: hold_bar follows a rising VDDG while hold stays at VSS, so Q wakes at 0
-* with GO low. 1.15 um, not the PCell's 1.14 um: the kit's deck refuses 1.2996 um2 (MIM.f, 1.3 um2).
+* Minimum MIM plates: hold_bar follows a rising VDDG while hold stays at VSS, so Q wakes at 0
+* with GO low. 1.15 um because the kit's deck refuses the PCell's 1.14 um (MIM.f asks for 1.3 um2).
 XCwake_bar hold_bar VDDG cap_cmim w=1.15u l=1.15u
 XCwake hold VSS cap_cmim w=1.15u l=1.15u
 
