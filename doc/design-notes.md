@@ -92,14 +92,14 @@ corner that showed them; scratch runs are called so.
 ## Drawn sense core
 
 We draw `sense_core` with `layout/sense_core.py`, a klayout.db script that places the kit's PCells.
-`make layout` writes `build/layout/sense_core.gds`. The plot below comes from the same script, run
-as `klayout -zz -r layout/sense_core.py -rd out=/tmp/sense_core.gds -rd png=doc/sense_core_layout.png`. Every transistor is one finger. The nMOS row stands on the
-VSS rail and its substrate tie, the pMOS row hangs from the VDDG rail and its well tie, and each
-terminal climbs on Metal2 to a Metal3 track in one of three channels: below the nMOS row, between
-the rows for the gates, and above the pMOS row. Nets that appear in more than one channel, and the
-MIM plates, are joined by vertical Metal4 links. Tracks and links are assigned by hand in tables
-at the top of the script, which checks them for collisions before it writes the GDS. The core is
-42.8 x 14.7 um.
+`make layout` writes `build/layout/sense_core.gds`. Every transistor is one finger. The nMOS row
+stands on the VSS rail and its substrate tie, the pMOS row hangs from the VDDG rail and its well
+tie, and each terminal climbs on Metal2 to a Metal3 track in one of three channels: below the nMOS
+row, between the rows for the gates, and above the pMOS row. Nets that appear in more than one
+channel, and the MIM plates, are joined by vertical Metal4 links. Tracks and links are assigned by
+hand in tables at the top of the script, which checks them for collisions before it writes the
+GDS. The core is 42.8 x 14.7 um. The plot below comes from the same script, run as
+`klayout -zz -r layout/sense_core.py -rd out=/tmp/sense_core.gds -rd png=doc/sense_core_layout.png`.
 
 ![Drawn sense core](sense_core_layout.png)
 
