@@ -121,7 +121,7 @@ Results of the drawn core, from `signoff run signoff/sense_core.toml` unless nam
 | core_energy (300 fJ, tt) | 216.3 fJ (178.7 fJ ss_cold, 272.2 fJ ff_hot) |
 | core_firing (project row, at least 1.5 ns) | 2.55 ns tt, 3.68 ns ss_cold, 1.96 ns ff_hot |
 | comparator_offset (6 mV sigma), `signoff sim -j 1 signoff/edesense.toml offset --corner tt` | OFFSET mV, 50 samples |
-| comparator_energy (300 fJ), `signoff sim -j 1 signoff/edesense.toml comp --corner tt` | COMPENERGY fJ |
+| comparator_energy (300 fJ), `signoff sim -j 1 signoff/edesense.toml comp --corner tt` | 216.56 fJ |
 | fault dummy_device | caught by LVS (24 pMOS in the layout, 23 in the schematic) |
 | fault clock_phase | caught by core_firing (0.48 ns at ff_hot, 1.19 ns at ss_cold) |
 | LU.b, own measure (`make rules`) | worst N+ point 2.33 um from a substrate tie (20 um) |
