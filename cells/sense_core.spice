@@ -98,9 +98,9 @@ XMholdb_p2 hold_bar hold holdb_s VDDG sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p
 
 * POWER-UP STATE
 * Minimum MIM plates: hold_bar follows a rising VDDG while hold stays at VSS, so Q wakes at 0
-* with GO low.
-XCwake_bar hold_bar VDDG cap_cmim w=1.14u l=1.14u
-XCwake hold VSS cap_cmim w=1.14u l=1.14u
+* with GO low. 1.15 um because the kit's deck refuses the PCell's 1.14 um (MIM.f asks for 1.3 um2).
+XCwake_bar hold_bar VDDG cap_cmim w=1.15u l=1.15u
+XCwake hold VSS cap_cmim w=1.15u l=1.15u
 
 * OUTPUT BUFFER
 * keeps the next stage's load off the hold latch
