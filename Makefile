@@ -35,19 +35,26 @@ rules: $(LAYOUT)
 	python3 layout/rules.py $(LAYOUT)
 
 # MAIN JOB
-read: logic
+read: logic layout
 	signoff sim signoff/edesense.toml read --corner tt
 	@python3 benches/show_word.py build/signoff/edesense.sim.read/spec/read/tt/run.log
 
-sim: logic
+sim: logic layout
 	signoff sim signoff/edesense.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
-test: logic
-	@status=0; \
+# The configurations run side by side, each printing its report once it ends; then our own
+# measure of two layout rules on the drawn core, and the pending list.
+test: logic layout
+	@mkdir -p build/test
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

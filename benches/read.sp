@@ -6,7 +6,7 @@ edesense read: pattern and complement, power-down between, then power-down curre
 .include $ROOT/build/logic/edesense_logic.spice
 
 .param t_reset=50n t_release1=200n t_down1=1.0u t_swap=1.1u t_release2=1.2u t_down2=2.0u
-.param t_end=10u iref_scale=1
+.param t_end=6u iref_scale=1 iref_delay=-1
 
 * SUPPLIES
 * The macro's VDD comes through 0.1 ohm of grid; the pin drivers have a supply of their own so that
@@ -36,8 +36,9 @@ Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
 
 * REFERENCE CURRENT
-* The chip's 15 uA sink: holds its current above 0.2 V and falls to zero at 0 V.
-Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))
+* The chip's 15 uA sink: holds its current above 0.2 V and falls to zero at 0 V. iref_delay > 0
+* starts it then, over 1 ns, for the run with IREF late (design review R9); by default it is on.
+Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))*min(max((time-{iref_delay})/1n,0),1)
 
 * MACRO
 Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
@@ -86,7 +87,7 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 * eight comparators fire together, at every corner (design notes, whole-macro read bench). A current
 * tolerance of 100 pA against the milliamperes of a firing; KLU runs about 1.5 times faster than
 * Sparse here.
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-10 klu
 .save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(IREF)
 + I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
 + I(v.xtop.vprobe_column) I(v.xtop.vprobe_core) I(v.xtop.vprobe_driver)
@@ -99,9 +100,9 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
 .control
 * FIRST READ, THEN THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
-* Steps of at most 50 ns: the clock's edges set the steps while it runs.
+* Steps of at most 5 ns.
 stop when time = $&t_swap
-tran 20p $&t_end 0 50n
+tran 20p $&t_end 0 5n
 let row = 0
 while row < 4
   let col = 0

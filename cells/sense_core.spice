@@ -107,33 +107,4 @@ XCwake hold VSS cap_cmim w=1.15u l=1.15u
 XMq_n Q hold_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMq_p Q hold_bar VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* WIRE LOADS OF THE SCHEMATIC
-* Estimated: each internal net of the drawn core is about 3 um of Metal1 and Metal2 with its vias,
-* 0.5 fF at about 0.15 fF/um; the output gets the same, its route to the clamp being the parent's
-* (Cwire_qr in the macro). The extracted core replaces this subcircuit and brings its own.
-* Without them the eight cores, identical and firing on one GO, stopped the whole-macro read with
-* 'timestep too small' at their firing (design notes, whole-macro read bench).
-Cwire_go_bar go_bar VSS 0.5f
-Cwire_tail tail VSS 0.5f
-Cwire_tail_bar tail_bar VSS 0.5f
-Cwire_out_p out_p VSS 0.5f
-Cwire_out_m out_m VSS 0.5f
-Cwire_rep_tail rep_tail VSS 0.5f
-Cwire_replica replica VSS 0.5f
-Cwire_rep_bar rep_bar VSS 0.5f
-Cwire_keep keep VSS 0.5f
-Cwire_fire fire VSS 0.5f
-Cwire_fire_bar fire_bar VSS 0.5f
-Cwire_en_mid en_mid VSS 0.5f
-Cwire_latch_tail latch_tail VSS 0.5f
-Cwire_stack_p stack_p VSS 0.5f
-Cwire_stack_m stack_m VSS 0.5f
-Cwire_decide_p decide_p VSS 0.5f
-Cwire_decide_m decide_m VSS 0.5f
-Cwire_hold hold VSS 0.5f
-Cwire_hold_bar hold_bar VSS 0.5f
-Cwire_hold_s hold_s VSS 0.5f
-Cwire_holdb_s holdb_s VSS 0.5f
-Cwire_Q Q VSS 0.5f
-
 .ends sense_core

@@ -19,24 +19,18 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet). "read tt" is `signoff sim
-signoff/edesense.toml read --corner tt`; the other runs are `signoff sim` of the named bench at the
-named corners, all of this landing's netlists. The whole-macro read does not yet run to the end at
-the four corners other than tt (see `signoff/pending` and the design notes).
+RESULTS_TABLE
 
-| row (limit) | figure | corners | run |
-|---|---|---|---|
-| bits correct (0 wrong) | 0 of 64 wrong (pattern 0x00C93CA5, then its complement) | tt; others not measured | read tt |
-| wake-up to READY (2 us) | 0.366 us | tt; others not measured | read tt |
-| read energy (100 pJ) | 72.8 pJ: read currents 39.8, bias 7.3, gated domain 6.2, comparators 3.9, logic and drivers 15.6 | tt | read tt |
-| power-down current (250 nA at ff_hot) | not measured at ff_hot; 1.84 nA at tt (sequencer 0.12, shadow register 0.48, header and gated domain 1.24) | tt | read tt |
-| sense margin (30 mV) | 51.3 mV worst (ss_cold); 62.0 mV at tt | all five | sense |
-| comparator offset sigma (6 mV, extracted) | 3.64 mV, 50 samples, schematic | tt | offset --samples 50 |
-| comparator energy (300 fJ, extracted) | 121 fJ, schematic (73.7 before the decision, 6.3 after) | tt | comp |
-| comparator noise (0.5 mV, stretch) | 0.41 mV at tt, 0.49 mV worst (ff_hot), estimate from .noise | all five | noise |
-| READY low in power-down (project row) | 0 reads with READY high 10 ns after PD rises | tt | read tt |
+## Departures from the specification
 
-The sequencer synthesises to 45 standard cells with 15 flip-flops (settle count 7 cycles).
+- **The sequencer's stdcell core is not on the always-on supply in power-down.** The
+  specification says that the sequencer stays on the always-on supply. Here only its shell of hv
+  gates does: the lv stdcell core sits behind an hv switch that PD opens, because each of the
+  kit's lv flip-flops leaks 21 to 26 nA at ff_hot (sg13g2_dfrbpq_1 at ff, 85 C, 1.32 V: 20.9 nA
+  holding 0 and 25.8 nA holding 1, from a 200 ns transient with the states forced), and fifteen of
+  them would take over half of the power-down budget. Every core state is reset in power-down
+  anyway; the shell holds the outputs, and each release starts a full read. See the design notes,
+  sequencer and shadow register.
 
 ## Pins
 
@@ -52,17 +46,20 @@ The sequencer synthesises to 45 standard cells with 15 flip-flops (settle count 
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, Python 3 and `signoff`,
-the sign-off command of this workplace. `signoff` judges every figure against the specification's
-limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means
-that everything that failed is on the pending list).
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys, KLayout, Python 3 and
+`signoff`, the sign-off command of this workplace. `signoff` judges every figure against the
+specification's limits and runs DRC, LVS and extraction of the drawn core; its last line is the
+verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everything that failed is
+on the pending list, `signoff/pending`, which `make test` prints).
 
 ```
 make read    # the read bench at the typical corner: the two words read and the macro's figures
-make test    # builds the logic, runs signoff on each configuration in signoff/, prints signoff/pending
+make test    # builds the logic and the core's layout, runs signoff on each configuration in
+             # signoff/, our own LU.b and wide-metal measure on the core, prints signoff/pending
 ```
 
-`make sim BENCH=sense CORNER=ss_cold` runs one bench at one corner.
+`make sim BENCH=sense CORNER=ss_cold` runs one bench at one corner; `make layout` draws the sense
+core into `build/layout/sense_core.gds`.
 
 ## Layout of the repository
 
@@ -73,4 +70,6 @@ make test    # builds the logic, runs signoff on each configuration in signoff/,
 | `logic/` | synthesis script, the always-on shell of the sequencer, and the generator of its SPICE netlist |
 | `benches/` | ngspice decks, one a bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/`, `docs/` | design review, review table, design notes |
+| `layout/` | the drawn sense core (klayout.db script) and our own measure of two kit rules on it |
+| `tests/faults/` | deliberate test bugs, each a patch that signoff applies to a copy |
+| `doc/` | design review with its review table, design notes, layout plot |
