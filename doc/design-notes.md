@@ -85,21 +85,51 @@ corner that showed them; scratch runs are called so.
 
 ## Whole-macro read bench
 
-- **ngspice stops the whole-macro read with 'timestep too small' at every corner but tt.** The
-  step falls to 1e-21 s from a converged point, at the release of PD (ss_cold, sf_cold) or at the
-  first GO (ff_hot, fs_hot), and the node named is always the macro's VDD. A step that small means
-  that Newton iteration fails where capacitors pin every node, so the cause is a model evaluation,
-  not the integration. An operating point taken with PD = 0 at ss_cold came out NaN at every node;
-  it converged once the cores, the columns or the sequencer were removed, and also once the eight
-  isolation clamps (thin-oxide and2 gates driven by QR from the gated domain) were made of hv
-  devices. The working hypothesis is that Newton steps across thin-oxide gates that tie the gated
-  VDDG island to the always-on logic overflow the gate-current exponentials. What was tried in
-  scratch runs without success at the failing corners: gear and trapezoidal integration, reltol
-  1e-3 to 5e-3, abstol 1e-11 to 1e-9, vntol 1e-5, itl4 of 200, gmin of 1e-10, rshunt of 1e10 to
-  1e12, KLU and Sparse, 1 nF of supply decoupling, an ideal supply, a sequencer that stays powered,
-  hv isolation clamps, and plain capacitors in place of the MIM models. The tt run passes with
-  trapezoidal integration, abstol of 100 pA, KLU, a step ceiling of 2 ns and 0.1 ohm of supply
-  grid; gear or 1 pA stopped it at the first GO. This stays open.
+- **ngspice stops the whole-macro read with 'timestep too small' (open).** The first landing's
+  read ran through only at tt, and only with its first fuse pattern. The kit notes record the
+  first rounds (capacitance floors, rshunt, pivrel, gmin, an ideal supply, recompiled models,
+  mismatch models): each moved the stops, none removed them. This landing bisected further on the
+  read deck itself, one thread a run, the machine shared with other runs:
+  - *The stdcell core on a switched supply.* In a shell-and-core case the fourteen identical
+    dfrbpq_1 of the core rose from 0 V together and sat at the same intermediate voltages at the
+    stop. With the fanout wire loads that the specification asks for (the generator's wire-load
+    table, 1 fF plus 0.5 fF a pin), the stops at release and at the first clock edge went, and
+    the read then stopped where the eight comparators fire: tt 397.8 ns, ff_hot 437.1 ns,
+    sf_cold 398.4 ns, fs_hot 398.9 ns (trapezoidal rule as landed).
+  - *The firing.* A dump of every node over the last 8 ns before the sf_cold stop (gear, core
+    wire loads) shows one accepted step of 342 ps in which each replica node rose from 0.374 to
+    0.564 V, then steps of 72 and 145 ps in which each trip inverter's output fell from 0.997 to
+    0.755 V, identical in the columns whose bit lines match; the next step fails down to 2.5e-21 s.
+    The node named is always vdd, the first node whose voltage the solver can move: with 100 pF on
+    vdd, where no finite current could move it in such a step, the run still stopped naming vdd,
+    so the failing iterate is garbage over the whole circuit, not a slow node. The kit's PSP103 has
+    no Newton voltage limiting (kit notes), which fits a Newton step that runs away at the
+    regenerative trip of the replica and its keeper.
+  - *What moved the firing stops, tt unless named:* 0.5 fF on each internal net of the schematic
+    core, 397.8 to 437.7 ns; gear in place of the trapezoidal rule, 517.6 ns; 100 pF on vdd,
+    517.4 ns; gear with the core's wire loads, through the first read at tt and ss_cold and ff_hot,
+    but sf_cold and fs_hot stopped at 398 ns and ss_cold at 1.419 us in the second read; Sparse in
+    place of KLU and backward Euler (gear, maxord=1) took sf_cold through its first firings, where
+    KLU stopped. What made it worse: no 0.1 ohm supply grid (the run crawled at 20 ps steps from
+    the start, 1.5 ns in 150 s), trtol=1 (crawled at the first clock edge), itl4=40 (crawled at the
+    first firing), reltol=1e-3 (crawled at sf_cold's release), rshunt=1e12 (crawled at 478 ns);
+    the comparators' outputs cut from the shell made the operating point fail.
+  - *Where it stands.* The deck uses backward Euler (gear, maxord=1) with KLU and 100 pA of
+    current tolerance, which stopped at no corner in 20 minutes of one thread, and the extracted
+    core. The cause stays open: a Newton step that runs away at the trip of eight identical
+    replica loops, with the kit's model unlimited, is the reading that fits every run above, but no
+    change of netlist or model use removed it, and the fallback of two reads each from its own
+    operating point would still cross eight firings.
+- **The read does not fit CI (open).** A profile of the first 260 ns at tt (backward Euler, the
+  extracted core) took 255 s: 9103 equations, 12179 Newton iterations of 18.6 ms each (device
+  evaluation is 89% of the time), 3889 time points of which 1602 were rejected. The two reads need
+  about 1 us of such activity, so a corner takes 20 to 60 minutes of one thread on this machine
+  against the 12 that CI can give it. The clock now runs only over the two reads and the
+  power-down stretch takes long steps, and the run ends 4 us after the second read in place of
+  8 us; the rest is device evaluation, which no solver setting tried here reduced. The read's
+  time limit is 12 minutes, so in CI it ends as a time-out, which fails its rows; they are listed
+  in `signoff/pending`, and the figures below come from the same deck run by hand without the
+  limit.
 - **A `>` in a `.control` let line is a redirection.** `let b = q > vhalf` wrote a file named
   vhalf and left b equal to q, so every bit read as wrong. The comparisons use `gt`.
 - **The fuse swap.** The bench changes all 32 fuses to the complement while PD = 1 by stopping the
