@@ -84,10 +84,11 @@ Xload30 q30_in Q30 vpins 0 sg13g2_inv_1
 Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
 * Gear integration: with the trapezoidal rule the read stopped ('timestep too small') where the
-* eight comparators fire together, at every corner (design notes, whole-macro read bench). A current
+* eight comparators fire together, at every corner; gear moves those stops later, and backward
+* Euler, slower still, stops too (design notes, whole-macro read bench). A current
 * tolerance of 100 pA against the milliamperes of a firing; KLU runs about 1.5 times faster than
 * Sparse here.
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-10 klu
+.options method=gear reltol=1e-4 abstol=1e-10 klu
 .save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(IREF)
 + I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
 + I(v.xtop.vprobe_column) I(v.xtop.vprobe_core) I(v.xtop.vprobe_driver)

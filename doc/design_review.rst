@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation only. Each case
 below held for the plan, which was changed to fix it. No limit of the specification was eased.
-The status of each covering test or run is kept in the review table of ``doc/review.md``.
+The status of each covering test or run is kept in the review table at the end.
 
 First review
 ------------
@@ -188,3 +188,87 @@ clone. Each serious finding below has a test or run.
      - The master's V_SD matched to the sources' (or a cascode).
      - ``sense`` prints the least and greatest read current at the firing instant; rows
        ``read_current_low`` and ``read_current_high`` at every corner.
+
+Review table
+------------
+
+Each finding above, with the test or run that shows it fixed and the state of that evidence.
+"Open" says what will show it. Runs named "by hand" are the read deck run outside CI without its
+12-minute limit (design notes, whole-macro read bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Test or run
+     - State
+   * - R1
+     - ``logic`` bench (PD rising in every phase with CLK stopped, short PD pulses, power-up with PD
+       = 1 and no CLK); transistor run with PD rising in row 1 at ff_hot, CLK stopped 5 us, then a
+       full re-read
+     - R1_STATE
+   * - R2
+     - ``read``: pattern with rows all different, then its complement, so row 3 is read all intact
+       and then all blown, with a power-down between the reads
+     - R2_STATE
+   * - R3
+     - flip-flop count of the synthesised sequencer (``build/logic/cells.txt``)
+     - shown: 45 cells, 15 flip-flops, one latch and one clock gate, settle count 7 cycles
+   * - R4
+     - ``sense``: header, bias, full array, eight columns on shared RDN and GO at every corner; rows
+       all blown, all intact and mixed
+     - R4_STATE
+   * - R5
+     - ``read`` at ff_hot prints the power-down current split by part; ``leak`` holds one shadow
+       bit at 0 and 1 and measures the sequencer
+     - R5_STATE
+   * - R6
+     - ``sense`` from EN = 0: least V(IREF), VBP settling time, differential at row 0's firing
+     - R6_STATE
+   * - R7
+     - ``comp`` with the macro's 10 ns GO: energy before and after the decision
+     - shown on the schematic at tt: 121 fJ per decision, 73.7 fJ before the latch decides and
+       6.3 fJ after it; the extracted core takes 216 fJ at tt (``signoff run
+       signoff/sense_core.toml``, row core_energy)
+   * - R8
+     - ``read`` at tt splits the energy by line with zero-volt probes on each supply branch
+     - R8_STATE
+   * - R9
+     - ``sense`` at 0.8 and 1.2 times IREF; transistor run of the read with IREF 1 us late
+     - R9_STATE
+   * - S1
+     - ``read`` checks READY 10 ns after PD rises between its two reads (``stale_ready``, row
+       ``ready_clears_in_powerdown``); a second wake-up in the ``logic`` bench
+     - S1_STATE
+   * - V1
+     - ``logic`` bench: a runt reset in every phase, READY = 1 only after four rows were read
+     - fixed in the RTL (iso_n takes the count's reset); open: the ``logic`` bench is not built
+       (``signoff/pending``)
+   * - V2
+     - ``logic`` bench through a model of the shell; transistor runs of short PD pulses and PD in
+       each phase at ss_cold and ff_hot
+     - open: comes with the ``logic`` bench (``signoff/pending``)
+   * - V3
+     - none needed
+     - the note is corrected (design notes, sequencer and shadow register)
+   * - L1
+     - ``read`` at all five corners in ``signoff run``
+     - open: the stops moved with every change tried and are not removed; the deck's settings ran
+       without a stop at any corner for 20 minutes, and the runs by hand are recorded in the design
+       notes
+   * - L2
+     - ``read`` at tt with a second pattern and fuses at the band edges, outside CI
+     - L2_STATE
+   * - L3
+     - time of each corner's ``read`` recorded in the design notes
+     - open: a corner takes 20 to 60 minutes of one thread; the bench has 12 in CI and its rows are
+       pending
+   * - L4
+     - ``read`` with its end cut to 300 ns (``--at t_end=300n``) prints no figure
+     - shown at tt: it printed ``t_last_ns = 300``, that both reads were incomplete, and no
+       row figure; every row of the read was unmeasured
+   * - L5
+     - ``sense`` prints the least and greatest read current at the firing instant; rows
+       ``read_current_low`` and ``read_current_high`` at every corner
+     - L5_STATE

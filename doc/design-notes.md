@@ -114,12 +114,23 @@ corner that showed them; scratch runs are called so.
     the start, 1.5 ns in 150 s), trtol=1 (crawled at the first clock edge), itl4=40 (crawled at the
     first firing), reltol=1e-3 (crawled at sf_cold's release), rshunt=1e12 (crawled at 478 ns);
     the comparators' outputs cut from the shell made the operating point fail.
-  - *Where it stands.* The deck uses backward Euler (gear, maxord=1) with KLU and 100 pA of
-    current tolerance, which stopped at no corner in 20 minutes of one thread, and the extracted
-    core. The cause stays open: a Newton step that runs away at the trip of eight identical
-    replica loops, with the kit's model unlimited, is the reading that fits every run above, but no
-    change of netlist or model use removed it, and the fallback of two reads each from its own
-    operating point would still cross eight firings.
+  - *Backward Euler (gear, maxord=1)* stopped at no corner within 20 minutes, but it is slow (tt
+    took 32 minutes of one thread to 965 ns with the extracted core, where gear had taken 7.3
+    minutes to 700 ns with the schematic core), and run by hand without the limit it stopped too: tt at 965 ns, after its first word; ff_hot with
+    PD raised in row 1 (design review R1) at 5.605 us, in the re-read's first firing.
+  - *Where it stands.* The deck uses gear with KLU and 100 pA of current tolerance, and the
+    extracted core. The cause stays open: a Newton step that runs away at the trip of eight
+    identical replica loops, with the kit's model unlimited, is the reading that fits every run
+    above, but no change of netlist or model use removed it, and the fallback of two reads each
+    from its own operating point would still cross eight firings.
+- **What the runs by hand read before they stopped.** tt, backward Euler, extracted core (run
+  folder of `signoff sim` with the read's limit raised, 32 minutes of one thread to 965 ns): the
+  first word read right (0x00C93CA5, 0 of 32 bits wrong), PD release to READY 0.366 us, 77.2 pJ
+  from release to the header's turn-off (read currents 39.8, bias 7.3, comparators 7.0, logic and
+  drivers 16.7, the rest the gated domain), all short of the full deck, so no row counts them.
+  ff_hot with PD raised at 430 ns in row 1 and CLK stopped for 5 us (R1): READY was low 10 ns
+  after PD rose and the macro drew 28.2 nA over the last microsecond of the stop, against the
+  255 uA of the fault the review found; the re-read stopped at its first firing.
 - **The read does not fit CI (open).** A profile of the first 260 ns at tt (backward Euler, the
   extracted core) took 255 s: 9103 equations, 12179 Newton iterations of 18.6 ms each (device
   evaluation is 89% of the time), 3889 time points of which 1602 were rejected. The two reads need
