@@ -116,8 +116,10 @@ corner that showed them; scratch runs are called so.
     the comparators' outputs cut from the shell made the operating point fail.
   - *Backward Euler (gear, maxord=1)* stopped at no corner within 20 minutes, but it is slow (tt
     took 32 minutes of one thread to 965 ns with the extracted core, where gear had taken 7.3
-    minutes to 700 ns with the schematic core), and run by hand without the limit it stopped too: tt at 965 ns, after its first word; ff_hot with
-    PD raised in row 1 (design review R1) at 5.605 us, in the re-read's first firing.
+    minutes to 700 ns with the schematic core), and run by hand without the limit it stopped
+    too: tt at 965 ns, after its first word; ff_hot at 1.345 us in the second read, its first
+    word right (0x00C93CA5, READY 0.366 us after release, 93.0 pJ); ff_hot with PD raised in
+    row 1 (design review R1) at 5.605 us, in the re-read's first firing.
   - *Where it stands.* The deck uses gear with KLU and 100 pA of current tolerance, and the
     extracted core. The cause stays open: a Newton step that runs away at the trip of eight
     identical replica loops, with the kit's model unlimited, is the reading that fits every run
