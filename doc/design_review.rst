@@ -207,11 +207,15 @@ Each finding above, with the test or run that shows it fixed and the state of th
      - ``logic`` bench (PD rising in every phase with CLK stopped, short PD pulses, power-up with PD
        = 1 and no CLK); transistor run with PD rising in row 1 at ff_hot, CLK stopped 5 us, then a
        full re-read
-     - R1_STATE
+     - open: the ``logic`` bench is not built (``signoff/pending``). Transistor run by hand at
+       ff_hot, PD raised at 430 ns in row 1 and CLK stopped for 5 us: READY low 10 ns after PD
+       and 28.2 nA drawn over the last microsecond of the stop; the re-read stopped at its first
+       firing (design notes, whole-macro read bench)
    * - R2
      - ``read``: pattern with rows all different, then its complement, so row 3 is read all intact
        and then all blown, with a power-down between the reads
-     - R2_STATE
+     - open: the read runs to its end at no corner (L1); runs by hand read the first word
+       right at tt and ff_hot, with row 3 all intact
    * - R3
      - flip-flop count of the synthesised sequencer (``build/logic/cells.txt``)
      - shown: 45 cells, 15 flip-flops, one latch and one clock gate, settle count 7 cycles
@@ -222,7 +226,9 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - R5
      - ``read`` at ff_hot prints the power-down current split by part; ``leak`` holds one shadow
        bit at 0 and 1 and measures the sequencer
-     - R5_STATE
+     - partly shown: ``leak`` at ff_hot gives 0.04 and 0.05 nA for a shadow bit holding 0 and 1
+       and 1.65 nA for the sequencer behind its hv switch (first landing); the read reaches its
+       power-down windows at no corner (L1)
    * - R6
      - ``sense`` from EN = 0: least V(IREF), VBP settling time, differential at row 0's firing
      - R6_STATE
@@ -233,14 +239,17 @@ Each finding above, with the test or run that shows it fixed and the state of th
        signoff/sense_core.toml``, row core_energy)
    * - R8
      - ``read`` at tt splits the energy by line with zero-volt probes on each supply branch
-     - R8_STATE
+     - partly shown by hand at tt, first read only, extracted core: 77.2 pJ, of which read
+       currents 39.8, bias 7.3, comparators 7.0, logic and drivers 16.7; the row is pending (L1,
+       L3)
    * - R9
      - ``sense`` at 0.8 and 1.2 times IREF; transistor run of the read with IREF 1 us late
      - R9_STATE
    * - S1
      - ``read`` checks READY 10 ns after PD rises between its two reads (``stale_ready``, row
        ``ready_clears_in_powerdown``); a second wake-up in the ``logic`` bench
-     - S1_STATE
+     - open: the read stops or times out before its check at every corner (L1, L3); R1's run by
+       hand had READY low 10 ns after PD at ff_hot; the ``logic`` bench is not built
    * - V1
      - ``logic`` bench: a runt reset in every phase, READY = 1 only after four rows were read
      - fixed in the RTL (iso_n takes the count's reset); open: the ``logic`` bench is not built
@@ -259,7 +268,10 @@ Each finding above, with the test or run that shows it fixed and the state of th
        notes
    * - L2
      - ``read`` at tt with a second pattern and fuses at the band edges, outside CI
-     - L2_STATE
+     - partly shown by hand at tt (backward Euler, extracted core): a second pattern, rows 0x5A,
+       0x0F, 0x81 and 0xFF, with intact fuses of 100 ohm and 1 kohm and blown ones of 8 kohm and
+       1 Gohm, read right in the first read (0 of 32 bits wrong); the run stopped at 965 ns,
+       before the complement
    * - L3
      - time of each corner's ``read`` recorded in the design notes
      - open: a corner takes 20 to 60 minutes of one thread; the bench has 12 in CI and its rows are

@@ -132,7 +132,10 @@ corner that showed them; scratch runs are called so.
   drivers 16.7, the rest the gated domain), all short of the full deck, so no row counts them.
   ff_hot with PD raised at 430 ns in row 1 and CLK stopped for 5 us (R1): READY was low 10 ns
   after PD rose and the macro drew 28.2 nA over the last microsecond of the stop, against the
-  255 uA of the fault the review found; the re-read stopped at its first firing.
+  255 uA of the fault the review found; the re-read stopped at its first firing. tt with a second
+  pattern (rows 0x5A, 0x0F, 0x81, 0xFF; intact fuses alternately 100 ohm and 1 kohm, blown ones
+  8 kohm and 1 Gohm; 30 minutes of one thread): the first word read right, and the run stopped at
+  965 ns like the first pattern's, before the complement.
 - **The read does not fit CI (open).** A profile of the first 260 ns at tt (backward Euler, the
   extracted core) took 255 s: 9103 equations, 12179 Newton iterations of 18.6 ms each (device
   evaluation is 89% of the time), 3889 time points of which 1602 were rejected. The two reads need
