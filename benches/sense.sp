@@ -95,6 +95,14 @@ Xload7 qa7 Q7 VDD VDD 0 sg13g2_and2_1
 + v(xcore0.fire) v(xcore1.fire) v(xcore2.fire) v(xcore3.fire)
 + v(xcore4.fire) v(xcore5.fire) v(xcore6.fire) v(xcore7.fire)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
++ @n.xfront0.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront0.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront1.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront1.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront2.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront2.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront3.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront3.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront4.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront4.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront5.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront5.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront6.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront6.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront7.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront7.xmsource_ref.nsg13_lv_pmos[ids]
 
 .tran 25p {row3+3*cycle}
 
@@ -146,6 +154,8 @@ let min_intact = 1
 let min_blown = 1
 let droop = 0
 let iref_min = 10
+let iread_min = 1
+let iread_max = 0
 foreach r 0 1 2 3
   let t_go = t_go_$r
   let t_rd = t_rd_$r
@@ -166,6 +176,11 @@ foreach r 0 1 2 3
     else
       meas tran v_bl find v(bl$c) at=$&t_fire
       meas tran v_ref find v(ref$c) at=$&t_fire
+      * read current: both sources of the column, as drain current of the device
+      meas tran i_bl find @n.xfront{$c}.xmsource_bl.nsg13_lv_pmos[ids] at=$&t_fire
+      meas tran i_ref find @n.xfront{$c}.xmsource_ref.nsg13_lv_pmos[ids] at=$&t_fire
+      let iread_min = min(iread_min, min(i_bl, i_ref))
+      let iread_max = max(iread_max, max(i_bl, i_ref))
       * same pattern as the array's parameters above
       let rr = $r
       let cc = $c
@@ -191,6 +206,10 @@ if ok
   echo "min_diff_mv = $&min_diff_mv"
   echo "min_diff_intact_mv = $&min_diff_intact_mv"
   echo "min_diff_blown_mv = $&min_diff_blown_mv"
+  let iread_min_ua = iread_min*1e6
+  let iread_max_ua = iread_max*1e6
+  echo "iread_min_ua = $&iread_min_ua"
+  echo "iread_max_ua = $&iread_max_ua"
   echo "vddg_droop_mv = $&vddg_droop_mv"
   echo "iref_min_v = $&iref_min"
   echo "vbp_settle_ns = $&vbp_settle_ns"

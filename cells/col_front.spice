@@ -2,13 +2,35 @@
 .subckt col_front VDDG VSS VBP RDN BL REF
 
 * READ CURRENT SOURCES
-* Same unit as the bias master, 1:1. 8 um2 each keeps the current mismatch near 0.8% sigma.
-XMsource_bl srcb VBP VDDG VDDG sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMsource_ref srcr VBP VDDG VDDG sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+* The master's 4u/0.5u unit, 1:1. 2 um2 each gives about 1.5% current mismatch sigma; a longer
+* channel would leave VBP too slow to recover before the firing instant.
+XMsource_bl yb VBP VDDG VDDG sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMsource_ref yr VBP VDDG VDDG sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * READ SWITCHES
-XMswitch_bl drnb RDN srcb VDDG sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMswitch_ref drnr RDN srcr VDDG sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Between source and cascode, so that a source's drain moves only 0.3 V when it turns on and the
+* cascode starts from cut-off rather than from a full channel.
+XMswitch_bl sb RDN yb VDDG sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMswitch_ref sr RDN yr VDDG sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+
+* CASCODES
+* Copies of the master's cascode on a copy of its gate: each source works at the master's V_SD
+* (about 0.3 V) whatever the bit line does. Without them the sources sat at VDDG minus the
+* switch's V_SG, 2 to 5% off the master's current at ss_cold and ff_hot.
+XMcascode_bl drnb vcas sb VDDG sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMcascode_ref drnr vcas sr VDDG sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMfollower VDDG VBP vcas VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfollower_sink vcas VDDG VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* CHARGE COMPENSATION
+* A source's channel gives up about a third of its charge as it goes from off to saturated,
+* which pulls VBP down by some 60 mV for all sixteen. Two gate-only pMOS on VBP, turned on by
+* the inverted read enable, take that charge back; their channels follow the sources' overdrive
+* at every corner. 1.1 um each centres the read current.
+XMrd_p rd RDN VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrd_n rd RDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMcompensate_bl rd VBP rd VDDG sg13_lv_pmos w=1.1u l=0.5u ng=1 ad=0.37p as=0.37p pd=2.88u ps=2.88u
+XMcompensate_ref rd VBP rd VDDG sg13_lv_pmos w=1.1u l=0.5u ng=1 ad=0.37p as=0.37p pd=2.88u ps=2.88u
 
 * BITLINE CLAMPS
 * Series nMOS clamps, 8x the replica below: they pass the full 15 uA while the node is under
@@ -23,12 +45,13 @@ XMshunt_bl BL BL VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.6
 XMshunt_ref REF REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
 * CLAMP LEVEL
-* The gate of the clamps sits one replica V_GS above 2 uA x 68 kohm (about 0.14 V), so the clamp
-* level follows the nMOS threshold at every corner. The leg is on whenever the bias is, not only
-* during the read pulse, because its gate node is slow.
-XMclamp_source vclamp VBP VDDG VDDG sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The gate of the clamps sits one replica V_GS above 2.2 uA x 63 kohm (about 0.14 V), so the
+* clamp level follows the nMOS threshold at every corner. Its source is an eighth of a read
+* source. The leg is on whenever the bias is, not only during the read pulse, because its gate
+* node is slow.
+XMclamp_source vclamp VBP VDDG VDDG sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMclamp_replica vclamp vclamp vlevel VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRclamp_level vlevel VSS VSS rppd w=0.5u l=130u
+XRclamp_level vlevel VSS VSS rppd w=0.5u l=121u
 * The gate node is weak: without this, an open fuse pinching its clamp off kicks the gate
 * 0.25 V up through the drain overlap, and the clamp lets BL rise to 0.55 V. It returns to VDDG,
 * not VSS, so the release step lifts the gate near 1 V and the replica pulls it down onto its
