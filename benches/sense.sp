@@ -4,6 +4,9 @@ Edesense sense slice: header, bias, array, eight columns on shared RDN and GO
 .param iref_scale=1
 Vsupply VDD 0 {vdd}
 Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))
+* The sink's own output resistance. Without it the pin has no DC path while EN is low, and the
+* operating point failed at sf_cold with trouble at node iref. It takes 5 nA at 0.5 V.
+Riref IREF 0 100Meg
 
 * TIMING
 * Release at 10 ns, then a settle count of 7 cycles, then rows every two 20 ns cycles as the
@@ -104,7 +107,10 @@ Xload7 qa7 Q7 VDD VDD 0 sg13g2_and2_1
 + @n.xfront6.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront6.xmsource_ref.nsg13_lv_pmos[ids]
 + @n.xfront7.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront7.xmsource_ref.nsg13_lv_pmos[ids]
 
-.tran 25p {row3+3*cycle}
+* The step is set by the error control at every edge; 200 ps only bounds it in between. Against
+* 25 ps this moved min_diff_mv by 0.13 mV at tt and 0.04 mV at ff_hot, in a third of the time. With 500 ps
+* ngspice stopped at row 0's firing at tt and ff_hot ('timestep too small').
+.tran 200p {row3+3*cycle}
 
 .control
 run
