@@ -107,10 +107,11 @@ Xload7 qa7 Q7 VDD VDD 0 sg13g2_and2_1
 + @n.xfront6.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront6.xmsource_ref.nsg13_lv_pmos[ids]
 + @n.xfront7.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront7.xmsource_ref.nsg13_lv_pmos[ids]
 
-* The step is set by the error control at every edge; 200 ps only bounds it in between. Against
-* 25 ps this moved min_diff_mv by 0.13 mV at tt and 0.04 mV at ff_hot, in a third of the time. With 500 ps
-* ngspice stopped at row 0's firing at tt and ff_hot ('timestep too small').
-.tran 200p {row3+3*cycle}
+* The step is set by the error control at every edge; 100 ps only bounds it in between, at half
+* the time of 25 ps for the same figures within 0.1 mV. Larger bounds let ngspice stop with
+* 'timestep too small' where eight comparators fire: 500 ps at tt and ff_hot, 200 ps in five of
+* the ten mismatch samples at tt.
+.tran 100p {row3+3*cycle}
 
 .control
 run
