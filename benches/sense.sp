@@ -1,9 +1,11 @@
 Edesense sense slice: header, bias, array, eight columns on shared RDN and GO
 
 * SUPPLY AND REFERENCE SINK
-.param iref_scale=1
+.param iref_scale=1 iref_delay=-10n
 Vsupply VDD 0 {vdd}
-Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))
+* iref_scale and iref_delay are for the review runs: IREF off value, and IREF arriving late (it
+* rises over 10 ns from iref_delay; the default has it on from the start)
+Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))*min(max((time-{iref_delay})/10n,0),1)
 * The sink's own output resistance. Without it the pin has no DC path while EN is low, and the
 * operating point failed at sf_cold with trouble at node iref. It takes 5 nA at 0.5 V.
 Riref IREF 0 100Meg
@@ -163,6 +165,8 @@ let droop = 0
 let iref_min = 10
 let iread_min = 1
 let iread_max = 0
+let row0_min = 1
+let q_errors = 0
 foreach r 0 1 2 3
   let t_go = t_go_$r
   let t_rd = t_rd_$r
@@ -200,6 +204,13 @@ foreach r 0 1 2 3
       else
         let min_intact = min(min_intact, diff)
       end
+      if rr eq 0
+        let row0_min = min(row0_min, diff)
+      end
+      * the decision held at the end of the pulse: Q = 1 reads as blown
+      meas tran q_end find v(q$c) at=$&t_end
+      let q_blown = q_end gt half
+      let q_errors = q_errors + (q_blown ne is_blown)
     end
   end
 end
@@ -213,6 +224,9 @@ if ok
   echo "min_diff_mv = $&min_diff_mv"
   echo "min_diff_intact_mv = $&min_diff_intact_mv"
   echo "min_diff_blown_mv = $&min_diff_blown_mv"
+  let row0_diff_mv = row0_min*1000
+  echo "row0_diff_mv = $&row0_diff_mv"
+  echo "q_errors = $&q_errors"
   let iread_min_ua = iread_min*1e6
   let iread_max_ua = iread_max*1e6
   echo "iread_min_ua = $&iread_min_ua"
