@@ -1,9 +1,14 @@
 Edesense sense slice: header, bias, array, eight columns on shared RDN and GO
 
 * SUPPLY AND REFERENCE SINK
-.param iref_scale=1
+.param iref_scale=1 iref_delay=-10n
 Vsupply VDD 0 {vdd}
-Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))
+* iref_scale and iref_delay are for the review runs: IREF off value, and IREF arriving late (it
+* rises over 10 ns from iref_delay; the default has it on from the start)
+Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))*min(max((time-{iref_delay})/10n,0),1)
+* The sink's own output resistance. Without it the pin has no DC path while EN is low, and the
+* operating point failed at sf_cold with trouble at node iref. It takes 5 nA at 0.5 V.
+Riref IREF 0 100Meg
 
 * TIMING
 * Release at 10 ns, then a settle count of 7 cycles, then rows every two 20 ns cycles as the
@@ -95,8 +100,20 @@ Xload7 qa7 Q7 VDD VDD 0 sg13g2_and2_1
 + v(xcore0.fire) v(xcore1.fire) v(xcore2.fire) v(xcore3.fire)
 + v(xcore4.fire) v(xcore5.fire) v(xcore6.fire) v(xcore7.fire)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
++ @n.xfront0.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront0.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront1.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront1.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront2.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront2.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront3.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront3.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront4.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront4.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront5.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront5.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront6.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront6.xmsource_ref.nsg13_lv_pmos[ids]
++ @n.xfront7.xmsource_bl.nsg13_lv_pmos[ids] @n.xfront7.xmsource_ref.nsg13_lv_pmos[ids]
 
-.tran 25p {row3+3*cycle}
+* The step is set by the error control at every edge; 100 ps only bounds it in between, at half
+* the time of 25 ps for the same figures within 0.1 mV. Larger bounds let ngspice stop with
+* 'timestep too small' where eight comparators fire: 500 ps at tt and ff_hot, 200 ps in five of
+* the ten mismatch samples at tt.
+.tran 100p {row3+3*cycle}
 
 .control
 run
@@ -146,6 +163,10 @@ let min_intact = 1
 let min_blown = 1
 let droop = 0
 let iref_min = 10
+let iread_min = 1
+let iread_max = 0
+let row0_min = 1
+let q_errors = 0
 foreach r 0 1 2 3
   let t_go = t_go_$r
   let t_rd = t_rd_$r
@@ -166,6 +187,11 @@ foreach r 0 1 2 3
     else
       meas tran v_bl find v(bl$c) at=$&t_fire
       meas tran v_ref find v(ref$c) at=$&t_fire
+      * read current: both sources of the column, as drain current of the device
+      meas tran i_bl find @n.xfront{$c}.xmsource_bl.nsg13_lv_pmos[ids] at=$&t_fire
+      meas tran i_ref find @n.xfront{$c}.xmsource_ref.nsg13_lv_pmos[ids] at=$&t_fire
+      let iread_min = min(iread_min, min(i_bl, i_ref))
+      let iread_max = max(iread_max, max(i_bl, i_ref))
       * same pattern as the array's parameters above
       let rr = $r
       let cc = $c
@@ -178,6 +204,13 @@ foreach r 0 1 2 3
       else
         let min_intact = min(min_intact, diff)
       end
+      if rr eq 0
+        let row0_min = min(row0_min, diff)
+      end
+      * the decision held at the end of the pulse: Q = 1 reads as blown
+      meas tran q_end find v(q$c) at=$&t_end
+      let q_blown = q_end gt half
+      let q_errors = q_errors + (q_blown ne is_blown)
     end
   end
 end
@@ -191,6 +224,13 @@ if ok
   echo "min_diff_mv = $&min_diff_mv"
   echo "min_diff_intact_mv = $&min_diff_intact_mv"
   echo "min_diff_blown_mv = $&min_diff_blown_mv"
+  let row0_diff_mv = row0_min*1000
+  echo "row0_diff_mv = $&row0_diff_mv"
+  echo "q_errors = $&q_errors"
+  let iread_min_ua = iread_min*1e6
+  let iread_max_ua = iread_max*1e6
+  echo "iread_min_ua = $&iread_min_ua"
+  echo "iread_max_ua = $&iread_max_ua"
   echo "vddg_droop_mv = $&vddg_droop_mv"
   echo "iref_min_v = $&iref_min"
   echo "vbp_settle_ns = $&vbp_settle_ns"
