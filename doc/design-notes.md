@@ -143,9 +143,11 @@ corner that showed them; scratch runs are called so.
   against the 12 that CI can give it. The clock now runs only over the two reads and the
   power-down stretch takes long steps, and the run ends 4 us after the second read in place of
   8 us; the rest is device evaluation, which no solver setting tried here reduced. The read's
-  time limit is 12 minutes, so in CI it ends as a time-out, which fails its rows; they are listed
-  in `signoff/pending`, and the figures below come from the same deck run by hand without the
-  limit.
+  time limit is 12 minutes. In this landing's CI run (a clean clone, the machine shared with
+  other runs) tt stopped at 225 ns, the first clock edge after release, which the schematic core
+  had passed; fs_hot stopped at 965 ns after 11.5 minutes; ss_cold, sf_cold and ff_hot ran out of
+  time. The read's rows are listed in `signoff/pending`, and the figures above come from the same
+  deck run by hand without the limit.
 - **A `>` in a `.control` let line is a redirection.** `let b = q > vhalf` wrote a file named
   vhalf and left b equal to q, so every bit read as wrong. The comparisons use `gt`.
 - **The fuse swap.** The bench changes all 32 fuses to the complement while PD = 1 by stopping the
