@@ -19,7 +19,37 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-RESULTS_TABLE
+Worst value of each row over its corners, from `make test` on a clean clone of this landing
+(`signoff run` of each configuration; 13.4 minutes). Which netlist each figure comes from: the sense
+core is the drawn core extracted with its capacitance in every bench that holds it; the header,
+columns, bias, array, shadow register and sequencer are schematics with estimated wire loads (so
+signoff calls every row "met on the schematic"). Rows not met stand in `signoff/pending` with their
+reasons.
+
+| row (limit, corners) | worst value | where | state |
+|---|---|---|---|
+| bits_correct (0 bits wrong, all five) | not measured | read stops or runs out of its 12 minutes | pending; by hand the first word read right at tt and ff_hot |
+| read_typical (0 bits wrong, tt) | not measured | read at tt stops at 225 ns | pending |
+| wake_to_ready (2 us, all five) | not measured | | pending; 0.366 us for the first read by hand at tt and ff_hot |
+| read_energy (100 pJ, tt) | not measured | | pending; 77.2 pJ for the first read by hand at tt |
+| powerdown_current (250 nA, ff_hot) | not measured | | pending |
+| ready_clears_in_powerdown (0, all five; project row) | not measured | | pending |
+| sense_margin (at least 30 mV, all five) | 44.6 mV | ss_cold | met |
+| sense_margin_mismatch (at least 30 mV, 10 fixed-seed samples at tt; project row) | 47.1 mV | tt, sample 9 | met |
+| read_current_low (at least 14.55 uA, all five; project row) | 15.01 uA | ss_cold | met |
+| read_current_high (at most 15.45 uA, all five; project row) | 15.09 uA | fs_hot | met |
+| comparator_offset (sigma at most 6 mV, 50 samples at tt, extracted core) | 4.36 mV | tt | met |
+| comparator_energy (at most 300 fJ, tt, extracted core) | 216.6 fJ | tt | met |
+| core_energy (at most 300 fJ, tt, drawn core's own configuration) | 216.3 fJ | tt | met |
+| core_firing (at least 1.5 ns, tt ss_cold ff_hot; project row) | 1.96 ns | ff_hot | met |
+| comparator_noise (stretch, at most 0.5 mV, estimate from .noise) | 0.395 mV | ff_hot | met |
+| powerdown_current_stretch (stretch, 100 nA, ff_hot) | not measured | | pending |
+| model_match, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | not built | | pending |
+
+The drawn core (`make layout`) is DRC clean and matches its schematic in LVS; our own measure of
+LU.b and of the wide-metal space rule on it (`make rules`) passes (worst tie distance 2.33 um
+against 20 um). The sequencer synthesises to 45 standard cells with 15 flip-flops (settle count 7
+cycles).
 
 ## Departures from the specification
 
