@@ -70,9 +70,21 @@ module logic_bench;
   always @(posedge RDI) if (checking && vbp_ok !== 1'b1) fail("read current on before the bias settled");
 
   // D AND LD ORDER
-  // The shadow latches see D move only with every LD low, unless CLR clears the word.
-  always @(D) if (checking && LD !== 4'b0 && CLR === 1'b0 && RST_N === 1'b1)
-    fail($sformatf("D moved while LD = %b", LD));
+  // The shadow latches see D move only with every LD low, and never within LATCH_HOLD of an LD
+  // falling, unless CLR clears the word. In a PD abort the core's reset clears D one gate after
+  // the shell forces LD low, which is the margin the model has.
+  localparam real LATCH_HOLD = 0.2;
+  realtime ld_fall_at = -100, d_at = -100;
+  always @(D) if (checking && CLR === 1'b0 && RST_N === 1'b1) begin
+    d_at = $realtime;
+    if (LD !== 4'b0) fail($sformatf("D moved while LD = %b", LD));
+    else if ($realtime - ld_fall_at < LATCH_HOLD) fail("D moved as LD fell");
+  end
+  always @(negedge LD[0], negedge LD[1], negedge LD[2], negedge LD[3]) begin
+    ld_fall_at = $realtime;
+    if (checking && CLR === 1'b0 && RST_N === 1'b1 && $realtime - d_at < LATCH_HOLD)
+      fail("LD fell as D moved");
+  end
 
   // isolation falls a full cycle after the last LD fell, or in a reset
   realtime ld_low_at = 0;
