@@ -1,0 +1,15 @@
+#!/bin/sh
+# Places and routes the sequencer core with the kit's stock OpenROAD flow and prints its figures.
+set -eu
+export PROJECT_ROOT=$(pwd)
+export TMPDIR=/tmp
+WORK=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
+mkdir -p "$WORK"
+
+# FLOW
+# One core, so that the run stays within the project's share of the machine.
+make -C "$FLOW_HOME" DESIGN_CONFIG="$PROJECT_ROOT/flow/config.mk" WORK_HOME="$WORK" \
+  NUM_CORES=1 > "$WORK/flow.log" 2>&1 || { tail -n 40 "$WORK/flow.log"; exit 1; }
+
+# FIGURES
+python3 "$PROJECT_ROOT/flow/figures.py" "$WORK"
