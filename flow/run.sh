@@ -9,7 +9,7 @@ mkdir -p "$WORK"
 # FLOW
 # One core, so that the run stays within the project's share of the machine.
 make -C "$FLOW_HOME" DESIGN_CONFIG="$PROJECT_ROOT/flow/config.mk" WORK_HOME="$WORK" \
-  NUM_CORES=1 > "$WORK/flow.log" 2>&1 || { tail -n 40 "$WORK/flow.log"; exit 1; }
+  NUM_CORES=1 finish drc > "$WORK/flow.log" 2>&1 || { tail -n 40 "$WORK/flow.log"; exit 1; }
 
 # FIGURES
 python3 "$PROJECT_ROOT/flow/figures.py" "$WORK"

@@ -17,6 +17,10 @@ iverilog -g2012 -o logic_bench.vvp "$ROOT/rtl/edesense_seq.sv" "$ROOT/tb/edesens
 vvp -n logic_bench.vvp > logic_bench.log
 cat logic_bench.log
 
-# A run that ends without its figure failed.
+# A run that ends without its figure failed, and so does one where the RTL's own assertions fired.
 grep -q '^unknown_outputs = ' reset_test.log
 grep -q '^failures = ' logic_bench.log
+if grep -q '^ERROR' reset_test.log logic_bench.log; then
+  echo "assertions of the RTL failed" >&2
+  exit 1
+fi
