@@ -228,3 +228,75 @@ Results of the drawn core, from `signoff run signoff/sense_core.toml` unless nam
   between a layer and its own wide part is shielded by default, and each wide plate's own outline
   shielded it, so two Metal5 plates 2.8 um apart showed nothing. `layout/rules.py` runs the check
   unshielded (the least space is the same either way), and a test covers two wide lines.
+
+## Logic bench, reset test and flow
+
+The `logic` bench runs two Icarus simulations (`tb/run.sh`). The reset test drives the sequencer
+core alone through a reset from power-up, an RST_N reset and a PD reset, and flags every output
+bit that is ever X or Z after the first reset edge (`unknown_outputs`). The self-checking bench
+drives the pins of `edesense_logic` through a behavioural model of the always-on shell
+(`tb/edesense_logic.sv`), since PD reaches the macro's core only through the shell (design review
+V2). The core's own pd input is tied low there, as in the netlist. Around it sits a model of the
+analog part and the shadow register (`tb/analog_model.sv`).
+
+- **The shell model.** It follows the hv netlist gate for gate: `active` from PD through one gate,
+  `pd_late_n` through an inertial delay of 11 ns (a shorter PD pulse never moves it, as with the
+  slow chain), the core's reset from RST_N and `active`, every output but D forced by `active`,
+  and D by `pd_late_n`. Each gate is 0.3 ns. The core's supply is lost 300 ns into a power-down
+  and back 5 ns after PD falls; while it is lost, every core output reads X, so the shell alone
+  must keep the pins known.
+- **The analog model.** VDDG is valid 40 ns after HDR_N falls and for 20 ns after it rises; the
+  comparator outputs are X while it is not valid and an arbitrary seeded value when it becomes
+  valid. VBP is settled 65 ns after EN with VDDG valid. A GO gives the selected row's fuses 2 ns
+  later only with one WL high, RD high and the bias settled, and X otherwise. The shadow register
+  is four transparent latches written while LD is high and cleared by CLR.
+- **The checks.** No output pin is ever X or Z once the bench has applied RST_N; D is 0 while VDDG
+  is not valid; WL and LD are one-hot or zero, GO comes only with RD, and no row strobe comes with
+  EN low; RD rises only with the bias settled; D never moves while an LD is high or within 0.2 ns
+  of an LD falling, unless CLR clears the word; ISO_N falls a full cycle after the last LD; every
+  output is safe 3 ns after PD rises and D is 0 after 15 ns; READY rises only after each of the four
+  rows was written with its fuses since HDR_N last fell, and while READY is high the word equals
+  the fuses (2 ns are allowed after RST_N, which clears the word one gate before READY).
+- **The scenarios.** Power-up with PD = 1, RST_N low and no clock; PD rising with the clock stopped
+  at 60 instants 7 ns apart across a read, with a 1 us power-down each; PD pulses of 0.1 to 400 ns
+  (around the shell's 11 ns) after a read, with the clock running and stopped; RST_N held low for
+  two cycles at 39 instants across a read; runt pulses of 0.2, 0.4, 0.7 and 1.5 ns on RST_N and on
+  PD at 136 instants 3.1 ns apart across a read (design review V1); three wake-ups with READY high
+  from the read before. The fuse word changes at each wake-up from a long power-down, so a row
+  left unread shows as a stale row.
+- **Runs.** `signoff sim signoff/edesense.toml logic --corner tt` gave `failures = 0` and
+  `unknown_outputs = 0` (1.4 ms of simulated time, about a second of one thread).
+- **How we know the checks bite.** Changed copies, run by hand and not kept: iso_n reset through a
+  0.5 ns delay (the design before V1) fails the runt-reset cases; D held by `active` in place of
+  `pd_late_n` fails the D and LD order; READY not forced by the shell fails the power-down hold;
+  the tail count one step early fails READY with rows unread. The RTL's own assertions also fail
+  the bench (`tb/run.sh` exits non-zero on an `ERROR` line). The reset test reports 3 unknown
+  outputs when READY is left out of the reset.
+- **The planted logic fault** (`tests/faults/early_clamp_release.patch`) clamps D with EN in place of
+  ISO_N, so the clamps open as the header switches on, before VDDG settles. The bench reports
+  about 6300 failures with it (D unknown on an unsettled VDDG at every wake-up).
+- **A time-zero race in the reset test.** With RST_N low from time zero, Icarus never saw a
+  falling edge of the asynchronous reset, so every flip-flop stayed X until the first clock edge
+  and the test counted 17 unknown outputs. RST_N now starts unknown and falls at 1 ns, as it does
+  when the supply comes up.
+- **Icarus 13 gets `$isunknown` of a concatenation wrong.** It returned 1 for a fully known
+  concatenation, which the bench took for hundreds of unknown outputs. The bench reduces the pins
+  with XOR and compares the result with X instead.
+- **In a PD abort, D falls one gate after LD, not 11 ns after.** The core's reset clears iso_n
+  (design review V1), so d_core falls as soon as the core is reset, whatever `pd_late_n` does. The
+  order holds in the model by one gate delay; the shadow latch's hold time against that margin is
+  for the transistor runs of PD in each phase.
+
+The `flow` bench runs the stock OpenROAD flow of the kit on `edesense_seq` (`flow/run.sh`,
+`flow/config.mk`, `flow/constraint.sdc`) on one core, then the kit's KLayout deck on the final
+GDS. The clock is 20 ns; the SDC applies a derate of 0.95 early and 1.05 late, and the flow times
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session with a hold margin of
+0.1 ns. RST_N and PD are false paths, as they release every register with the gated clock stopped
+and only the synchroniser sees them on the free-running clock.
+
+- **Cell count.** The flow's synthesis gives 44 cells, 1043 um2: 15 flip-flops (14
+  sg13g2_dfrbpq_1 and the power flop sg13g2_dfrbp_1), one latch, one clock gate, eight isolation
+  and2 cells and 19 others.
+- **The kit's density rules.** The KLayout deck reports each global density and fill-coverage rule
+  once (15 items) on a block without fill. They hold over the chip, which is filled, so the bench
+  prints them apart as `density_rules_open` and counts every other rule in `route_violations`.
