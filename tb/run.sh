@@ -7,9 +7,22 @@ mkdir -p "$OUT"
 cd "$OUT"
 
 # RESET TEST
-iverilog -g2012 -o reset_test.vvp "$ROOT/rtl/edesense_seq.sv" "$ROOT/tb/reset_test.sv"
-vvp -n reset_test.vvp > reset_test.log
-cat reset_test.log
+# On the RTL, and on the mapped netlist with the kit's cell models, whose latches and clock gate
+# can hold an X that the RTL's equivalents don't.
+export PROJECT_ROOT="$ROOT" TMPDIR=/tmp
+yosys -q -l gate_netlist.log -c "$ROOT/tb/gate_netlist.tcl"
+CELLS="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+iverilog -g2012 -o reset_rtl.vvp "$ROOT/rtl/edesense_seq.sv" "$ROOT/tb/reset_test.sv"
+iverilog -g2012 -gno-specify -o reset_gates.vvp "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v" \
+  edesense_seq_gates.v "$ROOT/tb/reset_test.sv" 2> reset_gates_compile.log
+vvp -n reset_rtl.vvp > reset_rtl.log
+vvp -n reset_gates.vvp > reset_gates.log
+rtl=$(sed -n 's/^unknown_outputs = //p' reset_rtl.log)
+gates=$(sed -n 's/^unknown_outputs = //p' reset_gates.log)
+sed 's/^unknown_outputs = /unknown_outputs_rtl = /' reset_rtl.log
+sed 's/^unknown_outputs = /unknown_outputs_gates = /' reset_gates.log
+[ -n "$rtl" ] && [ -n "$gates" ] || { echo "a reset test gave no figure" >&2; exit 1; }
+echo "unknown_outputs = $((rtl + gates))"
 
 # BENCH
 iverilog -g2012 -o logic_bench.vvp "$ROOT/rtl/edesense_seq.sv" "$ROOT/tb/edesense_logic.sv" \
@@ -17,10 +30,9 @@ iverilog -g2012 -o logic_bench.vvp "$ROOT/rtl/edesense_seq.sv" "$ROOT/tb/edesens
 vvp -n logic_bench.vvp > logic_bench.log
 cat logic_bench.log
 
-# A run that ends without its figure failed, and so does one where the RTL's own assertions fired.
-grep -q '^unknown_outputs = ' reset_test.log
+# A bench that ends without its figure failed, and so does one where the RTL's own assertions fired.
 grep -q '^failures = ' logic_bench.log
-if grep -q '^ERROR' reset_test.log logic_bench.log; then
+if grep -q '^ERROR' reset_rtl.log reset_gates.log logic_bench.log; then
   echo "assertions of the RTL failed" >&2
   exit 1
 fi
