@@ -231,9 +231,11 @@ Results of the drawn core, from `signoff run signoff/sense_core.toml` unless nam
 
 ## Logic bench, reset test and flow
 
-The `logic` bench runs two Icarus simulations (`tb/run.sh`). The reset test drives the sequencer
-core alone through a reset from power-up, an RST_N reset and a PD reset, and flags every output
-bit that is ever X or Z after the first reset edge (`unknown_outputs`). The self-checking bench
+The `logic` bench runs Icarus simulations (`tb/run.sh`). The reset test drives the sequencer core
+alone through a reset from power-up, an RST_N reset and a PD reset, and flags every output bit
+that is ever X or Z after the first reset edge. It runs on the RTL and on a netlist mapped as
+`logic/synth.tcl` maps it, with the kit's cell models (`tb/gate_netlist.tcl`), and
+`unknown_outputs` is the sum of both. The self-checking bench
 drives the pins of `edesense_logic` through a behavioural model of the always-on shell
 (`tb/edesense_logic.sv`), since PD reaches the macro's core only through the shell (design review
 V2). The core's own pd input is tied low there, as in the netlist. Around it sits a model of the
@@ -265,16 +267,18 @@ analog part and the shadow register (`tb/analog_model.sv`).
   from the read before. The fuse word changes at each wake-up from a long power-down, so a row
   left unread shows as a stale row.
 - **Runs.** `signoff sim signoff/edesense.toml logic --corner tt` gave `failures = 0` and
-  `unknown_outputs = 0` (1.4 ms of simulated time, about a second of one thread).
+  `unknown_outputs = 0` on the RTL and on the gates (the bench covers 1.4 ms of simulated time in
+  about a second of one thread).
 - **How we know the checks bite.** Changed copies, run by hand and not kept: iso_n reset through a
   0.5 ns delay (the design before V1) fails the runt-reset cases; D held by `active` in place of
   `pd_late_n` fails the D and LD order; READY not forced by the shell fails the power-down hold;
   the tail count one step early fails READY with rows unread. The RTL's own assertions also fail
   the bench (`tb/run.sh` exits non-zero on an `ERROR` line). The reset test reports 3 unknown
-  outputs when READY is left out of the reset.
+  outputs on the RTL and 17 on the gates when READY is left out of the reset.
 - **The planted logic fault** (`tests/faults/early_clamp_release.patch`) clamps D with EN in place of
-  ISO_N, so the clamps open as the header switches on, before VDDG settles. The bench reports
-  about 6300 failures with it (D unknown on an unsettled VDDG at every wake-up).
+  ISO_N, so the clamps open as the header switches on, before VDDG settles. `signoff run
+  signoff/edesense.toml --only faults` caught it by `logic_bench` with 6319 failed checks (D
+  unknown on an unsettled VDDG at every wake-up).
 - **A time-zero race in the reset test.** With RST_N low from time zero, Icarus never saw a
   falling edge of the asynchronous reset, so every flip-flop stayed X until the first clock edge
   and the test counted 17 unknown outputs. RST_N now starts unknown and falls at 1 ns, as it does
@@ -300,3 +304,7 @@ and only the synchroniser sees them on the free-running clock.
 - **The kit's density rules.** The KLayout deck reports each global density and fill-coverage rule
   once (15 items) on a block without fill. They hold over the chip, which is filled, so the bench
   prints them apart as `density_rules_open` and counts every other rule in `route_violations`.
+- **Runs.** `signoff sim signoff/edesense.toml flow --corner tt` routed the block with
+  `route_violations = 0` (no router DRC, no antenna net, no local rule of the deck),
+  `setup_slack_ns = 4.9088` and `hold_slack_ns = 0.1279`, worst over both corners, in about two
+  and a half minutes of one thread.
