@@ -21,7 +21,7 @@ module logic_bench;
   analog_model analog (.fuses, .HDR_N, .EN, .WLI, .RDI, .GOI, .D, .LD, .CLR, .QR, .Q, .vddg_ok, .vbp_ok);
 
   // CLOCK
-  // Stops low; restarts half a period after clock_run is set.
+  // Stops low; restarts within half a period after clock_run is set.
   logic clock_run = 1'b0;
   always #(PERIOD / 2) if (clock_run || CLK) CLK = ~CLK;
 
@@ -150,9 +150,10 @@ module logic_bench;
     end
   endtask
 
+  // PD may rise in either phase of the clock, which then ends its high phase, if any, and stops.
   task automatic power_down(input real length);
-    stop_clock();
     PD = 1'b1;
+    stop_clock();
     #(length);
   endtask
 
