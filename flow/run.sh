@@ -1,5 +1,4 @@
 #!/bin/sh
-# Places and routes the sequencer core with the kit's stock OpenROAD flow and prints its figures.
 set -eu
 export PROJECT_ROOT=$(pwd)
 export TMPDIR=/tmp

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs the sequencer's reset test and its bench through the shell model in Icarus.
 set -eu
 ROOT=$(pwd)
 OUT=${SIGNOFF_DIR:-build/logic/bench}
