@@ -259,8 +259,9 @@ analog part and the shadow register (`tb/analog_model.sv`).
   output is safe 3 ns after PD rises and D is 0 after 15 ns; READY rises only after each of the four
   rows was written with its fuses since HDR_N last fell, and while READY is high the word equals
   the fuses (2 ns are allowed after RST_N, which clears the word one gate before READY).
-- **The scenarios.** Power-up with PD = 1, RST_N low and no clock; PD rising with the clock stopped
-  at 60 instants 7 ns apart across a read, with a 1 us power-down each; PD pulses of 0.1 to 400 ns
+- **The scenarios.** Power-up with PD = 1, RST_N low and no clock; PD rising at 60 instants 7 ns
+  apart across a read, in either clock phase, with the clock stopping at once and a 1 us
+  power-down each; PD pulses of 0.1 to 400 ns
   (around the shell's 11 ns) after a read, with the clock running and stopped; RST_N held low for
   two cycles at 39 instants across a read; runt pulses of 0.2, 0.4, 0.7 and 1.5 ns on RST_N and on
   PD at 136 instants 3.1 ns apart across a read (design review V1); three wake-ups with READY high
