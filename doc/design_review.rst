@@ -207,8 +207,9 @@ Each finding above, with the test or run that shows it fixed and the state of th
      - ``logic`` bench (PD rising in every phase with CLK stopped, short PD pulses, power-up with PD
        = 1 and no CLK); transistor run with PD rising in row 1 at ff_hot, CLK stopped 5 us, then a
        full re-read
-     - open: the ``logic`` bench is not built (``signoff/pending``). Transistor run by hand at
-       ff_hot, PD raised at 430 ns in row 1 and CLK stopped for 5 us: READY low 10 ns after PD
+     - shown in the ``logic`` bench through the shell model (PD rising at 60 instants across a
+       read with the clock stopping, PD pulses of 0.1 to 400 ns, power-up with PD = 1 and no CLK;
+       failures = 0). Transistor run by hand at ff_hot, PD raised at 430 ns in row 1 and CLK stopped for 5 us: READY low 10 ns after PD
        and 28.2 nA drawn over the last microsecond of the stop; the re-read stopped at its first
        firing (design notes, whole-macro read bench)
    * - R2
@@ -248,16 +249,19 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - S1
      - ``read`` checks READY 10 ns after PD rises between its two reads (``stale_ready``, row
        ``ready_clears_in_powerdown``); a second wake-up in the ``logic`` bench
-     - open: the read stops or times out before its check at every corner (L1, L3); R1's run by
-       hand had READY low 10 ns after PD at ff_hot; the ``logic`` bench is not built
+     - shown in the ``logic`` bench (three second wake-ups with READY high, failures = 0); open in
+       the read, which stops or times out before its check at every corner (L1, L3); R1's run by
+       hand had READY low 10 ns after PD at ff_hot
    * - V1
      - ``logic`` bench: a runt reset in every phase, READY = 1 only after four rows were read
-     - fixed in the RTL (iso_n takes the count's reset); open: the ``logic`` bench is not built
-       (``signoff/pending``)
+     - shown: iso_n takes the count's reset; the ``logic`` bench with runts of 0.2 to 1.5 ns on
+       RST_N and PD at 136 instants gives failures = 0, and 1122 with iso_n reset through a delay
+       as before the fix (a copy run by hand)
    * - V2
      - ``logic`` bench through a model of the shell; transistor runs of short PD pulses and PD in
        each phase at ss_cold and ff_hot
-     - open: comes with the ``logic`` bench (``signoff/pending``)
+     - shown in RTL: the ``logic`` bench drives the pins through a model of the shell; the
+       transistor runs are open (``signoff/pending``)
    * - V3
      - none needed
      - the note is corrected (design notes, sequencer and shadow register)

@@ -52,8 +52,13 @@ corner that showed them; scratch runs are called so.
   not the 3 to 7 nA of the plan. Every sequencer state is reset in power-down anyway, so the
   stdcell core now sits on its own supply behind a 60 um hv switch that PD turns off, with 2 pF of
   MIM decoupling. 28 always-on hv gates hold its outputs: HDR_N high, and LD, WL, RD, GO, EN and
-  READY low within about 2 ns; D is held by a signal about 11 ns late, so it always falls after LD
-  (design review R2). The sequencer leaks 1.65 nA at ff_hot (`leak`).
+  READY low within about 2 ns; D is held by a signal about 11 ns late, so that it falls after LD
+  (design review R2). The sequencer leaks 1.65 nA at ff_hot (`leak`). Correction found with the
+  logic bench's shell model: since the fix of design review V1 the core's reset clears iso_n at
+  once, so in a PD abort the core's D falls about a flip-flop's reset-to-output delay plus two
+  gates after LD, not 11 ns after; the late hold on D no longer sets the order. The order still
+  holds, but its margin against the shadow latch's hold time is not yet shown on transistors
+  (listed in `signoff/pending`).
 - **A delay chain with an even number of inversions.** The core's reset followed PD the wrong way
   and EN dropped in the middle of a read. The chain has three inversions.
 - **Short PD pulses set no read request.** The reset was asserted and released on the slow path, so
