@@ -215,8 +215,9 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - R2
      - ``read``: pattern with rows all different, then its complement, so row 3 is read all intact
        and then all blown, with a power-down between the reads
-     - open: the read runs to its end at no corner (L1); runs by hand read the first word
-       right at tt and ff_hot, with row 3 all intact
+     - partly shown: the ``logic`` bench checks the ISO_N and LD order in every read and abort
+       (failures = 0); the read runs to its end at no corner (L1), and runs by hand read the
+       first word right at tt and ff_hot, with row 3 all intact
    * - R3
      - flip-flop count of the synthesised sequencer (``build/logic/cells.txt``)
      - shown: 45 cells, 15 flip-flops, one latch and one clock gate, settle count 7 cycles
