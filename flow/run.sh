@@ -2,6 +2,7 @@
 set -eu
 export PROJECT_ROOT=$(pwd)
 export TMPDIR=/tmp
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 WORK=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
 mkdir -p "$WORK"
 
