@@ -7,7 +7,7 @@
 * the firing instant, 23% too much read current.
 XMmaster xm VBP VDDG VDDG sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 * Replicas of a column's read switch, held on, and of its cascode: the master's drain sits where
-* the sources' drains sit, 0.3 V below VDDG, at every corner and supply.
+* the sources' drains sit, about 0.35 V below VDDG, at every corner and supply.
 XMmaster_switch xs VSS xm VDDG sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMmaster_cascode VBP vcas xs VDDG sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XMconnect VBP EN IREF VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u

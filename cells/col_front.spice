@@ -8,14 +8,14 @@ XMsource_bl yb VBP VDDG VDDG sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=
 XMsource_ref yr VBP VDDG VDDG sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * READ SWITCHES
-* Between source and cascode, so that a source's drain moves only 0.3 V when it turns on and the
+* Between source and cascode, so that a source's drain moves only 0.35 V when it turns on and the
 * cascode starts from cut-off rather than from a full channel.
 XMswitch_bl sb RDN yb VDDG sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMswitch_ref sr RDN yr VDDG sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * CASCODES
 * Copies of the master's cascode on a copy of its gate: each source works at the master's V_SD
-* (about 0.3 V) whatever the bit line does. Without them the sources sat at VDDG minus the
+* (about 0.35 V) whatever the bit line does. Without them the sources sat at VDDG minus the
 * switch's V_SG, 2 to 5% off the master's current at ss_cold and ff_hot.
 XMcascode_bl drnb vcas sb VDDG sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XMcascode_ref drnr vcas sr VDDG sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
@@ -24,7 +24,7 @@ XMfollower_sink vcas VDDG VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p
 
 * CHARGE COMPENSATION
 * A source's channel gives up about a third of its charge as it goes from off to saturated,
-* which pulls VBP down by some 60 mV for all sixteen. Two gate-only pMOS on VBP, turned on by
+* which pulls VBP down by some 100 mV for all sixteen. Two gate-only pMOS on VBP, turned on by
 * the inverted read enable, take that charge back; their channels follow the sources' overdrive
 * at every corner. 1.1 um each centres the read current.
 XMrd_p rd RDN VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
