@@ -224,7 +224,9 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - R4
      - ``sense``: header, bias, full array, eight columns on shared RDN and GO at every corner; rows
        all blown, all intact and mixed
-     - R4_STATE
+     - shown at all five corners (slice with the new columns): VDDG droop 9.7 to 15.6 mV, least
+       differential 45.8 mV (ss_cold), every decision right (design notes, read current and
+       corners)
    * - R5
      - ``read`` at ff_hot prints the power-down current split by part; ``leak`` holds one shadow
        bit at 0 and 1 and measures the sequencer
@@ -233,7 +235,9 @@ Each finding above, with the test or run that shows it fixed and the state of th
        power-down windows at no corner (L1)
    * - R6
      - ``sense`` from EN = 0: least V(IREF), VBP settling time, differential at row 0's firing
-     - R6_STATE
+     - shown at all five corners: least V(IREF) 0.377 V (ss_cold) against the sink's 0.2 V, VBP
+       within 0.5% 43 ns after EN at worst (fs_hot) against the 140 ns settle count, row 0's
+       differential at least 45.9 mV
    * - R7
      - ``comp`` with the macro's 10 ns GO: energy before and after the decision
      - shown on the schematic at tt: 121 fJ per decision, 73.7 fJ before the latch decides and
@@ -246,7 +250,11 @@ Each finding above, with the test or run that shows it fixed and the state of th
        L3)
    * - R9
      - ``sense`` at 0.8 and 1.2 times IREF; transistor run of the read with IREF 1 us late
-     - R9_STATE
+     - shown on the slice: at 0.8 and 1.2 times IREF every decision is right at every corner,
+       least differential 36.9 mV (0.8 times, ss_cold); with IREF 1 us late the decisions came out
+       right only by chance, with 7.1 to 14.5 mV of margin, so the datasheet must require IREF
+       before PD falls and the IREF-present flag stays planned. The whole-macro run with IREF 1 us
+       late was started and stopped unfinished (the read does not run to its end, L1)
    * - S1
      - ``read`` checks READY 10 ns after PD rises between its two reads (``stale_ready``, row
        ``ready_clears_in_powerdown``); a second wake-up in the ``logic`` bench
@@ -288,4 +296,6 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - L5
      - ``sense`` prints the least and greatest read current at the firing instant; rows
        ``read_current_low`` and ``read_current_high`` at every corner
-     - L5_STATE
+     - shown: cascoded sources on a copy of the master's cascode gate and charge compensation on
+       VBP give 15.005 to 15.087 uA over the five corners in CI (rows read_current_low and
+       read_current_high met), 14.99 to 15.10 uA over the four corner crossings
