@@ -182,10 +182,12 @@ clone. Each serious finding below has a test or run.
      - ``read`` with its end cut to 300 ns (``--at t_end=300n``): no figure printed, every row
        unmeasured.
    * - L5
-     - The read current was about 19.7 uA, 31% above the specification's 15 uA, as the sources sat
-       near 1 V of V_SD against the diode master's 0.6 V.
+     - The read current was about 19.7 uA, 31% above the specification's 15 uA. The review took it
+       for the sources' V_SD against the diode master's; the runs showed that the sixteen sources,
+       switching on, kicked VBP down by 100 mV through their channel charge.
      - serious
-     - The master's V_SD matched to the sources' (or a cascode).
+     - Cascoded sources with a matched replica switch and cascode on the master, and gate-only
+       pMOS on VBP that take the channel charge back.
      - ``sense`` prints the least and greatest read current at the firing instant; rows
        ``read_current_low`` and ``read_current_high`` at every corner.
 
