@@ -20,7 +20,7 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 ## Results
 
 Worst value of each row over its corners, from `make test` on a clean clone of this landing
-(`signoff run` of each configuration; 13.4 minutes). Which netlist each figure comes from: the sense
+(`signoff run` of each configuration; 14.6 minutes). Which netlist each figure comes from: the sense
 core is the drawn core extracted with its capacitance in every bench that holds it; the header,
 columns, bias, array, shadow register and sequencer are schematics with estimated wire loads (so
 signoff calls every row "met on the schematic"). Rows not met stand in `signoff/pending` with their
@@ -44,12 +44,20 @@ reasons.
 | core_firing (at least 1.5 ns, tt ss_cold ff_hot; project row) | 1.96 ns | ff_hot | met |
 | comparator_noise (stretch, at most 0.5 mV, estimate from .noise) | 0.395 mV | ff_hot | met |
 | powerdown_current_stretch (stretch, 100 nA, ff_hot) | not measured | | pending |
-| model_match, logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | not built | | pending |
+| logic_bench (0 failed checks; bench through a model of the always-on shell) | 0 | tt (RTL) | met |
+| logic_reset (0 unknown outputs after reset, Icarus, RTL and mapped gates) | 0 | tt (RTL) | met |
+| flow_routed (0 violations, stock OpenROAD flow) | 0 | slow and fast in one run | met; the kit's 15 global density and fill rules are printed apart (see `signoff/pending`) |
+| flow_setup (slack at least 0, 5% derate) | 4.91 ns | slow and fast in one run | met |
+| flow_hold (slack at least 0, 5% derate) | 0.128 ns | slow and fast in one run | met |
+| model_match (10%) | not built | | pending |
 
 The drawn core (`make layout`) is DRC clean and matches its schematic in LVS; our own measure of
 LU.b and of the wide-metal space rule on it (`make rules`) passes (worst tie distance 2.33 um
-against 20 um). The sequencer synthesises to 45 standard cells with 15 flip-flops (settle count 7
-cycles).
+against 20 um). The sequencer synthesises to 45 standard cells with 15 flip-flops, one latch and
+one clock gate (settle count 7 cycles; design review R3); the stock flow's own synthesis gives 44.
+The faults of `tests/faults/` are each caught: a dummy wired as a device (LVS), a replica that fires
+the latch early (row core_firing), isolation clamps released before the header settles (row
+logic_bench).
 
 ## Departures from the specification
 
@@ -99,6 +107,8 @@ core into `build/layout/sense_core.gds`.
 | `rtl/` | the sequencer in SystemVerilog |
 | `logic/` | synthesis script, the always-on shell of the sequencer, and the generator of its SPICE netlist |
 | `benches/` | ngspice decks, one a bench |
+| `tb/` | the Icarus reset test and the sequencer's self-checking bench with its models of the shell and the analog part |
+| `flow/` | the kit's stock OpenROAD flow on the sequencer core |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the drawn sense core (klayout.db script) and our own measure of two kit rules on it |
 | `tests/faults/` | deliberate test bugs, each a patch that signoff applies to a copy |
