@@ -278,9 +278,10 @@ Each finding above, with the test or run that shows it fixed and the state of th
      - the note is corrected (design notes, sequencer and shadow register)
    * - L1
      - ``read`` at all five corners in ``signoff run``
-     - open: the stops moved with every change tried and are not removed; the deck's settings ran
-       without a stop at any corner for 20 minutes, and the runs by hand are recorded in the design
-       notes
+     - open: the stops moved with every change tried and are not removed. In this landing's CI
+       run (gear, extracted core) tt stopped at 225 ns and fs_hot at 965 ns, and ss_cold, sf_cold
+       and ff_hot ran out of their 12 minutes; backward Euler ran 20 minutes at every corner
+       without a stop but stopped later in runs by hand (design notes, whole-macro read bench)
    * - L2
      - ``read`` at tt with a second pattern and fuses at the band edges, outside CI
      - partly shown by hand at tt (backward Euler, extracted core): a second pattern, rows 0x5A,
