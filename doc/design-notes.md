@@ -469,3 +469,58 @@ stays the fix; until then the datasheet must require IREF before PD falls.
 - Over the slice at tt the supply energy from release to the end of row 3 fell from 57.6 to
   55.5 pJ (scratch runs of both netlists in the same deck), since the lower read current saves more
   than the followers and the compensation add.
+
+## Error and noise model
+
+`model/edesense_model.py` is the `model` bench. At each corner it runs its own block simulations
+through signoff's corner header and netlist, and nothing else feeds it:
+
+| block simulation | deck | what the model takes from it |
+|---|---|---|
+| one column front end, its fuse swept from 100 ohm to 1 Gohm | `model/front.sp` | read current, select resistance, reference leg, kickback, clamp level, preamplifier gain at the firing instant |
+| twelve offset samples of the extracted core (seeds 1 to 12, the kit's mismatch sections of the corner) | `benches/offset.sp` | offset mean and sigma |
+| `.noise` of the preamplifier at mid integration | `benches/noise.sp` | input-referred noise, an estimate from .noise |
+| the sense slice | `benches/sense.sp` | the transistors' least differential, for `model_match` |
+
+The column is linear up to its clamp. The bit line sits at I (R_fuse + R_sel), the reference at
+I R_ref plus a share k of the bit line's level (the comparator's input pair pulls REF toward BL
+while it integrates; k is 1.7 to 2.8%). I and R_sel come from the two band edges, k and R_ref from
+the reference at the same two points, and the clamp level from the open fuse. A fuse reads wrong
+when BL minus REF plus the comparator's noise falls on the wrong side of its offset. The model
+draws 10^6 fuses with seed 7, half intact (log-uniform from 50 ohm to 1 kohm) and half blown
+(log-uniform from 8 kohm to 1 Mohm), each with its own offset and noise sample. It prints the
+count of wrong reads per million (`error_ppm`), the mean of each draw's error probability
+(`error_ppm_expected`), and the least draw's margin in sigmas.
+
+Runs of the bench by hand (`signoff sim signoff/edesense.toml model --corner C -j 1`, one thread
+each, 6 to 10 minutes a corner with the machine shared):
+
+| corner | model (mV) | slice (mV) | sense_err_pct | offset mean, sigma (mV) | noise estimate (mV) | gain | margin (sigma) | error_ppm_expected |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 44.40 | 44.62 | 0.49 | 0.02, 5.06 | 0.242 | 12.7 | 8.77 | 4.4e-16 |
+| ff_hot | 47.03 | 45.96 | 2.33 | -2.56, 6.17 | 0.395 | 6.9 | 7.19 | 3.1e-9 |
+| sf_cold | 51.45 | 51.57 | 0.24 | -0.35, 5.33 | 0.261 | 9.0 | 9.71 | 2.5e-19 |
+| fs_hot | 49.65 | 49.93 | 0.55 | -0.59, 5.42 | 0.359 | 10.4 | 9.25 | 7.1e-18 |
+
+No draw read wrong at any corner. Twelve samples give the offset sigma to about 20%; the
+`comparator_offset` row's 50 samples at tt gave 4.36 mV against 5.38 mV from the model's twelve.
+The model misses most at ff_hot, where the eight columns of the slice pull VBP and VDDG harder
+than one column does.
+
+- **The front end's operating point failed at ss_cold.** With the supply up and the gated domain
+  floating behind the header, the operating point failed for most fuse values after the first
+  (trouble at node iref), and a failed point ran on as a transient one with no firing. The deck now
+  raises VDD over its first nanosecond, so the operating point is all zero. Starting instead with
+  the header on showed a second effect: with VDDG already up when EN rises, the columns' cascode
+  gates come down from the parked level through the 20 um follower sinks, and the read current was
+  still 10 to 30% low 140 ns later at ss_cold. In the macro EN rises with the header's release, when
+  the cascode gates come up from zero, so this does not arise; a sequence that raises EN on a live
+  VDDG would need a longer settle count.
+
+### Column slip fault
+
+`tests/faults/column_slip.patch` draws every reference leg at half its length (2.25 kohm). The
+`sense` bench catches it through `sense_margin`. The model follows: at tt (scratch run with the
+patch applied) the least differential fell from 50.3 to 19.2 mV in the model and from 50.6 to
+18.8 mV in the slice (sense_err_pct 2.1), R_ref read 2417 ohm, the least margin fell from 9.5 to
+3.4 sigma and the model counted 9 wrong reads per million draws (5.4 expected).
