@@ -1,0 +1,66 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+# Signoff's own start-up lines, less its kit models: one thread, ten digits in echo.
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise AssertionError(f"{name} is not on PATH: the deck tests can't run")
+    return path
+
+
+def compile_source_stub(folder):
+    """The column source as an OSDI device, so that @n...nsg13_lv_pmos[ids] has a device to read."""
+    osdi = Path(folder) / "source_stub.osdi"
+    subprocess.run([tool("openvaf"), str(CASES / "source_stub.va"), "-o", str(osdi)],
+                   check=True, capture_output=True, text=True)
+    return osdi
+
+
+def copy_deck(deck, stubs, params=None, stop_at=None, vdd=1.2):
+    """The bench deck with its circuit replaced by stubs of the same names and ports.
+
+    The deck's own includes of project cells are dropped (the stubs stand for them), {vdd} comes
+    from the header as signoff gives it, params are appended after the deck so that they override
+    its own, and stop_at halts the transient there as a run that stopped would.
+    """
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    body = [line for line in body if not re.match(r"\s*\.include\s+\$ROOT/", line, re.I)]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    if stop_at is not None:
+        start = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
+        body.insert(start + 1, f"stop when time = {stop_at}")
+    header = [title, f".param vdd={vdd}", ".temp 27"]
+    header += [f".include {CASES / stub}" for stub in stubs]
+    tail = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join(header + body + tail + [".end"]) + "\n"
+
+
+def run_deck(deck, stubs, params=None, stop_at=None, osdi=False, vdd=1.2):
+    """Run the stubbed copy on one thread in a folder of its own; return the figures and the log."""
+    ngspice = tool("ngspice")
+    with tempfile.TemporaryDirectory(prefix="deck_") as folder:
+        init = list(SPICEINIT)
+        if osdi:
+            init.append(f"osdi {compile_source_stub(folder)}")
+        Path(folder, ".spiceinit").write_text("\n".join(init) + "\n")
+        Path(folder, "run.sp").write_text(copy_deck(deck, stubs, params, stop_at, vdd))
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
+        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return figures, log
