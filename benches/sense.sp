@@ -121,7 +121,11 @@ run
 * CONTROL EDGES, FROM THE GATED DOMAIN
 * Each edge is searched after the one before it, since RDN rises with VDDG at release.
 let ok = 1
+let t_en = -1
 meas tran t_en when v(en)=0.6 rise=1
+if t_en < 0
+  let ok = 0
+end
 let t_ref = t_en
 foreach r 0 1 2 3
   let t_rd_$r = -1
