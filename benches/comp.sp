@@ -85,9 +85,10 @@ meas tran input_go_c find input at=go_rise_c
 meas tran input_fire_c find input at=fire_c
 
 * FIGURES
-* the worse of the two cycles; pre and post split the falling cycle at the decision
+* the worse of the two cycles (the shorter firing time, since its row is a floor); pre and post
+* split the falling cycle at the decision
 let delay_ns = 1e9*max(q_fall_b - go_rise_b, q_rise_c - go_rise_c)
-let tamp_ns = 1e9*max(fire_b - go_rise_b, fire_c - go_rise_c)
+let tamp_ns = 1e9*min(fire_b - go_rise_b, fire_c - go_rise_c)
 let energy_fj = 1e15*max(energy_b, energy_c)
 let energy_pre_fj = 1e15*energy_pre_b
 let energy_post_fj = 1e15*energy_post_b
