@@ -63,6 +63,17 @@ run
 let power = v(vddg_dut)*i(vmeter)
 let input = v(inp) - v(inm)
 
+* COMPLETENESS
+* A crossing that is not found keeps the -1 set here. Figures are printed only from a run that
+* reached its end with each crossing inside its own cycle and in order.
+let t_last = time[length(time)-1]
+let go_rise_b = -1
+let fire_b = -1
+let q_fall_b = -1
+let go_rise_c = -1
+let fire_c = -1
+let q_rise_c = -1
+
 * SECOND CYCLE: Q falls from 1 to 0
 meas tran go_rise_b when v(go)=0.5*v(vddg_dut) rise=2
 meas tran fire_b when v(xdut.fire)=0.5*v(vddg_dut) rise=2
@@ -85,6 +96,9 @@ meas tran input_go_c find input at=go_rise_c
 meas tran input_fire_c find input at=fire_c
 
 * FIGURES
+let order_b = (go_rise_b gt 25n) and (fire_b gt go_rise_b) and (q_fall_b gt fire_b) and (q_fall_b lt 45n)
+let order_c = (go_rise_c gt 45n) and (fire_c gt go_rise_c) and (q_rise_c gt fire_c) and (q_rise_c lt 65n)
+let complete = (t_last ge 65n) and order_b and order_c
 * the worse of the two cycles (the shorter firing time, since its row is a floor); pre and post
 * split the falling cycle at the decision
 let delay_ns = 1e9*max(q_fall_b - go_rise_b, q_rise_c - go_rise_c)
@@ -94,12 +108,16 @@ let energy_pre_fj = 1e15*energy_pre_b
 let energy_post_fj = 1e15*energy_post_b
 let kick_intact_mv = 1000*(input_fire_b - input_go_b)
 let kick_blown_mv = 1000*(input_fire_c - input_go_c)
-echo "delay_ns = $&delay_ns"
-echo "tamp_ns = $&tamp_ns"
-echo "energy_fj = $&energy_fj"
-echo "energy_pre_fj = $&energy_pre_fj"
-echo "energy_post_fj = $&energy_post_fj"
-echo "kick_intact_mv = $&kick_intact_mv"
-echo "kick_blown_mv = $&kick_blown_mv"
+if complete
+  echo "delay_ns = $&delay_ns"
+  echo "tamp_ns = $&tamp_ns"
+  echo "energy_fj = $&energy_fj"
+  echo "energy_pre_fj = $&energy_pre_fj"
+  echo "energy_post_fj = $&energy_post_fj"
+  echo "kick_intact_mv = $&kick_intact_mv"
+  echo "kick_blown_mv = $&kick_blown_mv"
+else
+  echo "comparator bench: a GO, firing or Q edge was not found in its cycle, no figure printed"
+end
 .endc
 .end
