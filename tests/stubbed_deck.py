@@ -32,19 +32,20 @@ def copy_deck(deck, stubs, params=None, stop_at=None, vdd=1.2):
     """The bench deck with its circuit replaced by stubs of the same names and ports.
 
     The deck's own includes of project cells are dropped (the stubs stand for them), {vdd} comes
-    from the header as signoff gives it, params are appended after the deck so that they override
-    its own, and stop_at halts the transient there as a run that stopped would.
+    from the header as signoff gives it, and params are appended after the deck so that they
+    override its own. With stop_at (seconds) every transient stops there with 'timestep too small',
+    as the whole-macro read does: a source that has no value from then on.
     """
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     title, body = lines[0], lines[1:]
     body = [line for line in body if not re.match(r"\s*\.include\s+\$ROOT/", line, re.I)]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    if stop_at is not None:
-        start = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
-        body.insert(start + 1, f"stop when time = {stop_at}")
     header = [title, f".param vdd={vdd}", ".temp 27"]
     header += [f".include {CASES / stub}" for stub in stubs]
+    if stop_at is not None:
+        header += ["Rstop stop 0 1k",
+                   f"Bstop stop 0 I = time > {stop_at:g} ? sqrt(-1 - V(stop)*0) : 0"]
     tail = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(header + body + tail + [".end"]) + "\n"
 

@@ -75,7 +75,7 @@ class CompDeck(unittest.TestCase):
         self.assert_no_figure(figures, log)
 
     def test_stopped_transient_prints_no_figure(self):
-        for stop in ("35n", "55n"):
+        for stop in (35e-9, 55e-9):
             with self.subTest(stop=stop):
                 figures, log = run_deck("comp.sp", STUBS, stop_at=stop)
                 self.assert_no_figure(figures, log)

@@ -29,7 +29,7 @@ class OffsetDeck(unittest.TestCase):
         self.assert_no_figure(figures, log)
 
     def test_stopped_transient_prints_no_figure(self):
-        figures, log = run_deck("offset.sp", STUBS, params={"vos": 5e-3}, stop_at="5n")
+        figures, log = run_deck("offset.sp", STUBS, params={"vos": 5e-3}, stop_at=5e-9)
         self.assert_no_figure(figures, log)
 
 

@@ -125,7 +125,7 @@ class SenseDeck(unittest.TestCase):
         self.assert_no_figure(figures, log)
 
     def test_stopped_transient_prints_no_figure(self):
-        for stop in ("5n", "250n"):
+        for stop in (5e-9, 250e-9):
             with self.subTest(stop=stop):
                 figures, log = run_deck("sense.sp", STUBS, stop_at=stop, osdi=True)
                 self.assert_no_figure(figures, log)
