@@ -65,3 +65,8 @@ def run_deck(deck, stubs, params=None, stop_at=None, osdi=False, vdd=1.2):
     log = result.stdout + result.stderr
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return figures, log
+
+
+def printed(log, names):
+    """The names that the log prints as 'name = ...', with a number or without one."""
+    return [name for name in names if re.search(rf"^\s*{name}\s*=", log, re.M)]

@@ -1,7 +1,7 @@
 import math
 import unittest
 
-from tests.stubbed_deck import run_deck
+from tests.stubbed_deck import printed, run_deck
 
 STUBS = ["kit_cells.spice", "comp_stub.spice"]
 FIGURES = ["delay_ns", "tamp_ns", "energy_fj", "energy_pre_fj", "energy_post_fj",
@@ -22,8 +22,7 @@ class CompDeck(unittest.TestCase):
         return run_deck("comp.sp", STUBS, params=params)
 
     def assert_no_figure(self, figures, log):
-        printed = [name for name in FIGURES if name in figures]
-        self.assertEqual(printed, [], log[-2000:])
+        self.assertEqual(printed(log, FIGURES), [], log[-2000:])
 
     # KNOWN ANSWER
     def test_known_answer(self):

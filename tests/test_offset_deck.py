@@ -1,6 +1,6 @@
 import unittest
 
-from tests.stubbed_deck import run_deck
+from tests.stubbed_deck import printed, run_deck
 
 STUBS = ["kit_cells.spice", "offset_stub.spice"]
 RESOLUTION_MV = 80 / 2**12  # twelve halvings of the +-40 mV range
@@ -8,7 +8,7 @@ RESOLUTION_MV = 80 / 2**12  # twelve halvings of the +-40 mV range
 
 class OffsetDeck(unittest.TestCase):
     def assert_no_figure(self, figures, log):
-        self.assertNotIn("vos_mv", figures, log[-2000:])
+        self.assertEqual(printed(log, ["vos_mv"]), [], log[-2000:])
 
     # KNOWN ANSWER AND SIGN
     def test_offset_of_either_sign(self):

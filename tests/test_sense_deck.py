@@ -1,7 +1,7 @@
 import math
 import unittest
 
-from tests.stubbed_deck import run_deck
+from tests.stubbed_deck import printed, run_deck
 
 STUBS = ["kit_cells.spice", "sense_stub.spice"]
 FIGURES = ["min_diff_mv", "min_diff_intact_mv", "min_diff_blown_mv", "row0_diff_mv", "q_errors",
@@ -59,8 +59,7 @@ class SenseDeck(unittest.TestCase):
                                    msg=name)
 
     def assert_no_figure(self, figures, log):
-        printed = [name for name in FIGURES if name in figures]
-        self.assertEqual(printed, [], log[-2000:])
+        self.assertEqual(printed(log, FIGURES), [], log[-2000:])
 
     # KNOWN ANSWER
     def test_known_answer(self):
