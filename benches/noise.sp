@@ -36,37 +36,45 @@ Xfrozen vddg 0 frozen_p frozen_m frozen_go frozen_q sense_core
 alter lhold_p = 1n
 alter lhold_m = 1n
 tran 5p 6n
+* A search that fails keeps the -1 set here: then the bench prints no figure.
+let go_rise = -1
+let fire_rise = -1
 meas tran go_rise when v(go)=0.5*v(vddg) rise=1
 meas tran fire_rise when v(xtiming.fire)=0.5*v(vddg) rise=1
-let tamp = fire_rise - go_rise
-let middle = go_rise + tamp/2
-meas tran out_p_mid find v(xtiming.out_p) at=middle
-meas tran out_m_mid find v(xtiming.out_m) at=middle
-alter vhold_p = out_p_mid
-alter vhold_m = out_m_mid
-alter lhold_p = 1e6
-alter lhold_m = 1e6
+let timed = (go_rise gt 0) and (fire_rise gt go_rise)
+if timed
+  let tamp = fire_rise - go_rise
+  let middle = go_rise + tamp/2
+  meas tran out_p_mid find v(xtiming.out_p) at=middle
+  meas tran out_m_mid find v(xtiming.out_m) at=middle
+  alter vhold_p = out_p_mid
+  alter vhold_m = out_m_mid
+  alter lhold_p = 1e6
+  alter lhold_m = 1e6
 
-* NOISE
-* flicker noise below 1 MHz is left out: it drifts slower than a whole read and acts as offset
-* ngspice writes no noise spectra under a .save list of nodes
-save all
-noise v(xfrozen.out_m, xfrozen.out_p) vinp dec 40 1meg 200g
-setplot noise1
-let tamp = tran1.tamp
-let x = pi*frequency*tamp
-let window = (sin(x)/x)^2
-let density = inoise_spectrum^2*window
-let total = integ(density)
-let vn_mv = 1000*sqrt(total[length(total)-1])
-let tamp_ns = 1e9*tamp
-* point 80 is 100 MHz, on the white floor
-let white_nv = 1e9*inoise_spectrum[80]
-echo "tamp_ns = $&tamp_ns"
-echo "white_nv = $&white_nv"
-* a silent device model would give a zero density: then no figure is printed and the row fails
-if white_nv > 1
-  echo "vn_mv = $&vn_mv"
+  * NOISE
+  * flicker noise below 1 MHz is left out: it drifts slower than a whole read and acts as offset
+  * ngspice writes no noise spectra under a .save list of nodes
+  save all
+  noise v(xfrozen.out_m, xfrozen.out_p) vinp dec 40 1meg 200g
+  setplot noise1
+  let tamp = tran1.tamp
+  let x = pi*frequency*tamp
+  let window = (sin(x)/x)^2
+  let density = inoise_spectrum^2*window
+  let total = integ(density)
+  let vn_mv = 1000*sqrt(total[length(total)-1])
+  let tamp_ns = 1e9*tamp
+  * point 80 is 100 MHz, on the white floor
+  let white_nv = 1e9*inoise_spectrum[80]
+  echo "tamp_ns = $&tamp_ns"
+  echo "white_nv = $&white_nv"
+  * a silent device model would give a zero density: then no figure is printed and the row fails
+  if white_nv > 1
+    echo "vn_mv = $&vn_mv"
+  end
+else
+  echo "noise bench: GO or the firing edge was not found in the timing run, no figure printed"
 end
 .endc
 .end
