@@ -58,16 +58,25 @@ let shadow_bit1_na = -bit1_amp*1e9
 let logic_pd_na = -logic_amp*1e9
 let q0_held_mv = q0_end*1e3
 let q1_held_mv = q1_end*1e3
-echo "shadow_bit0_na = $&shadow_bit0_na"
-echo "shadow_bit1_na = $&shadow_bit1_na"
-echo "logic_pd_na = $&logic_pd_na"
-echo "q0_held_mv = $&q0_held_mv"
-echo "q1_held_mv = $&q1_held_mv"
 let logic_supply_on_mv = vddl_top*1e3
 let logic_supply_pd_mv = vddl_end*1e3
 let hdr_n_pd_mv = hdr_n_end*1e3
-echo "logic_supply_on_mv = $&logic_supply_on_mv"
-echo "logic_supply_pd_mv = $&logic_supply_pd_mv"
-echo "hdr_n_pd_mv = $&hdr_n_pd_mv"
+
+* COMPLETENESS
+* A transient that stops ('timestep too small') ends before 20 us and leaves its windows empty:
+* then no figure is printed.
+let t_last = time[length(time)-1]
+if t_last ge 19.999u
+  echo "shadow_bit0_na = $&shadow_bit0_na"
+  echo "shadow_bit1_na = $&shadow_bit1_na"
+  echo "logic_pd_na = $&logic_pd_na"
+  echo "q0_held_mv = $&q0_held_mv"
+  echo "q1_held_mv = $&q1_held_mv"
+  echo "logic_supply_on_mv = $&logic_supply_on_mv"
+  echo "logic_supply_pd_mv = $&logic_supply_pd_mv"
+  echo "hdr_n_pd_mv = $&hdr_n_pd_mv"
+else
+  echo "leakage bench: the transient stopped before 20 us, no figure printed"
+end
 .endc
 .end
