@@ -6,10 +6,19 @@ PATTERN = (0xA5, 0x3C, 0xC9, 0x00)  # rows 0..3 of the first read; the second re
 
 
 def rows(log_text, read):
-    found = dict(re.findall(rf"^row([0-3])_{read} = ([0-9.eE+-]+)\s*$", log_text, re.M))
-    if sorted(found) != ["0", "1", "2", "3"]:
-        raise ValueError(f"the log lacks the four row lines of the {read} read")
-    return [int(float(found[str(row)])) for row in range(4)]
+    found = re.findall(rf"^row([0-3])_{read} = (.*?)\s*$", log_text, re.M)
+    if sorted(row for row, _ in found) != ["0", "1", "2", "3"]:
+        raise ValueError(f"the log lacks the four row lines of the {read} read, or has one twice")
+    values = {}
+    for row, text in found:
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if value is None or not 0 <= value <= 255 or value != int(value):
+            raise ValueError(f"row {row} of the {read} read is '{text}', not a byte")
+        values[row] = int(value)
+    return [values[str(row)] for row in range(4)]
 
 
 def word(row_bytes):
@@ -19,8 +28,8 @@ def word(row_bytes):
 def main(path):
     text = open(path).read()
     expected = {"first": word(PATTERN), "second": word(PATTERN) ^ 0xFFFFFFFF}
-    for read in ("first", "second"):
-        got = word(rows(text, read))
+    words = {read: word(rows(text, read)) for read in ("first", "second")}
+    for read, got in words.items():
         wrong = bin(got ^ expected[read]).count("1")
         verdict = "correct" if wrong == 0 else f"{wrong} bits wrong"
         print(f"{read} read: Q = 0x{got:08X}, expected 0x{expected[read]:08X}, {verdict}")
