@@ -11,7 +11,7 @@ LAYOUT := build/layout/sense_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout rules read sim test pending clean
+.PHONY: all logic layout rules measure read sim test pending clean
 
 all: logic layout
 
@@ -34,6 +34,12 @@ rules: $(LAYOUT)
 	python3 -m unittest layout/test_rules.py
 	python3 layout/rules.py $(LAYOUT)
 
+# MEASUREMENT TESTS
+# The benches' measurement code on stub circuits with known answers, and the scripts that read
+# the tools' reports and logs
+measure:
+	python3 -m unittest discover -s tests -t .
+
 # MAIN JOB
 read: logic layout
 	signoff sim signoff/edesense.toml read --corner tt
@@ -44,7 +50,8 @@ sim: logic layout
 
 # TESTS
 # The configurations run side by side, each printing its report once it ends; then our own
-# measure of two layout rules on the drawn core, and the pending list.
+# measure of two layout rules on the drawn core, the tests of our measurement code, and the
+# pending list.
 test: logic layout
 	@mkdir -p build/test
 	@status=0; pids=""; \
@@ -55,6 +62,7 @@ test: logic layout
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
 	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory measure || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
