@@ -469,3 +469,38 @@ stays the fix; until then the datasheet must require IREF before PD falls.
 - Over the slice at tt the supply energy from release to the end of row 3 fell from 57.6 to
   55.5 pJ (scratch runs of both netlists in the same deck), since the lower read current saves more
   than the followers and the compensation add.
+
+## Tests of the measurement code
+
+`make measure` (also run by `make test`) checks the measurement code of every bench deck, of
+`benches/show_word.py`, of `flow/figures.py` and of the figures that `tb/run.sh` takes from its
+logs. Each deck test copies the deck, drops its includes of project cells and runs it on stub
+subcircuits of the same names and ports, built of behavioural sources, PWL, R, C and delay lines,
+whose figures follow from their equations. The column sources of the sense slice are a small
+Verilog-A stand-in compiled with OpenVAF, because the deck reads the drain current from the
+device itself. A transient that stops is made by a source that has no value from a set time on,
+so that ngspice stops with 'timestep too small' there, as the whole-macro read does. Every test
+runs ngspice on one thread, and the 58 tests took 45 s here with other runs sharing the machine. The stubs, sample logs and sample
+flow reports live in `tests/cases/`.
+
+The tests found these faults in our measurement code, each fixed in a commit of its own:
+
+| file | fault | fix |
+|---|---|---|
+| `benches/comp.sp` | `tamp_ns` took the longer firing time of the two cycles, though its row (core_firing) is a floor | the shorter of the two is printed |
+| `benches/comp.sp` | no guard: with Q stuck, no firing, Q inverted or a stopped run it printed figures, with Q inverted a delay of about 22 ns to the next cycle's edge | every crossing must be found inside its own cycle and in order, and the run must reach 65 ns |
+| `benches/offset.sp` | a stuck or inverted Q took the bisection to an end of its range and printed +-39.99 mV, and a step without Q used the last step's level | each step must read Q, and the search must see Q both high and low |
+| `benches/sense.sp` | a run that stopped before EN rose printed the starting values (`min_diff_mv = 1000`) as figures | a missing EN edge clears the run's flag |
+| `benches/leak.sp`, `benches/noise.sp` | a stopped run printed zeros (`shadow_bit0_na = -0`) or empty figure lines | figures only from a run that reached its end, and in the noise bench only when GO and the firing edge were found |
+| `benches/show_word.py` | a row of 300, -4 or 60.5, or one printed twice, gave a wrong word without an error | a row must be an integer from 0 to 255, printed once |
+
+After the fixes each changed deck ran on the kit's models at tt (`signoff sim
+signoff/edesense.toml BENCH --corner tt`) and printed its figures: comp 216.6 fJ with a firing time
+of 2.540 ns (2.545 ns in the other cycle), offset a sigma of 4.36 mV with every one of its 50
+samples measured, sense a least differential of 50.6 mV (47.1 mV over its 10 mismatch samples),
+noise 0.321 mV, and leak every figure.
+
+The read deck's words, wake-up, energy split, power-down current and its completeness guards
+passed every test as they were. The stubs can't show what depends on the kit's models: the
+stand-in defines its own `ids`, so the sign and meaning of the PSP drain current that `sense.sp`
+reads are held only by the slice runs themselves.
