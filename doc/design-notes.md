@@ -497,6 +497,7 @@ each, 6 to 10 minutes a corner with the machine shared):
 
 | corner | model (mV) | slice (mV) | sense_err_pct | offset mean, sigma (mV) | noise estimate (mV) | gain | margin (sigma) | error_ppm_expected |
 |---|---|---|---|---|---|---|---|---|
+| tt | 50.34 | 50.58 | 0.48 | -0.75, 5.38 | 0.321 | 9.1 | 9.48 | 1.9e-18 |
 | ss_cold | 44.40 | 44.62 | 0.49 | 0.02, 5.06 | 0.242 | 12.7 | 8.77 | 4.4e-16 |
 | ff_hot | 47.03 | 45.96 | 2.33 | -2.56, 6.17 | 0.395 | 6.9 | 7.19 | 3.1e-9 |
 | sf_cold | 51.45 | 51.57 | 0.24 | -0.35, 5.33 | 0.261 | 9.0 | 9.71 | 2.5e-19 |
@@ -522,7 +523,7 @@ than one column does.
 `tests/faults/column_slip.patch` draws every reference leg at half its length (2.25 kohm). The
 `sense` bench catches it through `sense_margin`. The model follows: at tt (scratch run with the
 patch applied) the least differential fell from 50.3 to 19.2 mV in the model and from 50.6 to
-18.8 mV in the slice (sense_err_pct 2.1), R_ref read 2417 ohm, the least margin fell from 9.5 to
+18.8 mV in the slice (sense_err_pct 2.1), R_ref read 2418 ohm, the least margin fell from 9.5 to
 3.4 sigma and the model counted 9 wrong reads per million draws (5.4 expected).
 
 ## Tests of the measurement code
