@@ -47,7 +47,8 @@ while step < 12
   let supply = -1
   meas tran q_end find v(q) at=11.5n
   meas tran supply find v(vddg) at=11.5n
-  if (q_end < 0) or (supply le 0)
+  * Q low may read a little below zero: only the marker counts as not read
+  if (q_end < -0.5) or (supply le 0)
     let found = 0
   end
   if q_end > supply/2
