@@ -17,6 +17,10 @@ class OffsetDeck(unittest.TestCase):
                 figures, log = run_deck("offset.sp", STUBS, params={"vos": offset})
                 self.assertAlmostEqual(figures["vos_mv"], 1e3 * offset, delta=RESOLUTION_MV)
 
+    def test_low_level_below_zero(self):
+        figures, log = run_deck("offset.sp", STUBS, params={"vos": 3e-3, "q_low": -0.2e-3})
+        self.assertAlmostEqual(figures["vos_mv"], 3.0, delta=RESOLUTION_MV)
+
     # BROKEN RUNS
     def test_stuck_output_prints_no_figure(self):
         for level in (0, 1):
