@@ -49,15 +49,19 @@ reasons.
 | flow_routed (0 violations, stock OpenROAD flow) | 0 | slow and fast in one run | met; the kit's 15 global density and fill rules are printed apart (see `signoff/pending`) |
 | flow_setup (slack at least 0, 5% derate) | 4.91 ns | slow and fast in one run | met |
 | flow_hold (slack at least 0, 5% derate) | 0.128 ns | slow and fast in one run | met |
-| model_match (10%) | not built | | pending |
+| model_match (at most 10%, all five; model against the sense slice) | 2.3% | ff_hot | met |
 
 The drawn core (`make layout`) is DRC clean and matches its schematic in LVS; our own measure of
 LU.b and of the wide-metal space rule on it (`make rules`) passes (worst tie distance 2.33 um
 against 20 um). The sequencer synthesises to 45 standard cells with 15 flip-flops, one latch and
 one clock gate (settle count 7 cycles; design review R3); the stock flow's own synthesis gives 44.
-The faults of `tests/faults/` are each caught: a dummy wired as a device (LVS), a replica that fires
-the latch early (row core_firing), isolation clamps released before the header settles (row
-logic_bench).
+The error and noise model (`model/edesense_model.py`, bench `model`) takes its parameters from its
+own block runs at each corner and predicts no wrong read in 10^6 fuse draws at any corner (least
+margin 7.2 sigma, ff_hot; the noise in it is an estimate from .noise). The faults of `tests/faults/`
+are each caught: a dummy wired as a device (LVS), a replica that fires the latch early (row
+core_firing), isolation clamps released before the header settles (row logic_bench), and reference
+legs at half their length (row sense_margin; the model's least differential follows it from 50.3 to
+19.2 mV at tt).
 
 ## Departures from the specification
 
@@ -93,7 +97,8 @@ on the pending list, `signoff/pending`, which `make test` prints).
 ```
 make read    # the read bench at the typical corner: the two words read and the macro's figures
 make test    # builds the logic and the core's layout, runs signoff on each configuration in
-             # signoff/, our own LU.b and wide-metal measure on the core, prints signoff/pending
+             # signoff/, our own LU.b and wide-metal measure on the core, the tests of our
+             # measurement code and of the model (make measure), prints signoff/pending
 ```
 
 `make sim BENCH=sense CORNER=ss_cold` runs one bench at one corner; `make layout` draws the sense
@@ -111,5 +116,7 @@ core into `build/layout/sense_core.gds`.
 | `flow/` | the kit's stock OpenROAD flow on the sequencer core |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the drawn sense core (klayout.db script) and our own measure of two kit rules on it |
+| `model/` | the error and noise model and its column front-end deck |
+| `tests/` | tests of the benches' measurement code, the scripts and the model; `cases/` holds their inputs |
 | `tests/faults/` | deliberate test bugs, each a patch that signoff applies to a copy |
 | `doc/` | design review with its review table, design notes, layout plot |
