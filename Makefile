@@ -11,7 +11,7 @@ LAYOUT := build/layout/sense_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout rules read sim test pending clean
+.PHONY: all logic layout rules read sim test pending datasheet clean
 
 all: logic layout
 
@@ -57,6 +57,19 @@ test: logic layout
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# DATASHEET
+# The runs behind the datasheet's plots, one core each, then the plots. The read at tt stops or
+# runs out of its 12 minutes (design notes, whole-macro read bench), so a failed run does not stop
+# the target; the plot script names every plot whose run is missing or unfinished, and fails.
+datasheet: logic layout
+	signoff sim -j 1 signoff/edesense.toml offset --corner tt --samples 50
+	signoff sim -j 1 signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85
+	signoff sim -j 1 signoff/edesense.toml read --corner tt || echo "datasheet: the read run failed, see above"
+	@if grep -q '^name = "model"' signoff/edesense.toml; then \
+	  signoff sim -j 1 signoff/edesense.toml model --corner tt || echo "datasheet: the model run failed"; \
+	else echo "datasheet: signoff/edesense.toml has no model bench, so no fuse sweep"; fi
+	python3 benches/datasheet_plots.py
 
 pending:
 	@echo "Pending items (signoff/pending):"

@@ -1,0 +1,189 @@
+# Edesense datasheet
+
+Edesense is a 32-bit eFuse read macro for IHP SG13G2, on one supply of 1.08 to 1.32 V from -40 to
+85 C. When PD falls it switches on a gated sense domain, reads its 4 x 8 fuse array one row at a
+time, loads the word into an always-on shadow register, raises READY and switches the sense domain
+off again. The word stays on Q0 to Q31 through power-down. An intact fuse is 1 kohm or less and
+reads 0, a blown fuse is 8 kohm or more and reads 1.
+
+| block | function |
+|---|---|
+| header | 1 mm thick-oxide pMOS between VDD and the gated supply VDDG, about 24 ohm at ss_cold, with 2.4 pF of MIM decoupling on VDDG |
+| bias | diode master mirrored to the 16 column sources from the 15 uA IREF, with a fast start, parked while EN is low |
+| row driver | word lines, read enable (RDN) and comparator start (GO) in the gated domain |
+| fuse array | 4 x 8 cells, each a fuse over an nMOS select transistor |
+| column front end (8) | two cascoded 15 uA sources, one into the bit line and one into a 4.5 kohm rppd reference leg with a replica select transistor, and a clamp on each side |
+| sense core (8, drawn) | pMOS-input preamplifier with cross-coupled nMOS loads, pMOS latch fired by a local replica delay, output hold latch |
+| sequencer | synthesised SystemVerilog on the kit's standard cells (45 cells, 15 flip-flops), on a supply switched off in power-down, inside an always-on shell of thick-oxide gates that holds every output |
+| shadow register | 32 thick-oxide latches on VDD, written row by row through isolation clamps, cleared by RST_N |
+
+A read drives 15 uA into each bit line and each reference leg for one clock cycle. The intact band
+gives about 20 mV on the bit line against 72 mV on the reference, the blown band about 125 mV, so
+the comparator sees about 52 mV on either side at tt. Each comparator fires its own latch from a
+replica delay, about 2.5 ns after GO at tt, rather than on a clock edge.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V, always on |
+| VSS | supply | ground |
+| IREF | analog | 15 uA sink from the chip's reference. The macro draws it only while EN is high, and leaves the pin open otherwise |
+| CLK | input | 50 MHz (20 ns period), duty 45 to 55% |
+| RST_N | input | asynchronous reset, active low: word cleared, READY = 0, a read requested |
+| PD | input | 1 = power-down. Its rising edge aborts a read and clears READY, its falling edge starts a read of every fuse |
+| READY | output | 1 once a read has completed, 0 within a few ns of PD rising and until the next read completes |
+| Q0 .. Q31 | output | Q[8r + c] = 1 for a blown fuse in row r, column c. Held through power-down |
+
+The inputs are CMOS levels on VDD. In the benches PD and RST_N come from an sg13g2_buf_2 and CLK from
+an sg13g2_buf_4, and every output drives one sg13g2_inv_1. PD drives the gate of the sequencer's
+60 um supply switch directly.
+
+## Operation
+
+PD = 1 acts at once. It forces every strobe toward the sense domain low, switches the header off,
+clears READY and removes the supply of the sequencer's standard-cell core. Only the release is
+synchronised. The shell holds the core in reset for about 11 ns after PD falls, while the core's
+supply comes up, and the read then runs on the rising edges of CLK that follow.
+
+| rising CLK edge after release | event |
+|---|---|
+| 1 | release synchronised |
+| 2 | EN = 1, HDR_N = 0: header on, bias starts |
+| 2 to 9 | settle count, 7 cycles (VBP settles to 0.5% within 43 ns of EN at every corner) |
+| 8 | ISO_N = 1: isolation clamps open |
+| 9 | WL0 = 1 and RD = 1: row 0 read current on |
+| 9 + half a cycle | GO = 1 on the falling edge, the eight comparators fire themselves |
+| 10 | RD = 0, WL0 = 0, LD0 = 1: row 0 into Q0 to Q7 |
+| 11, 13, 15 | rows 1, 2 and 3 as row 0 |
+| 12, 14, 16 | LD1, LD2 and LD3 |
+| 17 | every LD low for one cycle |
+| 18 | READY = 1, EN = 0, HDR_N = 1, ISO_N = 0: sense domain off |
+
+READY thus rises 17 clock periods after the first counted edge, 340 ns at 50 MHz. The read bench
+starts CLK 25 ns after PD falls, so its READY comes 0.366 us after PD, which a run by hand at tt and
+ff_hot gave (electrical table below). The edge numbers come from an Icarus run of the RTL, and the
+same order is checked in every read and abort of the logic bench. A read rewrites the same values,
+so Q does not move while it runs. After READY the word stays held, and the next fall of PD or
+release of RST_N starts a new read.
+
+## Conditions of use
+
+**Supply and reset.** Hold RST_N low while VDD ramps and until it is within 1.08 to 1.32 V. The read
+bench releases it 50 ns after a valid VDD, and the logic bench covers power-up with PD = 1, RST_N low
+and CLK stopped. Until RST_N is released the shadow register and the sequencer have no defined
+state. A reset during a read clears the word and READY and starts a new read once RST_N rises.
+Keep RST_N free of runt pulses. On RST_N, CLR passes one gate and the core's reset two, so a runt
+that passes only the first could clear the word with READY high. The logic model treats both alike,
+and the transistor run that is to settle it is still open.
+
+**IREF.** The reference must be a sink of 15 uA within +-20%, flowing at its value before PD falls
+and held until READY rises. The read current follows IREF within 0.5%. It must keep its current
+down to 0.35 V on the pin, since the pin fell to 0.357 V at 1.2 times IREF and to 0.377 V at ss_cold
+in the sense slice. While EN is low the pin is open, so the reference must tolerate being left
+without a load between reads.
+
+| IREF in the sense slice | read current (uA) | least differential (mV) | result |
+|---|---|---|---|
+| 15 uA | 15.01 to 15.09 | 44.6 (ss_cold) | every decision right, limit 30 mV met |
+| 0.8 x 15 uA | 11.97 to 12.04 | 36.9 (ss_cold) to 42.1 | every decision right, limit met |
+| 1.2 x 15 uA | 18.02 to 18.13 | 54.7 (ss_cold) to 62.5 | every decision right, limit met |
+| absent during the read (1 us late) | 3.0 to 19.5 | 7.1 (ss_cold), 14.5 (tt) | decisions right by chance, limit not met |
+
+Without IREF the fast start of the bias relaxes and the sources run uncontrolled, so the word can
+be wrong while READY still rises. The macro has no IREF-present check. The slice runs are those of
+the design review's rows R6 and R9, at all five corners for the 20% cases and at tt and ss_cold for
+the late one (design notes, read current and corners).
+
+**Clock.** CLK runs at 50 MHz with a duty cycle of 45 to 55%. GO rises on the falling edge, so the
+high phase sets how long the blown bit lines settle (at least 9 ns) and the low phase how long the
+comparators have to decide (at least 9 ns against 3.7 ns of firing at ss_cold). The benches run CLK
+at 20 ns only. CLK may stop, low, whenever PD = 1 or READY = 1, and may rise or fall in either phase
+when PD rises. It must run within two cycles after PD falls and must not stop during a read, since
+the header, the bias and, inside a row, the 16 read sources stay on until it resumes. Edges in the
+first 11 ns after PD falls are not counted.
+
+**Power-down.** PD may rise at any time. A read in progress is aborted: the strobes fall within
+about 2 ns, READY stays 0, and the rows written so far keep their new values. Any PD pulse, however
+short, requests a new read (pulses of 0.1 to 400 ns in the logic bench). Hold CLK stopped in
+power-down to reach the power-down current below.
+
+## Electrical characteristics
+
+The table holds every row of the specification and the project's own rows, with the least value,
+the value at tt and the worst value over the row's corners. Corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 85 C). The
+column "from" says which netlist each figure comes from: the sense core is the drawn core,
+extracted with its capacitance, in every bench that holds it, and the other blocks are schematics
+with estimated wire loads. "Run" names the signoff configuration.
+
+<!-- generated by benches/datasheet_table.py from the CI run of commit 1cfaac9 (`signoff run` of each configuration on a clean clone, 14.6 minutes); edit the generator, not this table -->
+
+Figures from the CI run of commit 1cfaac9 (`signoff run` of each configuration on a clean clone, 14.6 minutes).
+
+| row | limit | least | typical (tt) | worst | worst at | from | run | state |
+|---|---|---|---|---|---|---|---|---|
+| Bits read wrong, every corner (`bits_correct`) | at most 0 bits |  |  |  |  | schematic, extracted core | edesense | not measured |
+| Bits read wrong, tt (`read_typical`) | at most 0 bits |  |  |  |  | schematic, extracted core | edesense | not measured |
+| PD falling to READY (`wake_to_ready`) | at most 2 us |  |  |  |  | schematic, extracted core | edesense | not measured |
+| Energy of one read, wake-up included (`read_energy`) | at most 100 pJ |  |  |  |  | schematic, extracted core | edesense | not measured |
+| Least BL - REF differential at the band edges (`sense_margin`) | at least 30 mV | 44.62 | 50.58 | 44.62 | ss_cold | schematic, extracted core | edesense | met |
+| Comparator offset, sigma of 50 samples (`comparator_offset`) | at most 6 mV | 4.364 |  | 4.364 | tt, sigma of 50 samples | extracted core | edesense | met |
+| Comparator energy per decision (`comparator_energy`) | at most 300 fJ | 216.6 | 216.6 | 216.6 | tt | extracted core | edesense | met |
+| Power-down current, word held (`powerdown_current`) | at most 250 nA |  |  |  |  | schematic, extracted core | edesense | not measured |
+| Model against transistors, least differential (`model_match`) | at most 10 % | to be filled | to be filled | to be filled |  | model | edesense | to be filled (model) |
+| Failed checks, sequencer bench (`logic_bench`) | at most 0 checks | 0 | 0 | 0 | tt | RTL and mapped gates | edesense | met |
+| Unknown outputs after reset (`logic_reset`) | at most 0 outputs | 0 | 0 | 0 | tt | RTL and mapped gates | edesense | met |
+| Routing and DRC violations, sequencer (`flow_routed`) | at most 0 violations | 0 | 0 | 0 | tt | routed gates | edesense | met |
+| Setup slack, slow and fast, 5% derate (`flow_setup`) | at least 0 ns | 4.909 | 4.909 | 4.909 | tt | routed gates | edesense | met |
+| Hold slack, slow and fast, 5% derate (`flow_hold`) | at least 0 ns | 0.1279 | 0.1279 | 0.1279 | tt | routed gates | edesense | met |
+| Comparator noise, rms, estimate from .noise (`comparator_noise`) | at most 0.5 mV (stretch) | 0.2418 | 0.3214 | 0.3954 | ff_hot | extracted core | edesense | met |
+| Power-down current, word held (`powerdown_current_stretch`) | at most 100 nA (stretch) |  |  |  |  | schematic, extracted core | edesense | not measured |
+| READY high 10 ns after PD rises (`ready_clears_in_powerdown`) | at most 0 reads |  |  |  |  | schematic, extracted core | edesense | not measured |
+| Least read current at firing (`read_current_low`) | at least 14.55 uA | 15.01 | 15.02 | 15.01 | ss_cold | schematic, extracted core | edesense | met |
+| Greatest read current at firing (`read_current_high`) | at most 15.45 uA | 15.02 | 15.04 | 15.09 | fs_hot | schematic, extracted core | edesense | met |
+| Least differential, 10 mismatch samples (`sense_margin_mismatch`) | at least 30 mV | 47.1 |  | 47.1 | tt sample 9 | schematic, extracted core | edesense | met |
+| Read errors in 10^6 fuse draws, ppm (`error_ppm`) | none | to be filled | to be filled | to be filled |  | model | edesense | to be filled |
+| Comparator noise, rms, mV, estimate from .noise (`vn_est_mv`) | none | to be filled | to be filled | to be filled |  | model | edesense | to be filled |
+| Drawn core energy per decision (`core_energy`) | at most 300 fJ | 216.3 | 216.3 | 216.3 | tt | extracted layout | sense_core | met |
+| GO to latch firing, drawn core (`core_firing`) | at least 1.5 ns | 1.955 | 2.545 | 1.955 | ff_hot | extracted layout | sense_core | met |
+
+<!-- end of the generated table -->
+
+The rows of the whole-macro read are not measured: the read deck stops with 'timestep too small'
+or runs out of its 12 minutes at every corner (design notes, whole-macro read bench). Their best
+figures come from the read deck run by hand without the time limit, with backward Euler, and each
+of those runs stopped before its end, so no row counts them.
+
+| row | best figure | run |
+|---|---|---|
+| bits_correct, read_typical | first word right (0 of 32 bits wrong) at tt and ff_hot | by hand, tt stopped at 965 ns and ff_hot at 1.345 us, before the second word |
+| wake_to_ready | 0.366 us at tt and ff_hot, first read | the same runs |
+| read_energy | 77.2 pJ at tt, first read, PD falling to the header off | the same tt run |
+| powerdown_current | 28.2 nA at ff_hot during a 5 us clock stop after PD rose in row 1 | by hand, PD raised at 430 ns (design review R1) |
+| ready_clears_in_powerdown | READY low 10 ns after PD rose, ff_hot | the same R1 run |
+| model_match | to be filled | model |
+
+The energy of the first read at tt splits into 39.8 pJ for the read currents, 7.3 pJ for the bias,
+7.0 pJ for the comparators, 16.7 pJ for the logic and drivers, and 6.4 pJ for the rest of the gated
+domain.
+
+To refresh the table from a full run, run `python3 benches/datasheet_table.py CLONE/build/signoff`
+after `make test` or CI in that clone. It rewrites the table between its markers from each
+configuration's `spec/table.md` and `spec/values.csv`, and names the commit of the clone.
+
+## Curves
+
+`make datasheet` runs the benches that the plots need and then `benches/datasheet_plots.py`, which
+writes each plot into `doc/` or says which run it lacks.
+
+PLOTS
+
+## Layout
+
+The sense core is drawn by a klayout.db script and is 42.8 x 14.7 um. It is clean in the kit's DRC
+and matches its schematic in LVS (`signoff run` of the sense core's configuration). The input pair
+and the latch inputs are common-centroid between dummies, and INP and INM run between grounded
+shields.
+
+![Drawn sense core](sense_core_layout.png)
