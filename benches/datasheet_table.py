@@ -107,7 +107,7 @@ def source_of(config, bench, folder):
 
 def model_figures(folder):
     found = {}
-    for path in sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "run.log"))):
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "command.log"))):
         corner = os.path.basename(os.path.dirname(path))
         for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", open(path).read(), re.M):
             found.setdefault(name, []).append((corner, float(value)))

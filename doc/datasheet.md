@@ -35,8 +35,8 @@ replica delay, about 2.5 ns after GO at tt, rather than on a clock edge.
 | READY | output | 1 once a read has completed, 0 within a few ns of PD rising and until the next read completes |
 | Q0 .. Q31 | output | Q[8r + c] = 1 for a blown fuse in row r, column c. Held through power-down |
 
-The inputs are CMOS levels on VDD. In the benches PD and RST_N come from an sg13g2_buf_2 and CLK from
-an sg13g2_buf_4, and every output drives one sg13g2_inv_1. PD drives the gate of the sequencer's
+The inputs are CMOS levels on VDD. In the benches PD and RST_N come from an sg13g2_buf_2 and CLK
+from an sg13g2_buf_4, and every output drives one sg13g2_inv_1. PD drives the gate of the sequencer's
 60 um supply switch directly.
 
 ## Operation
@@ -61,17 +61,17 @@ supply comes up, and the read then runs on the rising edges of CLK that follow.
 | 18 | READY = 1, EN = 0, HDR_N = 1, ISO_N = 0: sense domain off |
 
 READY thus rises 17 clock periods after the first counted edge, 340 ns at 50 MHz. The read bench
-starts CLK 25 ns after PD falls, so its READY comes 0.366 us after PD, which a run by hand at tt and
-ff_hot gave (electrical table below). The edge numbers come from an Icarus run of the RTL, and the
-same order is checked in every read and abort of the logic bench. A read rewrites the same values,
-so Q does not move while it runs. After READY the word stays held, and the next fall of PD or
-release of RST_N starts a new read.
+starts CLK 25 ns after PD falls, so its READY comes 0.366 us after PD, as runs by hand at tt and
+ff_hot gave (electrical table below). The edge numbers are from a scratch Icarus run of the RTL
+alone, and the logic bench checks the order of these strobes in every read and abort. A read of
+unchanged fuses rewrites the same values, so Q does not move while it runs. The word then stays
+held until the next read, which the next fall of PD starts, or the release of RST_N with PD low.
 
 ## Conditions of use
 
 **Supply and reset.** Hold RST_N low while VDD ramps and until it is within 1.08 to 1.32 V. The read
-bench releases it 50 ns after a valid VDD, and the logic bench covers power-up with PD = 1, RST_N low
-and CLK stopped. Until RST_N is released the shadow register and the sequencer have no defined
+bench releases it 50 ns after a valid VDD, and the logic bench covers power-up with PD = 1, RST_N
+low and CLK stopped. Without this reset the shadow register and the sequencer power up in no defined
 state. A reset during a read clears the word and READY and starts a new read once RST_N rises.
 Keep RST_N free of runt pulses. On RST_N, CLR passes one gate and the core's reset two, so a runt
 that passes only the first could clear the word with READY high. The logic model treats both alike,
@@ -97,16 +97,16 @@ the late one (design notes, read current and corners).
 
 **Clock.** CLK runs at 50 MHz with a duty cycle of 45 to 55%. GO rises on the falling edge, so the
 high phase sets how long the blown bit lines settle (at least 9 ns) and the low phase how long the
-comparators have to decide (at least 9 ns against 3.7 ns of firing at ss_cold). The benches run CLK
-at 20 ns only. CLK may stop, low, whenever PD = 1 or READY = 1, and may rise or fall in either phase
-when PD rises. It must run within two cycles after PD falls and must not stop during a read, since
-the header, the bias and, inside a row, the 16 read sources stay on until it resumes. Edges in the
-first 11 ns after PD falls are not counted.
+comparators have to decide (at least 9 ns against 3.7 ns from GO to the latch firing at ss_cold).
+The benches run CLK at 20 ns and 50% only. CLK may stop, low, whenever PD = 1 or READY = 1, and
+PD may rise in either phase of it. CLK must run within two cycles after PD falls and must not stop
+during a read, since the header, the bias and, inside a row, the 16 read sources stay on until it
+resumes. Edges in the first 11 ns or so after PD falls are not counted.
 
 **Power-down.** PD may rise at any time. A read in progress is aborted: the strobes fall within
 about 2 ns, READY stays 0, and the rows written so far keep their new values. Any PD pulse, however
-short, requests a new read (pulses of 0.1 to 400 ns in the logic bench). Hold CLK stopped in
-power-down to reach the power-down current below.
+short, requests a new read (pulses of 0.1 to 400 ns in the logic bench). The power-down current is
+given with CLK stopped.
 
 ## Electrical characteristics
 
@@ -160,7 +160,7 @@ of those runs stopped before its end, so no row counts them.
 | bits_correct, read_typical | first word right (0 of 32 bits wrong) at tt and ff_hot | by hand, tt stopped at 965 ns and ff_hot at 1.345 us, before the second word |
 | wake_to_ready | 0.366 us at tt and ff_hot, first read | the same runs |
 | read_energy | 77.2 pJ at tt, first read, PD falling to the header off | the same tt run |
-| powerdown_current | 28.2 nA at ff_hot during a 5 us clock stop after PD rose in row 1 | by hand, PD raised at 430 ns (design review R1) |
+| powerdown_current | 28.2 nA at ff_hot during a 5 us clock stop after PD rose in row 1, an aborted read rather than the row's held word | by hand, PD raised at 430 ns (design review R1) |
 | ready_clears_in_powerdown | READY low 10 ns after PD rose, ff_hot | the same R1 run |
 | model_match | to be filled | model |
 
@@ -177,7 +177,40 @@ configuration's `spec/table.md` and `spec/values.csv`, and names the commit of t
 `make datasheet` runs the benches that the plots need and then `benches/datasheet_plots.py`, which
 writes each plot into `doc/` or says which run it lacks.
 
-PLOTS
+matplotlib is not installed for python3 on this machine, so the last run of the script wrote no
+plot. The figures of each curve are given here from the runs of `make datasheet` (one thread each,
+25 December 2026) until the plots can be drawn.
+
+**Sense differential against fuse resistance.** Not made. The fuse sweep comes from the model's
+command, which has not landed. The differential at the band edges is the `sense_margin` row above.
+
+**Comparator offset.** 50 fixed-seed mismatch samples of the extracted core at tt (`signoff sim -j 1
+signoff/edesense.toml offset --corner tt --samples 50`, 15.2 minutes): mean -0.92 mV, sigma
+4.36 mV, from -10.54 to 6.49 mV. The sigma equals that of the CI run.
+
+| offset (mV) | -12 | -10 | -8 | -6 | -4 | -2 | 0 | 2 | 4 | 6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| samples, bin up to 2 mV above | 1 | 1 | 5 | 7 | 9 | 2 | 8 | 11 | 5 | 1 |
+
+**Energy split of one read and the wake-up waveform.** Not made, since the read at tt does not run
+to its end. In `make datasheet` it stopped with 'timestep too small' at 225.0 ns, the first clock
+edge after release, and so did a run by hand with the read's limit raised to 90 minutes (`signoff
+sim -j 1` of a copy of the configuration, outside the repository), after 1.0 minute of one thread.
+The split of the first read from the runs by hand is given under the electrical table.
+
+**Power-down current against temperature.** The `leak` bench at ff and 1.32 V (`signoff sim -j 1
+signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85`, 5.3 minutes) holds one shadow
+bit at 0 and one at 1 and puts the sequencer into power-down with CLK stopped. The header and the
+gated domain are not in this bench, so its figures are parts of the power-down current, not the
+whole.
+
+| temperature (C) | -40 | 0 | 27 | 85 |
+|---|---|---|---|---|
+| shadow bit holding 0 (nA) | 0.000008 | 0.00010 | 0.00085 | 0.039 |
+| shadow bit holding 1 (nA) | 0.000019 | 0.00017 | 0.0013 | 0.052 |
+| sequencer, core switched off (nA) | 0.051 | 0.096 | 0.19 | 1.65 |
+
+At 85 C the 32 shadow bits and the sequencer add up to at most 3.3 nA.
 
 ## Layout
 
