@@ -174,7 +174,7 @@ def summarise(name, data):
 
 # PLOTS
 def draw_sense_vs_fuse(plt, sweeps, path):
-    figure_, axes = plt.subplots(figsize=(6.4, 3.6))
+    fig, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.axvspan(10, INTACT_MAX, color="0.92")
     axes.axvspan(BLOWN_MIN, OPEN_FUSE, color="0.92")
     axes.axhspan(-MARGIN_MV, MARGIN_MV, color="#f4d6d6")
@@ -195,23 +195,23 @@ def draw_sense_vs_fuse(plt, sweeps, path):
     axes.set_ylabel("BL - REF at firing (mV)")
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
     axes.grid(True, which="both", linewidth=0.3)
-    save(plt, figure_, path)
+    save(plt, fig, path)
 
 
 def draw_offset_histogram(plt, values, path):
-    figure_, axes = plt.subplots(figsize=(6.4, 3.2))
+    fig, axes = plt.subplots(figsize=(6.4, 3.2))
     low, high = math.floor(min(values)), math.ceil(max(values))
     axes.hist(values, bins=range(low, high + 1), color="#4878a8", edgecolor="white")
     mean, sigma = statistics.mean(values), statistics.stdev(values)
     axes.set_title(f"{len(values)} samples at tt: mean {mean:.2f} mV, sigma {sigma:.2f} mV", fontsize=9)
     axes.set_xlabel("input-referred offset (mV)")
     axes.set_ylabel("samples")
-    save(plt, figure_, path)
+    save(plt, fig, path)
 
 
 def draw_read_energy(plt, data, path):
     parts, total = data
-    figure_, axes = plt.subplots(figsize=(6.4, 2.8))
+    fig, axes = plt.subplots(figsize=(6.4, 2.8))
     labels = [label for label, _ in parts]
     values = [value for _, value in parts]
     axes.barh(labels, values, color="#4878a8")
@@ -221,7 +221,7 @@ def draw_read_energy(plt, data, path):
     axes.set_title(f"one read at tt, PD falling to the header off: {total:.1f} pJ "
                    f"(limit {ENERGY_LIMIT_PJ} pJ)", fontsize=9)
     axes.set_xlabel("energy (pJ)")
-    save(plt, figure_, path)
+    save(plt, fig, path)
 
 
 def draw_wake_up(plt, columns, path):
@@ -231,7 +231,7 @@ def draw_wake_up(plt, columns, path):
     ready = first_crossing(time, columns["v(ready)"], vdd / 2, rising=True, after=release)
     start, stop = release - 20e-9, ready + 60e-9
     window = [i for i, t in enumerate(time) if start <= t <= stop]
-    figure_, stack = plt.subplots(len(WAKE_TRACES), 1, sharex=True, figsize=(6.4, 4.4))
+    fig, stack = plt.subplots(len(WAKE_TRACES), 1, sharex=True, figsize=(6.4, 4.4))
     for axes, trace in zip(stack, WAKE_TRACES):
         axes.plot([1e9 * (time[i] - release) for i in window], [columns[trace][i] for i in window],
                   linewidth=1)
@@ -241,11 +241,11 @@ def draw_wake_up(plt, columns, path):
         axes.grid(True, linewidth=0.3)
     stack[0].set_title(f"PD falling to READY: {1e6 * (ready - release):.3f} us at tt", fontsize=9)
     stack[-1].set_xlabel("time from PD falling (ns)")
-    save(plt, figure_, path)
+    save(plt, fig, path)
 
 
 def draw_powerdown_leakage(plt, points, path):
-    figure_, axes = plt.subplots(figsize=(6.4, 3.4))
+    fig, axes = plt.subplots(figsize=(6.4, 3.4))
     temps = [p[0] for p in points]
     for column, label in ((3, "sequencer, core switched off"), (2, "one shadow bit holding 1"),
                           (1, "one shadow bit holding 0")):
@@ -256,13 +256,13 @@ def draw_powerdown_leakage(plt, points, path):
     axes.set_title("power-down at ff, 1.32 V, word held, CLK stopped", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
-    save(plt, figure_, path)
+    save(plt, fig, path)
 
 
-def save(plt, figure_, path):
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=100)
-    plt.close(figure_)
+def save(plt, fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
     size = os.path.getsize(path)
     if size > 100_000:
         raise Missing(f"{path} is {size} bytes, over 100 kB")

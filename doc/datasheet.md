@@ -181,8 +181,9 @@ matplotlib is not installed for python3 on this machine, so the last run of the 
 plot. The figures of each curve are given here from the runs of `make datasheet` (one thread each,
 25 December 2026) until the plots can be drawn.
 
-**Sense differential against fuse resistance.** Not made. The fuse sweep comes from the model's
-command, which has not landed. The differential at the band edges is the `sense_margin` row above.
+**Sense differential against fuse resistance.** Not made. The fuse sweep comes from the model,
+which is not built yet (pending list). The differential at the band edges is the `sense_margin` row
+above.
 
 **Comparator offset.** 50 fixed-seed mismatch samples of the extracted core at tt (`signoff sim -j 1
 signoff/edesense.toml offset --corner tt --samples 50`, 15.2 minutes): mean -0.92 mV, sigma
