@@ -177,17 +177,17 @@ configuration's `spec/table.md` and `spec/values.csv`, and names the commit of t
 `make datasheet` runs the benches that the plots need and then `benches/datasheet_plots.py`, which
 writes each plot into `doc/` or says which run it lacks.
 
-matplotlib is not installed for python3 on this machine, so the last run of the script wrote no
-plot. The figures of each curve are given here from the runs of `make datasheet` (one thread each,
-25 December 2026) until the plots can be drawn.
+matplotlib is not installed for python3 on this machine, so the last run of `make datasheet`
+(25.7 minutes of one thread, 25 December 2026) wrote no plot and failed. The figures of each curve
+are given here from that run until the plots can be drawn.
 
 **Sense differential against fuse resistance.** Not made. The fuse sweep comes from the model,
 which is not built yet (pending list). The differential at the band edges is the `sense_margin` row
 above.
 
 **Comparator offset.** 50 fixed-seed mismatch samples of the extracted core at tt (`signoff sim -j 1
-signoff/edesense.toml offset --corner tt --samples 50`, 15.2 minutes): mean -0.92 mV, sigma
-4.36 mV, from -10.54 to 6.49 mV. The sigma equals that of the CI run.
+signoff/edesense.toml offset --corner tt --samples 50`): mean -0.92 mV, sigma 4.36 mV, from
+-10.54 to 6.49 mV. The sigma equals that of the CI run.
 
 | offset (mV) | -12 | -10 | -8 | -6 | -4 | -2 | 0 | 2 | 4 | 6 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -200,10 +200,9 @@ sim -j 1` of a copy of the configuration, outside the repository), after 1.0 min
 The split of the first read from the runs by hand is given under the electrical table.
 
 **Power-down current against temperature.** The `leak` bench at ff and 1.32 V (`signoff sim -j 1
-signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85`, 5.3 minutes) holds one shadow
-bit at 0 and one at 1 and puts the sequencer into power-down with CLK stopped. The header and the
-gated domain are not in this bench, so its figures are parts of the power-down current, not the
-whole.
+signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85`) holds one shadow bit at 0 and
+one at 1 and puts the sequencer into power-down with CLK stopped. The header and the gated domain
+are not in this bench, so its figures are parts of the power-down current, not the whole.
 
 | temperature (C) | -40 | 0 | 27 | 85 |
 |---|---|---|---|---|
@@ -216,7 +215,8 @@ At 85 C the 32 shadow bits and the sequencer add up to at most 3.3 nA.
 ## Layout
 
 The sense core is drawn by a klayout.db script and is 42.8 x 14.7 um. It is clean in the kit's DRC
-and matches its schematic in LVS (`signoff run` of the sense core's configuration). The input pair
+and matches its schematic in LVS (`signoff run` of the sense core's configuration in the CI run of
+commit 1cfaac9). The input pair
 and the latch inputs are common-centroid between dummies, and INP and INM run between grounded
 shields.
 
