@@ -217,7 +217,7 @@ At 85 C the 32 shadow bits and the sequencer add up to at most 3.3 nA.
 The sense core is drawn by a klayout.db script and is 42.8 x 14.7 um. It is clean in the kit's DRC
 and matches its schematic in LVS (`signoff run` of the sense core's configuration in the CI run of
 commit 1cfaac9). The input pair and the latch inputs are common-centroid between dummies, and INP
-and INM run between grounded shields. The plot below is the script's own, as the design notes give
-it under the drawn sense core.
+and INM run between grounded shields. The plot below comes from the layout script
+(design notes, drawn sense core).
 
 ![Drawn sense core](sense_core_layout.png)
