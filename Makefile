@@ -71,12 +71,11 @@ test: logic layout
 # runs out of its 12 minutes (design notes, whole-macro read bench), so a failed run does not stop
 # the target; the plot script names every plot whose run is missing or unfinished, and fails.
 datasheet: logic layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	signoff sim -j 1 signoff/edesense.toml offset --corner tt --samples 50
 	signoff sim -j 1 signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85
 	signoff sim -j 1 signoff/edesense.toml read --corner tt || echo "datasheet: the read run failed, see above"
-	@if grep -q '^name = "model"' signoff/edesense.toml; then \
-	  signoff sim -j 1 signoff/edesense.toml model --corner tt || echo "datasheet: the model run failed"; \
-	else echo "datasheet: signoff/edesense.toml has no model bench, so no fuse sweep"; fi
+	signoff sim -j 1 signoff/edesense.toml model --corner tt || echo "datasheet: the model run failed, see above"
 	python3 benches/datasheet_plots.py
 
 pending:

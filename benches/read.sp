@@ -260,6 +260,10 @@ if complete
     echo "energy_gated_pj = $&energy_gated_pj"
     echo "energy_comparator_pj = $&energy_comparator_pj"
     echo "energy_logic_pj = $&energy_logic_pj"
+    * wake-up traces for the datasheet, in the run's own folder
+    set wr_singlescale
+    set wr_vecnames
+    wrdata wake.dat v(PD) v(xtop.HDR_N) v(xtop.VDDG) v(READY)
   else
     echo "first read incomplete: READY or the header's release was not found, no first-read figure"
   end
