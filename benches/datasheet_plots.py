@@ -37,7 +37,10 @@ def figures(path):
         raise Missing(f"no run log {path}")
     found = {}
     for name, value in FIGURE_LINE.findall(open(path).read()):
-        found.setdefault(name, []).append(float(value))
+        try:
+            found.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise Missing(f"{path} prints {name} as '{value}', not a number")
     return found
 
 
@@ -50,10 +53,13 @@ def figure(found, name, path):
 
 def run_temperature(folder):
     path = os.path.join(folder, "run.sp")
-    match = re.search(r"^\.temp\s+(\S+)", open(path).read(), re.M) if os.path.exists(path) else None
+    match = re.search(r"^\.temp[ \t]+(\S+)", open(path).read(), re.M) if os.path.exists(path) else None
     if not match:
         raise Missing(f"no .temp line in {path}")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise Missing(f"{path} sets .temp to '{match.group(1)}', not a number")
 
 
 # DATA
@@ -66,14 +72,20 @@ def fuse_sweeps(build):
         needed = {"rfuse_ohm", "v_bl_mv", "v_ref_mv", "diff_mv"}
         if not rows or not needed <= set(rows[0]):
             raise Missing(f"{path} lacks one of the columns {sorted(needed)}")
-        points = sorted((float(row["rfuse_ohm"]), row) for row in rows)
-        edges = [r for r, _ in points if r in (INTACT_MAX, BLOWN_MIN)]
-        if len(edges) != 2:
+        if any(None in row or None in row.values() for row in rows):
+            raise Missing(f"{path} holds a row longer or shorter than its header")
+        try:
+            points = sorted((dict(rfuse=float(row["rfuse_ohm"]), diff=float(row["diff_mv"]),
+                                  model=float(row["model_diff_mv"]) if row.get("model_diff_mv") else None)
+                             for row in rows), key=lambda point: point["rfuse"])
+        except ValueError:
+            raise Missing(f"{path} holds a value that is not a number")
+        resistances = [point["rfuse"] for point in points]
+        if len(set(resistances)) != len(resistances):
+            raise Missing(f"{path} holds one resistance twice")
+        if INTACT_MAX not in resistances or BLOWN_MIN not in resistances:
             raise Missing(f"{path} has no point at one of the band edges")
-        sweeps[corner] = [
-            dict(rfuse=r, diff=float(row["diff_mv"]),
-                 model=float(row["model_diff_mv"]) if row.get("model_diff_mv") else None)
-            for r, row in points]
+        sweeps[corner] = points
     if not sweeps:
         raise Missing("no fuse_sweep.csv from the model command (edesense.sim.model)")
     return sweeps
@@ -117,9 +129,15 @@ def wake_waveform(build):
         raise Missing(f"the read deck wrote no waveform file {path}")
     with open(path) as source:
         names = source.readline().lower().split()
-        rows = [[float(value) for value in line.split()] for line in source if line.strip()]
-    if names[0] != "time" or any(trace not in names for trace in WAKE_TRACES):
+        lines = [line.split() for line in source if line.strip()]
+    if not names or names[0] != "time" or any(trace not in names for trace in WAKE_TRACES):
         raise Missing(f"{path} lacks one of the traces {WAKE_TRACES}")
+    if len(lines) < 2 or any(len(line) != len(names) for line in lines):
+        raise Missing(f"{path} holds fewer than two rows, or a row cut short")
+    try:
+        rows = [[float(value) for value in line] for line in lines]
+    except ValueError:
+        raise Missing(f"{path} holds a value that is not a number")
     columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
     return columns
 
