@@ -94,8 +94,8 @@ def fuse_sweeps(build):
 def offsets(build):
     folders = sorted(glob.glob(os.path.join(build, "edesense.sim.offset/spec/offset/tt_sample_*")),
                      key=lambda folder: int(folder.rsplit("_", 1)[1]))
-    if not folders:
-        raise Missing("no offset run (edesense.sim.offset)")
+    if len(folders) < 2:
+        raise Missing("the offset run holds fewer than two samples, so no sigma (edesense.sim.offset)")
     values = []
     for folder in folders:
         path = os.path.join(folder, "run.log")
