@@ -166,7 +166,9 @@ def first_crossing(times, values, level, rising, after=0.0):
             continue
         low, high = values[index - 1], values[index]
         if (rising and low < level <= high) or (not rising and low > level >= high):
-            return times[index - 1] + (level - low) * (times[index] - times[index - 1]) / (high - low)
+            crossing = times[index - 1] + (level - low) * (times[index] - times[index - 1]) / (high - low)
+            if crossing > after:
+                return crossing
     raise Missing(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
