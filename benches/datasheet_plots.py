@@ -172,6 +172,15 @@ def first_crossing(times, values, level, rising, after=0.0):
     raise Missing(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
+def wake_up_times(columns):
+    """Supply, PD falling and the first READY rising after it, both at half the supply."""
+    time = columns["time"]
+    vdd = max(columns["v(pd)"])
+    release = first_crossing(time, columns["v(pd)"], vdd / 2, rising=False)
+    ready = first_crossing(time, columns["v(ready)"], vdd / 2, rising=True, after=release)
+    return vdd, release, ready
+
+
 def summarise(name, data):
     if name == "sense_vs_fuse":
         for corner, points in data.items():
@@ -246,9 +255,7 @@ def draw_read_energy(plt, data, path):
 
 def draw_wake_up(plt, columns, path):
     time = columns["time"]
-    vdd = max(columns["v(pd)"])
-    release = first_crossing(time, columns["v(pd)"], vdd / 2, rising=False)
-    ready = first_crossing(time, columns["v(ready)"], vdd / 2, rising=True, after=release)
+    vdd, release, ready = wake_up_times(columns)
     start, stop = release - 20e-9, ready + 60e-9
     window = [i for i, t in enumerate(time) if start <= t <= stop]
     fig, stack = plt.subplots(len(WAKE_TRACES), 1, sharex=True, figsize=(6.4, 4.4))
