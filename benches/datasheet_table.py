@@ -73,13 +73,20 @@ def number(value):
 def signoff_table(folder):
     """Status, worst value and where, by the row's about text, from signoff's spec/table.md."""
     path = os.path.join(folder, "spec", "table.md")
-    rows = {}
+    rows, header = {}, False
     for line in open(path):
+        if not line.startswith("|"):
+            continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8 or cells[0] in ("Row", "---"):
+        if len(cells) != 8:
+            raise ValueError(f"{path} holds a row of {len(cells)} cells, not 8: {line.strip()}")
+        if cells[0] in ("Row", "---"):
+            header = True
             continue
         about, _, worst, _, where, _, _, status = cells
         rows[about] = dict(worst=worst, where=where, status=status)
+    if not header:
+        raise ValueError(f"{path} holds no table")
     return rows
 
 
@@ -138,6 +145,10 @@ def table(build, run):
                 limit += " (stretch)"
             found = values.get(spec["name"], [])
             judged = status.get(spec.get("about", ""), {})
+            if found and not judged:
+                raise ValueError(f"{folder} has values of {spec['name']} but no row for them in table.md")
+            if judged.get("worst") and not found:
+                raise ValueError(f"{folder} has a worst of {spec['name']} in table.md but no values")
             state = judged.get("status", "not in the run")
             state = "met" if state.startswith("met") else state
             if spec.get("stretch"):
