@@ -32,11 +32,16 @@ class Missing(Exception):
 
 
 # RUN LOGS
+def text_of(path):
+    with open(path) as source:
+        return source.read()
+
+
 def figures(path):
     if not os.path.exists(path):
         raise Missing(f"no run log {path}")
     found = {}
-    for name, value in FIGURE_LINE.findall(open(path).read()):
+    for name, value in FIGURE_LINE.findall(text_of(path)):
         try:
             found.setdefault(name, []).append(float(value))
         except ValueError:
@@ -53,7 +58,7 @@ def figure(found, name, path):
 
 def run_temperature(folder):
     path = os.path.join(folder, "run.sp")
-    match = re.search(r"^\.temp[ \t]+(\S+)", open(path).read(), re.M) if os.path.exists(path) else None
+    match = re.search(r"^\.temp[ \t]+(\S+)", text_of(path), re.M) if os.path.exists(path) else None
     if not match:
         raise Missing(f"no .temp line in {path}")
     try:
@@ -107,7 +112,7 @@ def read_log(build):
     path = os.path.join(build, "edesense.sim.read/spec/read/tt/run.log")
     found = figures(path)
     if "energy_pj" not in found:
-        text = open(path).read()
+        text = text_of(path)
         stop = re.search(r"Timestep too small; time = (\S+),", text)
         if stop:
             raise Missing(f"the read at tt stopped with 'timestep too small' at "

@@ -60,6 +60,11 @@ def load(path):
     return config
 
 
+def text_of(path):
+    with open(path) as source:
+        return source.read()
+
+
 def number(value):
     if value == "":
         return ""
@@ -74,7 +79,7 @@ def signoff_table(folder):
     """Status, worst value and where, by the row's about text, from signoff's spec/table.md."""
     path = os.path.join(folder, "spec", "table.md")
     rows, header = {}, False
-    for line in open(path):
+    for line in text_of(path).splitlines():
         if not line.startswith("|"):
             continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -107,7 +112,7 @@ def source_of(config, bench, folder):
     if bench.get("cell") in drawn:
         return "extracted core"
     logs = glob.glob(os.path.join(folder, "spec", bench["name"], "*", "cells.spice"))
-    if any("extracted by Magic" in open(path).read() for path in logs):
+    if any("extracted by Magic" in text_of(path) for path in logs):
         return "schematic, extracted core"
     return "schematic"
 
@@ -116,7 +121,7 @@ def model_figures(folder):
     found = {}
     for path in sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "command.log"))):
         corner = os.path.basename(os.path.dirname(path))
-        for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", open(path).read(), re.M):
+        for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text_of(path), re.M):
             found.setdefault(name, []).append((corner, float(value)))
     return found
 
@@ -213,7 +218,7 @@ def main():
     except (OSError, KeyError, ValueError) as error:
         print(f"datasheet table: {error}", file=sys.stderr)
         return 1
-    text = open(args.datasheet).read()
+    text = text_of(args.datasheet)
     start, stop = text.find(BEGIN), text.find(END)
     if start < 0 or stop < start:
         print(f"datasheet table: {args.datasheet} has no generated table between its markers",
