@@ -460,7 +460,7 @@ def plot(gds, png):
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1600, 600)
+    view.save_image(png, 1000, 375)
 
 
 # CHECKS
