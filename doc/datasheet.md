@@ -175,23 +175,24 @@ configuration's `spec/table.md` and `spec/values.csv`, and names the commit of t
 ## Curves
 
 `make datasheet` runs the benches that the plots need and then `benches/datasheet_plots.py`, which
-writes each plot into `doc/` or says which run it lacks.
+writes each plot into `doc/` or says which run it lacks. It installs matplotlib if python3 lacks it.
+The plots below come from its last run (27.3 minutes of one thread), which made three of the five
+and failed on the other two, whose read did not run to its end.
 
-matplotlib is not installed for python3 on this machine, so the last run of `make datasheet`
-(25.7 minutes of one thread, 25 December 2026) wrote no plot and failed. The figures of each curve
-are given here from that run until the plots can be drawn.
+**Sense differential against fuse resistance.** The model's column front end at tt, one column read
+through its sense core with the fuse swept from 100 ohm to 20 kohm (`signoff sim -j 1
+signoff/edesense.toml model --corner tt`), beside the model's straight-line column. The shaded
+bands are the intact and blown bands, the red band the specification's 30 mV. The model follows
+the transistors within 1 mV up to 12 kohm and runs above them beyond, where the clamp starts to
+limit the bit line. At the band edges the column gives -52.9 mV at 1 kohm and 50.3 mV at 8 kohm.
 
-**Sense differential against fuse resistance.** Not made. The fuse sweep comes from the model,
-which is not built yet (pending list). The differential at the band edges is the `sense_margin` row
-above.
+![Sense differential against fuse resistance](sense_vs_fuse.png)
 
 **Comparator offset.** 50 fixed-seed mismatch samples of the extracted core at tt (`signoff sim -j 1
 signoff/edesense.toml offset --corner tt --samples 50`): mean -0.92 mV, sigma 4.36 mV, from
 -10.54 to 6.49 mV. The sigma equals that of the CI run.
 
-| offset (mV) | -12 | -10 | -8 | -6 | -4 | -2 | 0 | 2 | 4 | 6 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| samples, bin up to 2 mV above | 1 | 1 | 5 | 7 | 9 | 2 | 8 | 11 | 5 | 1 |
+![Comparator offset histogram](offset_histogram.png)
 
 **Energy split of one read and the wake-up waveform.** Not made, since the read at tt does not run
 to its end. In `make datasheet` it stopped with 'timestep too small' at 225.0 ns, the first clock
@@ -202,15 +203,10 @@ The split of the first read from the runs by hand is given under the electrical 
 **Power-down current against temperature.** The `leak` bench at ff and 1.32 V (`signoff sim -j 1
 signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85`) holds one shadow bit at 0 and
 one at 1 and puts the sequencer into power-down with CLK stopped. The header and the gated domain
-are not in this bench, so its figures are parts of the power-down current, not the whole.
+are not in this bench, so its figures are parts of the power-down current, not the whole. At 85 C
+the 32 shadow bits and the sequencer add up to at most 3.3 nA.
 
-| temperature (C) | -40 | 0 | 27 | 85 |
-|---|---|---|---|---|
-| shadow bit holding 0 (nA) | 0.000008 | 0.00010 | 0.00085 | 0.039 |
-| shadow bit holding 1 (nA) | 0.000019 | 0.00017 | 0.0013 | 0.052 |
-| sequencer, core switched off (nA) | 0.051 | 0.096 | 0.19 | 1.65 |
-
-At 85 C the 32 shadow bits and the sequencer add up to at most 3.3 nA.
+![Power-down current against temperature](powerdown_leakage.png)
 
 ## Layout
 
