@@ -183,8 +183,9 @@ and failed on the other two, whose read did not run to its end.
 through its sense core with the fuse swept from 100 ohm to 20 kohm (`signoff sim -j 1
 signoff/edesense.toml model --corner tt`), beside the model's straight-line column. The shaded
 bands are the intact and blown bands, the red band the specification's 30 mV. The model follows
-the transistors within 1 mV up to 12 kohm and runs above them beyond, where the clamp starts to
-limit the bit line. At the band edges the column gives -52.9 mV at 1 kohm and 50.3 mV at 8 kohm.
+the transistors within 1.8 mV up to 12 kohm (it bends less, since the reference moves with the
+comparator's state in a way that its one kickback share only averages) and runs above them beyond,
+where the clamp starts to limit the bit line. At the band edges the column gives -52.9 mV at 1 kohm and 50.3 mV at 8 kohm.
 
 ![Sense differential against fuse resistance](sense_vs_fuse.png)
 
