@@ -130,6 +130,20 @@ corner that showed them; scratch runs are called so.
     identical replica loops, with the kit's model unlimited, is the reading that fits every run
     above, but no change of netlist or model use removed it, and the fallback of two reads each
     from its own operating point would still cross eight firings.
+- **Rounds of this landing (runs by hand, one thread each, the deck's limit raised).** A step
+  bound at the firings, from breakpoints every 50 ps from 1 ns before each row's GO to 7 ns after
+  it (as the 100 ps bound does in the sense slice): tt still stopped at 225.0 ns, the first clock
+  edge after release; ff_hot ran through the first read's four firings and stopped at 1.325 us,
+  a clock edge of the second read, after 10.9 minutes. The IREF sink with the sense bench's
+  100 Mohm output resistance, the schematic core in place of the extracted one, and the clock
+  moved by 0.37 ns each left tt stopping at the first gated clock edge, at the edge's very first
+  step (time 225.0 ns or 225.37 ns, step down to 6e-21 s), which places the trouble at the
+  breakpoint that the clock source sets at each edge rather than at the gates it drives.
+  A clock from a sine source gated by a slow window, squared by the bench's and2 and buffer, which
+  sets no breakpoint at its edges, took tt past 225 ns, but the run then crawled (about 30 time
+  points a minute by its memory growth) and was stopped by hand after 84 minutes of one thread
+  without reaching its end, as were ss_cold and ff_hot after 48 minutes. The deck in the
+  repository keeps the pulse clock.
 - **What the runs by hand read before they stopped.** tt, backward Euler, extracted core (run
   folder of `signoff sim` with the read's limit raised, 32 minutes of one thread to 965 ns): the
   first word read right (0x00C93CA5, 0 of 32 bits wrong), PD release to READY 0.366 us, 77.2 pJ
