@@ -11,7 +11,7 @@ LAYOUT := build/layout/sense_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout rules read sim test pending clean
+.PHONY: all logic layout rules read sim modes test pending clean
 
 all: logic layout
 
@@ -41,6 +41,12 @@ read: logic layout
 
 sim: logic layout
 	signoff sim signoff/edesense.toml $(BENCH) --corner $(CORNER)
+
+# MODE CHANGES
+# PD pulses, aborts and the shadow register's hold need on transistors, outside CI: three runs at a
+# time, each minutes to an hour of one thread
+modes: logic layout
+	sh benches/run_modes.sh
 
 # TESTS
 # The configurations run side by side, each printing its report once it ends; then our own
