@@ -6,9 +6,10 @@ edesense modes: PD pulses, PD in each phase of a read and runts on RST_N, always
 
 * t_pd and pd_width place one PD pulse after the first release; the fuse word swaps to its
 * complement in the middle of it, so a row that the wake-up does not read shows as stale.
-* t_runt, w_runt and v_runt place one low-going runt at the RST_N driver's input.
+* From t_runt, eleven low-going runts 30 ns apart reach the RST_N driver's input, down to v_runt,
+* the first w_runt wide and each 1.5 times the one before.
 .param t_reset=50n t_release=200n t_pd=1 pd_width=300n clk_stop=1 t_end=1.2u
-.param t_runt=1 w_runt=0.3n v_runt=0
+.param t_runt=1 w_runt=0.1n v_runt=0
 .param t_swap={t_pd+pd_width/2}
 
 * SUPPLIES
@@ -42,8 +43,18 @@ Xclock_driver CLK clock_gated vpins 0 sg13g2_buf_4
 Vpd pd_raw 0 pwl(0 {vdd} {t_release} {vdd} {t_release+0.2n} 0 {t_pd} 0 {t_pd+0.2n} {vdd}
 + {t_pd+pd_width} {vdd} {t_pd+pd_width+0.2n} 0)
 Xpd_driver PD pd_raw vpins 0 sg13g2_buf_2
-Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd} {t_runt-25p} {vdd} {t_runt+25p} {v_runt}
-+ {t_runt+w_runt-25p} {v_runt} {t_runt+w_runt+25p} {vdd})
+Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd}
++ {t_runt-25p} {vdd} {t_runt+25p} {v_runt} {t_runt+w_runt-25p} {v_runt} {t_runt+w_runt+25p} {vdd}
++ {t_runt+30n-25p} {vdd} {t_runt+30n+25p} {v_runt} {t_runt+30n+w_runt*1.5-25p} {v_runt} {t_runt+30n+w_runt*1.5+25p} {vdd}
++ {t_runt+60n-25p} {vdd} {t_runt+60n+25p} {v_runt} {t_runt+60n+w_runt*2.25-25p} {v_runt} {t_runt+60n+w_runt*2.25+25p} {vdd}
++ {t_runt+90n-25p} {vdd} {t_runt+90n+25p} {v_runt} {t_runt+90n+w_runt*3.375-25p} {v_runt} {t_runt+90n+w_runt*3.375+25p} {vdd}
++ {t_runt+120n-25p} {vdd} {t_runt+120n+25p} {v_runt} {t_runt+120n+w_runt*5.0625-25p} {v_runt} {t_runt+120n+w_runt*5.0625+25p} {vdd}
++ {t_runt+150n-25p} {vdd} {t_runt+150n+25p} {v_runt} {t_runt+150n+w_runt*7.59375-25p} {v_runt} {t_runt+150n+w_runt*7.59375+25p} {vdd}
++ {t_runt+180n-25p} {vdd} {t_runt+180n+25p} {v_runt} {t_runt+180n+w_runt*11.3906-25p} {v_runt} {t_runt+180n+w_runt*11.3906+25p} {vdd}
++ {t_runt+210n-25p} {vdd} {t_runt+210n+25p} {v_runt} {t_runt+210n+w_runt*17.0859-25p} {v_runt} {t_runt+210n+w_runt*17.0859+25p} {vdd}
++ {t_runt+240n-25p} {vdd} {t_runt+240n+25p} {v_runt} {t_runt+240n+w_runt*25.6289-25p} {v_runt} {t_runt+240n+w_runt*25.6289+25p} {vdd}
++ {t_runt+270n-25p} {vdd} {t_runt+270n+25p} {v_runt} {t_runt+270n+w_runt*38.4434-25p} {v_runt} {t_runt+270n+w_runt*38.4434+25p} {vdd}
++ {t_runt+300n-25p} {vdd} {t_runt+300n+25p} {v_runt} {t_runt+300n+w_runt*57.665-25p} {v_runt} {t_runt+300n+w_runt*57.665+25p} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
 
 * ALWAYS-ON DOMAIN
@@ -160,6 +171,7 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 + V(Q28) V(Q29) V(Q30) V(Q31)
 
 .csparam t_release={t_release} t_pd={t_pd} pd_width={pd_width} t_end={t_end} t_runt={t_runt}
+.csparam w_runt={w_runt}
 .csparam vhalf={vdd/2} vdd_value={vdd}
 
 .control
@@ -333,47 +345,53 @@ if pd_seen and complete and (t_ready2 lt 0)
   echo "second read: READY did not rise after PD fell"
 end
 
-* RUNT ON RST_N
-* At the pin: least level and time below half the supply. CLR's peak, the core reset's least
-* level, READY and the word 30 ns on.
-let t_after = t_runt + 30n
-if t_after lt t_last
-  let t_from = t_runt - 1n
-  let t_to = t_runt + 10n
-  meas tran rst_min min v(RST_N) from=$&t_from to=$&t_to
-  meas tran clr_max max v(CLR) from=$&t_from to=$&t_to
-  meas tran reset_n_min min v(xlogic.reset_n) from=$&t_from to=$&t_to
-  meas tran ready_core_min min v(xlogic.ready_core) from=$&t_from to=$&t_after
-  meas tran ready_after find v(READY) at=$&t_after
-  let rst_below_ps = 0
-  if rst_min lt vhalf
-    meas tran t_rst_fall when v(RST_N)=$&vhalf fall=1 td=$&t_from
-    meas tran t_rst_rise when v(RST_N)=$&vhalf rise=1 td=$&t_from
-    let rst_below_ps = 1e12 * (t_rst_rise - t_rst_fall)
+* RUNTS ON RST_N
+* For each runt until the first that resets the core: at the pin, the least level and the time
+* below half the supply; CLR's peak, the core reset's least level, READY 25 ns on and the ones
+* cleared by then. Later runts meet a core that is reading again.
+let runt = 0
+let core_reset = 0
+while (runt < 11) and (core_reset eq 0)
+  let t_from = t_runt + runt * 30n - 1n
+  let t_after = t_from + 26n
+  if t_after lt t_last
+    let width_ps = 1e12 * w_runt * 1.5^runt
+    meas tran rst_min min v(RST_N) from=$&t_from to=$&t_after
+    meas tran clr_max max v(CLR) from=$&t_from to=$&t_after
+    meas tran reset_n_min min v(xlogic.reset_n) from=$&t_from to=$&t_after
+    meas tran ready_core_min min v(xlogic.ready_core) from=$&t_from to=$&t_after
+    meas tran ready_after find v(READY) at=$&t_after
+    let below_ps = 0
+    if rst_min lt vhalf
+      meas tran t_rst_fall when v(RST_N)=$&vhalf fall=1 td=$&t_from
+      meas tran t_rst_rise when v(RST_N)=$&vhalf rise=1 td=$&t_from
+      let below_ps = 1e12 * (t_rst_rise - t_rst_fall)
+    end
+    let cleared = 0
+    let ones = 0
+    let bit = 0
+    while bit < 32
+      meas tran q_before find v(Q$&bit) at=$&t_from
+      meas tran q_after find v(Q$&bit) at=$&t_after
+      let ones = ones + (q_before gt vhalf)
+      let cleared = cleared + ((q_before gt vhalf) and (q_after lt vhalf))
+      let bit = bit + 1
+    end
+    let core_reset = ready_core_min lt vhalf
+    let rst_min_mv = 1e3 * rst_min
+    let clr_max_mv = 1e3 * clr_max
+    let reset_n_min_mv = 1e3 * reset_n_min
+    let ready_after_mv = 1e3 * ready_after
+    echo "runt_input_ps_$&runt = $&width_ps"
+    echo "runt_rst_min_mv_$&runt = $&rst_min_mv"
+    echo "runt_rst_below_ps_$&runt = $&below_ps"
+    echo "runt_clr_max_mv_$&runt = $&clr_max_mv"
+    echo "runt_reset_n_min_mv_$&runt = $&reset_n_min_mv"
+    echo "runt_ready_mv_$&runt = $&ready_after_mv"
+    echo "runt_ones_$&runt = $&ones"
+    echo "runt_cleared_$&runt = $&cleared"
   end
-  let bits_cleared = 0
-  let ones_before = 0
-  let bit = 0
-  while bit < 32
-    meas tran q_before find v(Q$&bit) at=$&t_from
-    meas tran q_after find v(Q$&bit) at=$&t_after
-    let ones_before = ones_before + (q_before gt vhalf)
-    let bits_cleared = bits_cleared + ((q_before gt vhalf) and (q_after lt vhalf))
-    let bit = bit + 1
-  end
-  let rst_min_mv = 1e3 * rst_min
-  let clr_max_mv = 1e3 * clr_max
-  let reset_n_min_mv = 1e3 * reset_n_min
-  let ready_core_min_mv = 1e3 * ready_core_min
-  let ready_after_mv = 1e3 * ready_after
-  echo "rst_min_mv = $&rst_min_mv"
-  echo "rst_below_ps = $&rst_below_ps"
-  echo "clr_max_mv = $&clr_max_mv"
-  echo "reset_n_min_mv = $&reset_n_min_mv"
-  echo "ready_core_min_mv = $&ready_core_min_mv"
-  echo "ready_after_mv = $&ready_after_mv"
-  echo "ones_before_runt = $&ones_before"
-  echo "bits_cleared = $&bits_cleared"
+  let runt = runt + 1
 end
 .endc
 .end
