@@ -166,6 +166,7 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 + V(LD0) V(LD1) V(LD2) V(LD3) V(WLI0) V(WLI1) V(WLI2) V(WLI3)
 + V(D0) V(D1) V(D2) V(D3) V(D4) V(D5) V(D6) V(D7)
 + V(xlogic.reset_n) V(xlogic.active) V(xlogic.pd_late_n) V(xlogic.ready_core) V(xlogic.vddl)
++ V(xlogic.xcore.n_arst_n)
 + V(Q0) V(Q1) V(Q2) V(Q3) V(Q4) V(Q5) V(Q6) V(Q7) V(Q8) V(Q9) V(Q10) V(Q11) V(Q12) V(Q13) V(Q14)
 + V(Q15) V(Q16) V(Q17) V(Q18) V(Q19) V(Q20) V(Q21) V(Q22) V(Q23) V(Q24) V(Q25) V(Q26) V(Q27)
 + V(Q28) V(Q29) V(Q30) V(Q31)
@@ -346,12 +347,12 @@ if pd_seen and complete and (t_ready2 lt 0)
 end
 
 * RUNTS ON RST_N
-* For each runt until the first that resets the core: at the pin, the least level and the time
-* below half the supply; CLR's peak, the core reset's least level, READY 25 ns on and the ones
-* cleared by then. Later runts meet a core that is reading again.
+* For each runt: at the pin, the least level and the time below half the supply; CLR's peak, the
+* least level of the core's reset at the shell and at the flip-flops, READY 25 ns on and the ones
+* cleared by then. Once a runt has reset the core (its READY falls), each later one meets a core
+* restarted in its settle count, and no row is written between them.
 let runt = 0
-let core_reset = 0
-while (runt < 11) and (core_reset eq 0)
+while runt < 11
   let t_from = t_runt + runt * 30n - 1n
   let t_after = t_from + 26n
   if t_after lt t_last
@@ -359,6 +360,7 @@ while (runt < 11) and (core_reset eq 0)
     meas tran rst_min min v(RST_N) from=$&t_from to=$&t_after
     meas tran clr_max max v(CLR) from=$&t_from to=$&t_after
     meas tran reset_n_min min v(xlogic.reset_n) from=$&t_from to=$&t_after
+    meas tran arst_min min v(xlogic.xcore.n_arst_n) from=$&t_from to=$&t_after
     meas tran ready_core_min min v(xlogic.ready_core) from=$&t_from to=$&t_after
     meas tran ready_after find v(READY) at=$&t_after
     let below_ps = 0
@@ -377,19 +379,22 @@ while (runt < 11) and (core_reset eq 0)
       let cleared = cleared + ((q_before gt vhalf) and (q_after lt vhalf))
       let bit = bit + 1
     end
-    let core_reset = ready_core_min lt vhalf
+    let ready_low = ready_core_min lt vhalf
     let rst_min_mv = 1e3 * rst_min
     let clr_max_mv = 1e3 * clr_max
     let reset_n_min_mv = 1e3 * reset_n_min
+    let arst_min_mv = 1e3 * arst_min
     let ready_after_mv = 1e3 * ready_after
     echo "runt_input_ps_$&runt = $&width_ps"
     echo "runt_rst_min_mv_$&runt = $&rst_min_mv"
     echo "runt_rst_below_ps_$&runt = $&below_ps"
     echo "runt_clr_max_mv_$&runt = $&clr_max_mv"
     echo "runt_reset_n_min_mv_$&runt = $&reset_n_min_mv"
+    echo "runt_arst_min_mv_$&runt = $&arst_min_mv"
     echo "runt_ready_mv_$&runt = $&ready_after_mv"
     echo "runt_ones_$&runt = $&ones"
     echo "runt_cleared_$&runt = $&cleared"
+    echo "runt_core_ready_low_$&runt = $&ready_low"
   end
   let runt = runt + 1
 end
