@@ -237,6 +237,10 @@ if pd_seen
     let active_ns = 1e9 * (t_active - t_pd)
     echo "active_ns = $&active_ns"
   end
+  let t_ready_to = t_pd_end + 5n
+  meas tran ready_pulse min v(READY) from=$&t_pd to=$&t_ready_to
+  let ready_pulse_min_mv = 1e3 * ready_pulse
+  echo "ready_pulse_min_mv = $&ready_pulse_min_mv"
   let t_from = t_pd + 10n
   if t_from lt t_pd_end
     meas tran ready_pd max v(READY) from=$&t_from to=$&t_pd_end

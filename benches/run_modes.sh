@@ -14,4 +14,7 @@ grep -v '^#' benches/modes_runs.txt | while read -r name bench corner parameters
   for parameter in $parameters; do at="$at --at $parameter"; done
   echo "$name $bench $corner$at"
 done | xargs -P "$JOBS" -L 1 sh -c \
-  'signoff sim benches/long.toml "$1" --corner "$2" -j 1 --out "'"$OUT"'/$0_$2" $3 $4 $5 $6 $7 $8 > "'"$OUT"'/$0_$2.log" 2>&1; echo "$0 $2: exit $?"; tail -n 1 "'"$OUT"'/$0_$2.log"'
+  'name=$0 bench=$1 corner=$2; shift 2
+   signoff sim benches/long.toml "$bench" --corner "$corner" -j 1 --out "'"$OUT"'/${name}_$corner" "$@" \
+     > "'"$OUT"'/${name}_$corner.log" 2>&1
+   echo "$name $corner: exit $?"; tail -n 1 "'"$OUT"'/${name}_$corner.log"'
