@@ -469,3 +469,116 @@ stays the fix; until then the datasheet must require IREF before PD falls.
 - Over the slice at tt the supply energy from release to the end of row 3 fell from 57.6 to
   55.5 pJ (scratch runs of both netlists in the same deck), since the lower read current saves more
   than the followers and the compensation add.
+
+## Mode changes on transistors
+
+We ran the mode changes that the design review asks for on transistors (V2, the D-after-LD margin
+of a PD abort, a runt on RST_N, and R9 on the whole macro), each run on one thread with `signoff
+sim benches/long.toml BENCH --corner C -j 1` outside CI. `make modes` runs the cases of
+`benches/modes_runs.txt` three at a time. The clock runs at 50 MHz from one cycle after release
+and, unless a case says otherwise, the host stops it in the first low phase after PD rises and
+restarts it a cycle after PD falls. During each PD pulse the fuse word swaps to its complement, so
+a row that the wake-up read leaves unread shows as a stale row.
+
+| deck | holds | leaves out |
+|---|---|---|
+| `benches/modes.sp` | the sequencer core from `make logic` with its wire loads, its hv shell, the shadow register, the header, the row, RD and GO drivers with the real array on the word lines (bit lines at VSS), and the read bench's pin drivers and loads | the bias, the column front ends and the sense cores: each column's decision is the selected row's fuse bit from a behavioural source on the word lines, taken by a kit latch on VDDG in a short window after GO rises and held until the next GO; RDN and GO carry estimated gate loads (150 and 45 fF) |
+| `benches/modes_read.sp` | the whole macro as the read bench has it, with the extracted sense core | nothing |
+| `benches/hold.sp` | row 0 of the shadow register with the macro's D, LD and CLR wires and the pin loads, driven through the shell's hv output gates | the sequencer |
+
+The reduced deck's gated domain carries almost no load, so VDDG does not collapse in power-down.
+The header's gate edge pumps it above VDD (1.124 V at ss_cold, 1.363 V at ff_hot, 100 ns into
+power-down), and the stand-in decisions stay valid. Its clamps are thus tested against QR held at
+its last value, not against QR falling with VDDG. The whole-macro runs cover the collapse (VDDG at
+0.62 V at ss_cold and 0.65 V at ff_hot after 200 ns).
+
+### PD in each phase and PD pulses
+
+| case | PD rises, ff_hot / ss_cold | ones in the word when PD rose | after PD | next read |
+|---|---|---|---|---|
+| settle count | 300 / 300 ns | 0 (no row written yet) | word unchanged | complement right, both corners |
+| row 0, LD0 high | 418 / 438 ns | 4 | unchanged | right at ff_hot; ss_cold stopped (below) |
+| row 1, LD1 high | 458 / 478 ns | 8 | unchanged | right, both corners |
+| row 2, LD2 high | 498 / 518 ns | 12 | unchanged | right, both corners |
+| row 3, LD3 high | 538 / 558 ns | 16 | unchanged | right, both corners |
+| tail count, READY not yet high | 555 / 575 ns | 16 | unchanged | TAIL_RESULT |
+| read done, READY high | 598 / 618 ns | 16 | unchanged | right, both corners |
+| row 0, clock high phase | 411 / 431 ns | ROW0H_ONES | ROW0H_AFTER | ROW0H_RESULT |
+| 3 ns pulse after a read, clock running | 598 / 618 ns | 16 | READY fell, a new read started | right, both corners |
+| 40 ns pulse after a read, clock running | 598 / 618 ns | 16 | unchanged | PULSE40_RESULT |
+| 3 ns pulse in row 0, clock running | 418 / 438 ns | PULSE3ROW0_ONES | PULSE3ROW0_AFTER | PULSE3ROW0_RESULT |
+
+In every run that reached power-down, from 10 ns after PD rose until PD fell, READY stayed below
+0.03 mV, every strobe (EN, RD, GO, LD, WL) below 0.4 mV and HDR_N within 0.5 mV of VDD; from
+15 ns on, D stayed below 0.02 mV. The word did not change in power-down in any run, aborted rows
+included. Where the first read completed it was right (0 of 32 bits), and every wake-up read that
+ran to its end read the complement right (0 of 32 bits), READY rising 366 to 371 ns after PD fell
+at ff_hot and 387 to 389 ns at ss_cold (one clock cycle more, below). After a 3 ns pulse, which
+is shorter than the shell's delay at both corners (pd_late_n falls 7.8 ns after PD at ff_hot and
+24.4 ns at ss_cold), READY fell at once, the clock kept running and a new read was right 345 ns
+(ff_hot) and 366 ns (ss_cold) after the pulse. PD lowers `active` 1.5 ns (ff_hot) and 3.0 ns
+(ss_cold) after the pin.
+
+Whole-macro runs (`modes_read`) with PD in the settle count (300 to 500 ns) took 8.4 minutes at
+ss_cold and 6 minutes at ff_hot: READY low, HDR_N at VDD, strobes below 7 mV and D below 0.02 mV
+in power-down, and the wake-up read the complement right (0 of 32 bits) 387 and 366 ns after PD
+fell. READ_ROW1_RESULT
+
+### D after LD in a PD abort
+
+In an abort the shell drops LD through `active`, and D falls once the core's reset has cleared
+iso_n and the isolation gates. `hold.sp` finds the least delay of D after LD (both at half the
+supply) at which row 0 keeps the ones just written, by halving the skew between the inputs of the
+two output gates twelve times (5 ps resolution).
+
+| corner | LD falls after PD | D falls after LD (rows 0 to 3) | least D after LD that keeps the ones | margin | ones kept in the abort runs |
+|---|---|---|---|---|---|
+| ff_hot | 2.74 ns | 0.880 to 0.888 ns | -5.59 ns | 6.5 ns | all |
+| tt | | | -6.79 ns | | |
+| ss_cold | 6.05 ns | 2.40 to 2.42 ns | -9.59 ns | 12.0 ns | all |
+
+The need is negative: D may fall up to 5.6 ns (ff_hot) to 9.6 ns (ss_cold) before LD and the row
+still keeps its ones, since the latch's long pull-ups take that long to flip it. That time is also
+the latch's write time in a read, where LD is high for a full 20 ns cycle.
+
+### Runts on RST_N
+
+RUNT_TEXT
+
+### IREF 1 us late on the whole macro (R9)
+
+`signoff sim benches/long.toml read_long --at iref_delay=1u`, the read bench unchanged, where IREF
+starts at 1 us, after the first read, so the first read runs with no reference current at all.
+
+| corner | run | outcome |
+|---|---|---|
+| tt | to 6 us, 13 minutes | stopped with 'timestep too small' at 225.0 ns (node vdd), the first clock edge after release, as the tt read does in CI |
+| ff_hot | to 6 us, 35 minutes | stopped with 'timestep too small' at 1.345 us (node vdd), in the second read |
+| ff_hot | to 1.3 us (`--at t_end=1.3u`), 11 minutes | first word right (0xA5, 0x3C, 0xC9, 0x00), READY high, 84.7 pJ |
+| ss_cold | to 1.3 us, 10.5 minutes | first word right, READY high, 52.0 pJ |
+
+With IREF absent the macro still raised READY over a right word at ff_hot and ss_cold. The sense
+slice showed why (design review runs): the differential kept its sign, at 7 to 15 mV instead of
+the 30 mV that the specification asks for, so a right word here is luck, not margin. The
+datasheet's rule that IREF must flow before PD falls stays, as does the planned IREF-present flag.
+
+### Failures met on the way
+
+- **The reduced deck's operating point failed at ss_cold.** With the supplies up, PD high and the
+  core unpowered, the matrix was singular at the first slow PD inverter's output, gmin and source
+  stepping failed, and the transient operating point stopped with 'timestep too small'. With
+  `rshunt=1e12` it had not converged after 5 minutes. The deck's supplies now rise from 0 V over
+  20 ns with PD high and RST_N low, a real power-up, from which every corner starts.
+- **The first stand-in decision followed the word line down.** A latch open for all of GO took
+  the fuse bit of a word line that falls on the same edge as GO, and every bit came out 0 (16 of
+  32 wrong at tt). The latch now opens only in a window of a delay cell after GO rises, as the
+  comparator decides once and holds.
+- **At ss_cold the read runs one clock cycle later.** pd_late_n rises 27 ns after PD falls, so the
+  core's reset releases 9 ns after the first clock edge and the synchroniser takes the second.
+  The first row-0 case at ss_cold (PD at 418 ns) therefore met WL0, not LD0 (LD0 rose at
+  428.8 ns); its power-down was as above with the word unchanged. The ss_cold cases now rise
+  20 ns later.
+- **Some ss_cold wake-ups stop in the simulator.** Both row-0 runs at ss_cold stopped with
+  'timestep too small' (node vdd) 3.8 ns after the first clock edge that follows the restart
+  (549.2 and 569.2 ns), as the whole-macro read stops 3.5 ns after its first edge at ss_cold (kit
+  notes). The other ss_cold wake-ups ran through. STOP_RETRY
