@@ -475,10 +475,10 @@ stays the fix; until then the datasheet must require IREF before PD falls.
 We ran the mode changes that the design review asks for on transistors (V2, the D-after-LD margin
 of a PD abort, a runt on RST_N, and R9 on the whole macro), each run on one thread with `signoff
 sim benches/long.toml BENCH --corner C -j 1` outside CI. `make modes` runs the cases of
-`benches/modes_runs.txt` three at a time. The clock runs at 50 MHz from one cycle after release
-and, unless a case says otherwise, the host stops it in the first low phase after PD rises and
-restarts it a cycle after PD falls. During each PD pulse the fuse word swaps to its complement, so
-a row that the wake-up read leaves unread shows as a stale row.
+`benches/modes_runs.txt` three at a time. The clock runs at 50 MHz from one cycle after release.
+Unless a case says otherwise, the host stops it in the first low phase after PD rises and restarts
+it a cycle after PD falls. During each PD pulse the fuse word swaps to its complement, so a row
+that the wake-up read leaves unread shows as a stale row.
 
 | deck | holds | leaves out |
 |---|---|---|
@@ -490,77 +490,110 @@ The reduced deck's gated domain carries almost no load, so VDDG does not collaps
 The header's gate edge pumps it above VDD (1.124 V at ss_cold, 1.363 V at ff_hot, 100 ns into
 power-down), and the stand-in decisions stay valid. Its clamps are thus tested against QR held at
 its last value, not against QR falling with VDDG. The whole-macro runs cover the collapse (VDDG at
-0.62 V at ss_cold and 0.65 V at ff_hot after 200 ns).
+0.62 to 0.68 V after 200 ns of power-down).
 
 ### PD in each phase and PD pulses
 
-| case | PD rises, ff_hot / ss_cold | ones in the word when PD rose | after PD | next read |
+| case | PD rises, ff_hot / ss_cold | ones in the word when PD rose | word after PD | next read |
 |---|---|---|---|---|
-| settle count | 300 / 300 ns | 0 (no row written yet) | word unchanged | complement right, both corners |
-| row 0, LD0 high | 418 / 438 ns | 4 | unchanged | right at ff_hot; ss_cold stopped (below) |
-| row 1, LD1 high | 458 / 478 ns | 8 | unchanged | right, both corners |
-| row 2, LD2 high | 498 / 518 ns | 12 | unchanged | right, both corners |
-| row 3, LD3 high | 538 / 558 ns | 16 | unchanged | right, both corners |
-| tail count, READY not yet high | 555 / 575 ns | 16 | unchanged | TAIL_RESULT |
-| read done, READY high | 598 / 618 ns | 16 | unchanged | right, both corners |
-| row 0, clock high phase | 411 / 431 ns | ROW0H_ONES | ROW0H_AFTER | ROW0H_RESULT |
-| 3 ns pulse after a read, clock running | 598 / 618 ns | 16 | READY fell, a new read started | right, both corners |
-| 40 ns pulse after a read, clock running | 598 / 618 ns | 16 | unchanged | PULSE40_RESULT |
-| 3 ns pulse in row 0, clock running | 418 / 438 ns | PULSE3ROW0_ONES | PULSE3ROW0_AFTER | PULSE3ROW0_RESULT |
+| settle count | 300 / 300 ns | 0 (no row written yet) | unchanged | right |
+| row 0, LD0 high | 418 / 438 ns | 4 | unchanged | right (ss_cold with 150 ns of PD; with 100 ns it stopped, below) |
+| row 0, 2.2 to 5.5 ns after LD0 rose, clock high | 411 / 431 ns | 4 / 0 | unchanged / row 0's 4 ones completed their write | right |
+| row 1, LD1 high | 458 / 478 ns | 8 | unchanged | right |
+| row 2, LD2 high | 498 / 518 ns | 12 | unchanged | right |
+| row 3, LD3 high | 538 / 558 ns | 16 | unchanged | right |
+| tail count, READY not yet high | 555 / 575 ns | 16 | unchanged | right |
+| read done, READY high | 598 / 618 ns | 16 | unchanged | right |
+| 3 ns pulse after a read, clock running | 598 / 618 ns | 16 | unchanged, READY fell, a new read started | right |
+| 40 ns pulse after a read, clock running | 598 / 618 ns | 16 | unchanged | right |
+| 3 ns pulse in row 0, clock running | 418 / 438 ns | 4 | unchanged, a new read started | right |
 
-In every run that reached power-down, from 10 ns after PD rose until PD fell, READY stayed below
-0.03 mV, every strobe (EN, RD, GO, LD, WL) below 0.4 mV and HDR_N within 0.5 mV of VDD; from
-15 ns on, D stayed below 0.02 mV. The word did not change in power-down in any run, aborted rows
-included. Where the first read completed it was right (0 of 32 bits), and every wake-up read that
-ran to its end read the complement right (0 of 32 bits), READY rising 366 to 371 ns after PD fell
-at ff_hot and 387 to 389 ns at ss_cold (one clock cycle more, below). After a 3 ns pulse, which
-is shorter than the shell's delay at both corners (pd_late_n falls 7.8 ns after PD at ff_hot and
-24.4 ns at ss_cold), READY fell at once, the clock kept running and a new read was right 345 ns
-(ff_hot) and 366 ns (ss_cold) after the pulse. PD lowers `active` 1.5 ns (ff_hot) and 3.0 ns
-(ss_cold) after the pin.
+"Right" means the wake-up read gave the complement with 0 of 32 bits wrong; every first read that
+completed before PD was right too. In every run that reached power-down, from 10 ns after PD rose
+until PD fell, READY stayed below 0.03 mV, every strobe (EN, RD, GO, LD, WL) below 1.3 mV and
+HDR_N within 0.5 mV of VDD. From 15 ns on, D stayed below 0.02 mV. READY rose 366 to 375 ns after
+PD fell at ff_hot and 379 to 396 ns at ss_cold, where the read takes a clock cycle more (below).
 
-Whole-macro runs (`modes_read`) with PD in the settle count (300 to 500 ns) took 8.4 minutes at
-ss_cold and 6 minutes at ff_hot: READY low, HDR_N at VDD, strobes below 7 mV and D below 0.02 mV
-in power-down, and the wake-up read the complement right (0 of 32 bits) 387 and 366 ns after PD
-fell. READ_ROW1_RESULT
+The 3 ns pulse is shorter than the shell's delay at both corners (pd_late_n falls 7.8 ns after PD
+at ff_hot and 24.4 ns at ss_cold), and the 40 ns pulse is longer. After a 3 ns pulse READY fell
+at once, the clock kept running and the new read was right 345 ns (ff_hot) and 366 ns (ss_cold)
+after the pulse. `active` falls 1.5 ns (ff_hot) and 3.0 ns (ss_cold) after PD at the pin.
+
+At ss_cold a PD that rises 2.2 ns after LD0 leaves the latch mid-write: LD0 is high for 8 ns of
+the 9.6 ns that a write takes there (next section), and the four ones of row 0, still 0 at the
+pins when PD rose, finished flipping after LD fell. That is the value the RTL's latch would hold.
+
+The whole macro (`modes_read`, the extracted core) ran four of these cases. The comparators fired
+in the first read where PD came after row 0, and every run reached its end:
+
+| case | corner | PD | outcome | run |
+|---|---|---|---|---|
+| settle count | ss_cold | 300 to 500 ns | READY low, HDR_N at VDD, strobes below 7.3 mV (the most of any whole-macro run), D below 0.02 mV, VDDG 0.62 V; wake-up read right in 387 ns | 8 min |
+| settle count | ff_hot | 300 to 500 ns | as above, VDDG 0.65 V; wake-up read right in 366 ns | 8 min |
+| row 1, LD1 high | ss_cold | 478 to 678 ns | rows 0 and 1 read by the comparators and kept (8 ones), D 2.42 ns after LD; wake-up read right in 389 ns | 12 min |
+| row 1, LD1 high | ff_hot | 458 to 658 ns | as above, D 0.89 ns after LD; wake-up read right in 368 ns | 11 min |
+| 3 ns pulse after a read, clock running | ss_cold | 618 ns | first word right, kept (12 ones); new read right in 366 ns | 16 min |
+| 3 ns pulse after a read, clock running | ff_hot | 598 ns | first word right, kept; new read right in 345 ns | 15 min |
+| row 0, LD0 high | ss_cold | 438 to 638 ns | row 0 read by the comparators and kept (4 ones), D 2.43 ns after LD; wake-up read right in 389 ns | 11 min |
 
 ### D after LD in a PD abort
 
 In an abort the shell drops LD through `active`, and D falls once the core's reset has cleared
 iso_n and the isolation gates. `hold.sp` finds the least delay of D after LD (both at half the
-supply) at which row 0 keeps the ones just written, by halving the skew between the inputs of the
-two output gates twelve times (5 ps resolution).
+supply) at which row 0 keeps the ones just written. It halves the skew between the inputs of the
+two output gates twelve times (5 ps resolution) and judges the row 20 ns after LD falls.
 
-| corner | LD falls after PD | D falls after LD (rows 0 to 3) | least D after LD that keeps the ones | margin | ones kept in the abort runs |
+| corner | LD falls after PD | D falls after LD, in the aborts | least D after LD that keeps the ones | margin | ones kept in the aborts |
 |---|---|---|---|---|---|
-| ff_hot | 2.74 ns | 0.880 to 0.888 ns | -5.59 ns | 6.5 ns | all |
+| ff_hot | 2.74 to 2.75 ns | 0.88 to 0.91 ns | -5.59 ns | 6.5 ns | all |
 | tt | | | -6.79 ns | | |
-| ss_cold | 6.05 ns | 2.40 to 2.42 ns | -9.59 ns | 12.0 ns | all |
+| ss_cold | 6.03 to 6.05 ns | 2.40 to 2.69 ns | -9.59 ns | 12.0 ns | all |
 
-The need is negative: D may fall up to 5.6 ns (ff_hot) to 9.6 ns (ss_cold) before LD and the row
-still keeps its ones, since the latch's long pull-ups take that long to flip it. That time is also
-the latch's write time in a read, where LD is high for a full 20 ns cycle.
+The need is negative. D may fall up to 5.6 ns (ff_hot) to 9.6 ns (ss_cold) before LD and the row
+still keeps its ones, since the latch's long pull-ups take that long to flip it. The same time is
+the latch's write time in a read, where LD is high for a full 20 ns cycle. The delays of D are the
+same in the reduced deck and in the whole macro (2.42 and 0.89 ns in row 1), and a 3 ns PD pulse,
+which never moves pd_late_n, gives the same order (0.88 and 2.41 ns).
 
 ### Runts on RST_N
 
-RUNT_TEXT
+After a complete read (READY high, 16 ones in the word), eleven runts 30 ns apart reach the RST_N
+driver's input (a kit buffer, as in the read bench), 0.1 ns wide and each 1.5 times the one
+before, up to 5.8 ns. Once a runt has reset the core, the later ones meet a core restarted in its
+settle count, where no row is written, so the word still shows whether CLR acted.
+
+| corner, runt depth at the driver's input | no action | core reset (READY falls), word kept | word cleared |
+|---|---|---|---|
+| ff_hot, to 0 V | 98 to 336 ps below half at the pin; CLR peaks at 124 mV, the core's reset at the flip-flops stays at VDD | from 504 ps (CLR 193 mV) to 3.84 ns (CLR 1.07 V) | 5.77 ns (CLR 1.23 V), with the core reset |
+| ff_hot, to 0.5 V | a 100 ps input left the pin at 1.04 V; 71 to 267 ps below half | from 436 ps (CLR 161 mV) to 3.77 ns | 5.70 ns, with the core reset |
+| ss_cold, to 0 V | 68 ps (pin down to 173 mV) to 1.13 ns below half; CLR peaks at 99 mV, the shell's reset output dips to 414 mV but the flip-flops' reset stays high | from 1.70 ns (CLR 152 mV) to 5.76 ns (CLR 531 mV) | not reached within 5.8 ns |
+| ss_cold, to 0.5 V | inputs up to 1.7 ns left the pin between 1.08 and 0.78 V; a 2.6 ns input took it to 6 mV for 639 ps below half | from 1.94 ns below half (CLR 134 mV) to 3.86 ns (CLR 314 mV) | not reached |
+
+No runt cleared a bit while the core kept READY high. The core's two-stage reset acts on runts of
+0.4 to 1.7 ns, and CLR, one hv inverter that drives the 32 clear devices and their wire, needs
+3.8 to 5.8 ns at ff_hot and more than 5.8 ns at ss_cold to clear the word. The case the review
+feared would need the opposite order, so no cell was changed. The slow CLR also means that a reset of less than about 4 ns
+(ff_hot) to more than 6 ns (ss_cold) leaves the old word in place with READY low, until the next
+read overwrites every row; the datasheet should give RST_N a least low time.
 
 ### IREF 1 us late on the whole macro (R9)
 
-`signoff sim benches/long.toml read_long --at iref_delay=1u`, the read bench unchanged, where IREF
-starts at 1 us, after the first read, so the first read runs with no reference current at all.
+`signoff sim benches/long.toml read_long --at iref_delay=1u` runs the read bench unchanged, with
+IREF starting at 1 us, after the first read, so the first read runs with no reference current at
+all.
 
 | corner | run | outcome |
 |---|---|---|
-| tt | to 6 us, 13 minutes | stopped with 'timestep too small' at 225.0 ns (node vdd), the first clock edge after release, as the tt read does in CI |
-| ff_hot | to 6 us, 35 minutes | stopped with 'timestep too small' at 1.345 us (node vdd), in the second read |
-| ff_hot | to 1.3 us (`--at t_end=1.3u`), 11 minutes | first word right (0xA5, 0x3C, 0xC9, 0x00), READY high, 84.7 pJ |
-| ss_cold | to 1.3 us, 10.5 minutes | first word right, READY high, 52.0 pJ |
+| tt | to 6 us, 1 min | stopped with 'timestep too small' at 225.0 ns (node vdd), the first clock edge after release, as the tt read does in CI |
+| ff_hot | to 6 us, 13 min | stopped with 'timestep too small' at 1.345 us (node vdd), in the second read; nothing printed |
+| ff_hot | to 1.3 us (`--at t_end=1.3u`), 11 min | first word right (0xA5, 0x3C, 0xC9, 0x00), READY high, 84.7 pJ |
+| ss_cold | to 1.3 us, 10 min | first word right, READY high, 52.0 pJ |
 
 With IREF absent the macro still raised READY over a right word at ff_hot and ss_cold. The sense
 slice showed why (design review runs): the differential kept its sign, at 7 to 15 mV instead of
-the 30 mV that the specification asks for, so a right word here is luck, not margin. The
-datasheet's rule that IREF must flow before PD falls stays, as does the planned IREF-present flag.
+the 30 mV that the specification asks for, so a right word here is luck, not margin. The rule
+that IREF must flow before PD falls stays for the datasheet, and so does the planned IREF-present
+flag.
 
 ### Failures met on the way
 
@@ -571,14 +604,55 @@ datasheet's rule that IREF must flow before PD falls stays, as does the planned 
   20 ns with PD high and RST_N low, a real power-up, from which every corner starts.
 - **The first stand-in decision followed the word line down.** A latch open for all of GO took
   the fuse bit of a word line that falls on the same edge as GO, and every bit came out 0 (16 of
-  32 wrong at tt). The latch now opens only in a window of a delay cell after GO rises, as the
-  comparator decides once and holds.
+  32 wrong at tt, 7 minutes). The latch now opens only in a window of a delay cell after GO
+  rises, as the comparator decides once and holds.
 - **At ss_cold the read runs one clock cycle later.** pd_late_n rises 27 ns after PD falls, so the
-  core's reset releases 9 ns after the first clock edge and the synchroniser takes the second.
-  The first row-0 case at ss_cold (PD at 418 ns) therefore met WL0, not LD0 (LD0 rose at
-  428.8 ns); its power-down was as above with the word unchanged. The ss_cold cases now rise
-  20 ns later.
-- **Some ss_cold wake-ups stop in the simulator.** Both row-0 runs at ss_cold stopped with
-  'timestep too small' (node vdd) 3.8 ns after the first clock edge that follows the restart
-  (549.2 and 569.2 ns), as the whole-macro read stops 3.5 ns after its first edge at ss_cold (kit
-  notes). The other ss_cold wake-ups ran through. STOP_RETRY
+  core's reset releases 9 ns after the first clock edge and the synchroniser takes the second
+  (LD0 rises at 428.8 ns, READY at 587.3 ns). The first row-0 case at ss_cold (PD at 418 ns)
+  therefore met WL0, not LD0. Its power-down was as above with the word unchanged, and its
+  wake-up stopped (below). The ss_cold cases now rise 20 ns later.
+- **Two ss_cold wake-ups stopped in the simulator.** The row-0 runs at ss_cold with 100 ns of PD
+  (PD at 418 and 438 ns) stopped with 'timestep too small' (node vdd) 3.8 ns after the first clock
+  edge that follows the restart (549.2 and 569.2 ns, 3 minutes each), as the whole-macro read
+  stops 3.5 ns after its first edge at ss_cold (kit notes). With 150 ns of PD the same abort ran
+  through and the wake-up read right. Every other ss_cold wake-up ran through.
+- **Two slips in the run script.** signoff's `--at` takes one parameter per option (a comma makes
+  a sweep), and `xargs -L` joins a line that ends in a blank to the next one; the script now
+  passes each parameter with its own `--at` and every word of a case.
+
+### Runs
+
+Every run is one thread; times are wall-clock minutes on the shared machine.
+
+| run | deck | corner | applied | outcome | min |
+|---|---|---|---|---|---|
+| base | modes, first stand-in | tt | no PD, to 1.2 us | first word 16 of 32 wrong (stand-in fault, above) | 7 |
+| finish | modes, supplies up at start | ss_cold | PD 580 ns | operating point failed (above) | 1 |
+| row 0 | modes | ff_hot | PD 418 ns, 200 ns | as the row-0 case, with 200 ns of power-down | 8 |
+| hold | hold, search from -3 ns | tt | | not bracketed: the row held at -3 ns | 1 |
+| hold | hold | tt | | least D after LD -6.79 ns | 3 |
+| hold | hold | ff_hot, ss_cold | | -5.59 ns, -9.59 ns | 3, 4 |
+| settle | modes | ff_hot, ss_cold | PD 300 ns, 100 ns | table above | 6, 6 |
+| row 0 | modes | ss_cold | PD 418 ns (met WL0), 100 ns | power-down as above; stopped 549.2 ns | 3 |
+| row 0 | modes | ff_hot, ss_cold | PD 418 / 438 ns, 100 ns | ff_hot as above; ss_cold stopped 569.2 ns | 7, 3 |
+| row 0, 150 ns | modes | ss_cold | PD 438 ns, 150 ns | as above, next read right | 11 |
+| row 1 | modes | ss_cold | PD 458 ns (before the 20 ns shift) | stopped by hand, mistimed | 7 |
+| row 1, 2, 3 | modes | ff_hot | PD 458, 498, 538 ns, 100 ns | table above | 8, 8, 9 |
+| row 1, 2, 3 | modes | ss_cold | PD 478, 518, 558 ns, 100 ns | table above | 8, 9, 10 |
+| tail | modes | ff_hot, ss_cold | PD 555 / 575 ns, 100 ns | table above | 10, 10 |
+| done | modes | ff_hot, ss_cold | PD 598 / 618 ns, 100 ns | table above | 9, 10 |
+| row 0, clock high | modes | ff_hot, ss_cold | PD 411 / 431 ns, 100 ns | table above | 8, 9 |
+| 3 ns pulse | modes | ff_hot, ss_cold | PD 598 / 618 ns, clock running, to 1.2 us | table above | 9, 11 |
+| 40 ns pulse | modes | ff_hot, ss_cold | PD 598 / 618 ns, clock running, to 1.2 us | table above | 10, 12 |
+| 3 ns pulse in row 0 | modes | ff_hot, ss_cold | PD 418 / 438 ns, clock running, to 1.2 us | table above | 9, 12 |
+| runts | modes, train stopping at the first core reset | ff_hot | from 600 ns, to 0 V | runts 0 to 4 as in the runt table | 8 |
+| runts | modes, same | ss_cold | from 600 ns, to 0 V | stopped by hand for the full train | 0 |
+| runts | modes | ff_hot, ss_cold | from 600 ns, to 0 V | runt table | 9, 11 |
+| runts | modes | ff_hot, ss_cold | from 600 ns, to 0.5 V | runt table | 10, 8 |
+| settle | modes_read | ss_cold, ff_hot | PD 300 ns, 200 ns | whole-macro table | 8, 8 |
+| row 1 | modes_read | ss_cold, ff_hot | PD 478 / 458 ns, 200 ns | whole-macro table | 12, 11 |
+| 3 ns pulse | modes_read | ss_cold, ff_hot | PD 618 / 598 ns, clock running | whole-macro table | 16, 15 |
+| row 0 | modes_read | ss_cold | PD 438 ns, 200 ns | whole-macro table | 11 |
+| R9 | read_long | tt | iref_delay 1 us | stopped 225.0 ns | 1 |
+| R9 | read_long | ff_hot | iref_delay 1 us | stopped 1.345 us | 13 |
+| R9 | read_long | ff_hot, ss_cold | iref_delay 1 us, to 1.3 us | first word right | 11, 10 |
