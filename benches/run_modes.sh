@@ -1,13 +1,12 @@
 #!/bin/sh
-# Runs the mode-change cases of benches/modes_runs.txt, JOBS at a time (one thread each); with
-# names as arguments only those cases, and with CORNERS only those corners.
 set -e
 cd "$(dirname "$0")/.."
-JOBS=${JOBS:-3}
+JOBS=${JOBS:-3}  # concurrent runs, one thread each
 OUT=${OUT:-build/modes}
 mkdir -p "$OUT"
 grep -v '^#' benches/modes_runs.txt | while read -r name bench corner parameters; do
   [ -n "$name" ] || continue
+  # CASE NAMES AND CORNERS TO RUN
   if [ $# -gt 0 ] && ! echo " $* " | grep -q " $name "; then continue; fi
   if [ -n "$CORNERS" ] && ! echo " $CORNERS " | grep -q " $corner "; then continue; fi
   at=""
