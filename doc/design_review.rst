@@ -255,8 +255,10 @@ Each finding above, with the test or run that shows it fixed and the state of th
      - shown on the slice: at 0.8 and 1.2 times IREF every decision is right at every corner,
        least differential 36.9 mV (0.8 times, ss_cold); with IREF 1 us late the decisions came out
        right only by chance, with 7.1 to 14.5 mV of margin, so the datasheet must require IREF
-       before PD falls and the IREF-present flag stays planned. The whole-macro run with IREF 1 us
-       late was started and stopped unfinished (the read does not run to its end, L1)
+       before PD falls and the IREF-present flag stays planned. On the whole macro with IREF 1 us
+       late, the first read at ff_hot and ss_cold (run to 1.3 us) gave the right word and READY
+       with no reference current at all, which the slice shows to be luck, not margin; the tt run
+       stopped at 225 ns as the tt read does (L1)
    * - S1
      - ``read`` checks READY 10 ns after PD rises between its two reads (``stale_ready``, row
        ``ready_clears_in_powerdown``); a second wake-up in the ``logic`` bench
@@ -271,8 +273,14 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - V2
      - ``logic`` bench through a model of the shell; transistor runs of short PD pulses and PD in
        each phase at ss_cold and ff_hot
-     - shown in RTL: the ``logic`` bench drives the pins through a model of the shell; the
-       transistor runs are open (``signoff/pending``)
+     - shown in RTL and on transistors: the ``logic`` bench drives the pins through a model of
+       the shell; at ss_cold and ff_hot PD rose in the settle count, in each of rows 0 to 3, in
+       the clock's high phase, in the tail count and after READY, and in pulses of 3 and 40 ns
+       (reduced deck of the always-on domain, ``benches/modes.sp``; seven cases also on the whole
+       macro, ``benches/modes_read.sp``). In power-down READY stayed below 0.03 mV, the strobes
+       below 7.3 mV and HDR_N at VDD, the word never changed, and every wake-up read that ran to
+       its end read the complement right; two ss_cold wake-ups after 100 ns of PD stopped in the
+       simulator and ran through with 150 ns (design notes, mode changes on transistors)
    * - V3
      - none needed
      - the note is corrected (design notes, sequencer and shadow register)

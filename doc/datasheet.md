@@ -73,9 +73,11 @@ held until the next read, which the next fall of PD starts, or the release of RS
 bench releases it 50 ns after a valid VDD, and the logic bench covers power-up with PD = 1, RST_N
 low and CLK stopped. Without this reset the shadow register and the sequencer power up in no defined
 state. A reset during a read clears the word and READY and starts a new read once RST_N rises.
-Keep RST_N free of runt pulses. On RST_N, CLR passes one gate and the core's reset two, so a runt
-that passes only the first could clear the word with READY high. The logic model treats both alike,
-and the transistor run that is to settle it is still open.
+Each reset must hold RST_N low for at least 50 ns, as the read bench does. The word's clear line
+is slow: in transistor runs it needed 3.8 to 5.8 ns of low pulse at ff_hot and more than 5.8 ns at
+ss_cold, while the sequencer's reset acted on 0.4 to 1.7 ns, so a shorter reset can restart the
+sequencer and leave the old word in place with READY low until the next read rewrites it. No runt
+in those runs cleared the word with READY high (design notes, mode changes on transistors).
 
 **IREF.** The reference must be a sink of 15 uA within +-20%, flowing at its value before PD falls
 and held until READY rises. The read current follows IREF within 0.5%. It must keep its current

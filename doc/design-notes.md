@@ -57,8 +57,8 @@ corner that showed them; scratch runs are called so.
   logic bench's shell model: since the fix of design review V1 the core's reset clears iso_n at
   once, so in a PD abort the core's D falls about a flip-flop's reset-to-output delay plus two
   gates after LD, not 11 ns after; the late hold on D no longer sets the order. The order still
-  holds, but its margin against the shadow latch's hold time is not yet shown on transistors
-  (listed in `signoff/pending`).
+  holds, and the transistor runs show its margin: the shadow latch keeps its ones even with D
+  falling 5.6 ns (ff_hot) to 9.6 ns (ss_cold) before LD (mode changes on transistors).
 - **A delay chain with an even number of inversions.** The core's reset followed PD the wrong way
   and EN dropped in the middle of a read. The chain has three inversions.
 - **Short PD pulses set no read request.** The reset was asserted and released on the slow path, so
@@ -310,8 +310,8 @@ analog part and the shadow register (`tb/analog_model.sv`).
   with XOR and compares the result with X instead.
 - **In a PD abort, D falls one gate after LD, not 11 ns after.** The core's reset clears iso_n
   (design review V1), so d_core falls as soon as the core is reset, whatever `pd_late_n` does. The
-  order holds in the model by one gate delay; the shadow latch's hold time against that margin is
-  for the transistor runs of PD in each phase.
+  order holds in the model by one gate delay, and on transistors D falls 0.9 ns (ff_hot) to 2.4 ns
+  (ss_cold) after LD with 6.5 to 12.0 ns of margin (mode changes on transistors).
 
 The `flow` bench runs the stock OpenROAD flow of the kit on `edesense_seq` (`flow/run.sh`,
 `flow/config.mk`, `flow/constraint.sdc`) on one core, then the kit's KLayout deck on the final
