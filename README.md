@@ -102,7 +102,10 @@ make test    # builds the logic and the core's layout, runs signoff on each conf
 ```
 
 `make sim BENCH=sense CORNER=ss_cold` runs one bench at one corner; `make layout` draws the sense
-core into `build/layout/sense_core.gds`.
+core into `build/layout/sense_core.gds`. Two longer jobs stay outside CI: `make datasheet` runs the
+benches behind the datasheet's plots and draws them (27 minutes of one thread), and `make modes`
+runs the mode changes on transistors of the design review (PD in each phase, PD pulses, runts on
+RST_N, IREF late; 1 to 16 minutes a case, three at a time).
 
 ## Layout of the repository
 
@@ -119,4 +122,4 @@ core into `build/layout/sense_core.gds`.
 | `model/` | the error and noise model and its column front-end deck |
 | `tests/` | tests of the benches' measurement code, the scripts and the model; `cases/` holds their inputs |
 | `tests/faults/` | deliberate test bugs, each a patch that signoff applies to a copy |
-| `doc/` | design review with its review table, design notes, layout plot |
+| `doc/` | datasheet with its plots, design review with its review table, design notes |
