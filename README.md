@@ -114,7 +114,7 @@ RST_N, IREF late; 1 to 16 minutes a case, three at a time).
 | `cells/` | one SPICE subcircuit a block; `write_arrays.py` types out the two regular parents |
 | `rtl/` | the sequencer in SystemVerilog |
 | `logic/` | synthesis script, the always-on shell of the sequencer, and the generator of its SPICE netlist |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench; `long.toml` and the mode-change decks for runs outside CI; the datasheet's plot and table scripts |
 | `tb/` | the Icarus reset test and the sequencer's self-checking bench with its models of the shell and the analog part |
 | `flow/` | the kit's stock OpenROAD flow on the sequencer core |
 | `signoff/` | the configuration, the locked limits and the pending list |
