@@ -154,17 +154,18 @@ Figures from the CI run of commit 1cfaac9 (`signoff run` of each configuration o
 
 The rows of the whole-macro read are not measured: the read deck stops with 'timestep too small'
 or runs out of its 12 minutes at every corner (design notes, whole-macro read bench). Their best
-figures come from the read deck run by hand without the time limit, with backward Euler, and each
-of those runs stopped before its end, so no row counts them.
+figures come from runs by hand without the time limit: the read deck with backward Euler, each run
+stopped before its end, and the mode-change deck of the whole macro (design notes, mode changes on
+transistors), which ran to its end in the cases below. No row counts them.
 
 | row | best figure | run |
 |---|---|---|
-| bits_correct, read_typical | first word right (0 of 32 bits wrong) at tt and ff_hot | by hand, tt stopped at 965 ns and ff_hot at 1.345 us, before the second word |
-| wake_to_ready | 0.366 us at tt and ff_hot, first read | the same runs |
-| read_energy | 77.2 pJ at tt, first read, PD falling to the header off | the same tt run |
-| powerdown_current | 28.2 nA at ff_hot during a 5 us clock stop after PD rose in row 1, an aborted read rather than the row's held word | by hand, PD raised at 430 ns (design review R1) |
-| ready_clears_in_powerdown | READY low 10 ns after PD rose, ff_hot | the same R1 run |
-| model_match | to be filled | model |
+| bits_correct, read_typical | first word right (0 of 32 bits wrong) at tt | read deck by hand, stopped at 965 ns before the second word |
+| bits_correct | two words right at ss_cold and ff_hot (a read, a 3 ns PD pulse, a second read of the same fuses) | mode-change deck, 16 and 15 minutes |
+| wake_to_ready | 0.366 us at tt and ff_hot, 0.387 to 0.389 us at ss_cold | the runs above |
+| read_energy | 77.2 pJ at tt, first read, PD falling to the header off | the tt read by hand |
+| powerdown_current | 28.2 nA at ff_hot during a 5 us clock stop after PD rose in row 1, an aborted read rather than the row's held word | read deck by hand, PD raised at 430 ns (design review R1) |
+| ready_clears_in_powerdown | READY below 0.03 mV from 10 ns after PD rose, ss_cold and ff_hot | mode-change runs |
 
 The energy of the first read at tt splits into 39.8 pJ for the read currents, 7.3 pJ for the bias,
 7.0 pJ for the comparators, 16.7 pJ for the logic and drivers, and 6.4 pJ for the rest of the gated
