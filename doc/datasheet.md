@@ -161,7 +161,7 @@ transistors), which ran to its end in the cases below. No row counts them.
 | row | best figure | run |
 |---|---|---|
 | bits_correct, read_typical | first word right (0 of 32 bits wrong) at tt | read deck by hand, stopped at 965 ns before the second word |
-| bits_correct | two words right at ss_cold and ff_hot (a read, a 3 ns PD pulse, a second read of the same fuses) | mode-change deck, 16 and 15 minutes |
+| bits_correct | two words right at ss_cold and ff_hot (a read, a 3 ns PD pulse during which the fuses swap to the complement, a second read) | mode-change deck, 16 and 15 minutes |
 | wake_to_ready | 0.366 us at tt and ff_hot, 0.387 to 0.389 us at ss_cold | the runs above |
 | read_energy | 77.2 pJ at tt, first read, PD falling to the header off | the tt read by hand |
 | powerdown_current | 28.2 nA at ff_hot during a 5 us clock stop after PD rose in row 1, an aborted read rather than the row's held word | read deck by hand, PD raised at 430 ns (design review R1) |
