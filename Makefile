@@ -24,9 +24,13 @@ $(LOGIC): rtl/edesense_seq.sv $(wildcard logic/*)
 # LAYOUT
 layout: $(LAYOUT)
 
+# The kit's PCell library writes and removes fixed names in the temporary folder as it loads, so
+# two builds at once (the layout faults run side by side) can delete each other's file: each
+# build gets a temporary folder of its own.
 $(LAYOUT): layout/sense_core.py
 	@mkdir -p $(dir $@)
-	klayout -zz -r layout/sense_core.py -rd out=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/sense_core.py -rd out=$@; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # RULES
 # LU.b and the wide-metal space, measured on the drawn core by our own script

@@ -761,3 +761,12 @@ Every run is one thread; times are wall-clock minutes on the shared machine.
 | R9 | read_long | tt | iref_delay 1 us | stopped 225.0 ns | 1 |
 | R9 | read_long | ff_hot | iref_delay 1 us | stopped 1.345 us | 13 |
 | R9 | read_long | ff_hot, ss_cold | iref_delay 1 us, to 1.3 us | first word right | 11, 10 |
+
+## Build
+
+- **A layout fault's build failed in CI with a missing file in /tmp.** The kit's PCell library
+  writes each PCell's preprocessed code to a fixed name in the temporary folder and removes it
+  once loaded, so the two layout faults, built side by side, removed each other's file
+  ('rfnmos_code_pre.py' not found, the dummy_device fault's build failed, which is no catch). Six
+  builds at once in a shared /tmp failed once here; four with a folder each never did. `make
+  layout` now gives each build a temporary folder of its own.
