@@ -507,13 +507,15 @@ count of wrong reads per million (`error_ppm`), the mean of each draw's error pr
 (`error_ppm_expected`), and the least draw's margin in sigmas.
 
 Runs of the bench by hand (`signoff sim signoff/edesense.toml model --corner C -j 1`, one thread
-each, 6 to 10 minutes a corner with the machine shared):
+each, 6 to 10 minutes a corner with the machine shared); ff_hot as the final deck gave it in CI
+(the first run by hand, before the supply ramp, gave 2.33%). CI gives the same figures at every
+corner:
 
 | corner | model (mV) | slice (mV) | sense_err_pct | offset mean, sigma (mV) | noise estimate (mV) | gain | margin (sigma) | error_ppm_expected |
 |---|---|---|---|---|---|---|---|---|
 | tt | 50.34 | 50.58 | 0.48 | -0.75, 5.38 | 0.321 | 9.1 | 9.48 | 1.9e-18 |
 | ss_cold | 44.40 | 44.62 | 0.49 | 0.02, 5.06 | 0.242 | 12.7 | 8.77 | 4.4e-16 |
-| ff_hot | 47.03 | 45.96 | 2.33 | -2.56, 6.17 | 0.395 | 6.9 | 7.19 | 3.1e-9 |
+| ff_hot | 47.00 | 45.96 | 2.27 | -2.56, 6.17 | 0.395 | 6.9 | 7.19 | 3.3e-9 |
 | sf_cold | 51.45 | 51.57 | 0.24 | -0.35, 5.33 | 0.261 | 9.0 | 9.71 | 2.5e-19 |
 | fs_hot | 49.65 | 49.93 | 0.55 | -0.59, 5.42 | 0.359 | 10.4 | 9.25 | 7.1e-18 |
 
