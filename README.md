@@ -19,8 +19,8 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-Worst value of each row over its corners, from `make test` on a clean clone of this landing
-(`signoff run` of each configuration; 14.6 minutes). Which netlist each figure comes from: the sense
+Worst value of each row over its corners, from `.ci/run` on a clean clone of this landing
+(`signoff run` of each configuration within `make test`; 22.4 minutes). Which netlist each figure comes from: the sense
 core is the drawn core extracted with its capacitance in every bench that holds it; the header,
 columns, bias, array, shadow register and sequencer are schematics with estimated wire loads (so
 signoff calls every row "met on the schematic"). Rows not met stand in `signoff/pending` with their
@@ -41,7 +41,7 @@ reasons.
 | comparator_offset (sigma at most 6 mV, 50 samples at tt, extracted core) | 4.36 mV | tt | met |
 | comparator_energy (at most 300 fJ, tt, extracted core) | 216.6 fJ | tt | met |
 | core_energy (at most 300 fJ, tt, drawn core's own configuration) | 216.3 fJ | tt | met |
-| core_firing (at least 1.5 ns, tt ss_cold ff_hot; project row) | 1.96 ns | ff_hot | met |
+| core_firing (at least 1.5 ns, tt ss_cold ff_hot; project row) | 1.95 ns | ff_hot | met |
 | comparator_noise (stretch, at most 0.5 mV, estimate from .noise) | 0.395 mV | ff_hot | met |
 | powerdown_current_stretch (stretch, 100 nA, ff_hot) | not measured | | pending |
 | logic_bench (0 failed checks; bench through a model of the always-on shell) | 0 | tt (RTL) | met |
@@ -49,7 +49,7 @@ reasons.
 | flow_routed (0 violations, stock OpenROAD flow) | 0 | slow and fast in one run | met; the kit's 15 global density and fill rules are printed apart (see `signoff/pending`) |
 | flow_setup (slack at least 0, 5% derate) | 4.91 ns | slow and fast in one run | met |
 | flow_hold (slack at least 0, 5% derate) | 0.128 ns | slow and fast in one run | met |
-| model_match (at most 10%, all five; model against the sense slice) | 2.3% | ff_hot | met |
+| model_match (at most 10%, all five; model against the sense slice) | 2.27% | ff_hot | met |
 
 The drawn core (`make layout`) is DRC clean and matches its schematic in LVS; our own measure of
 LU.b and of the wide-metal space rule on it (`make rules`) passes (worst tie distance 2.33 um
