@@ -20,17 +20,17 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 ## Results
 
 Worst value of each row over its corners, from `.ci/run` on a clean clone of this landing
-(`signoff run` of each configuration within `make test`; 22.4 minutes). Which netlist each figure comes from: the sense
-core is the drawn core extracted with its capacitance in every bench that holds it; the header,
-columns, bias, array, shadow register and sequencer are schematics with estimated wire loads (so
-signoff calls every row "met on the schematic"). Rows not met stand in `signoff/pending` with their
-reasons.
+(`signoff run` of each configuration within `make test`; 22.4 minutes). Which netlist each figure
+comes from: the sense core is the drawn core extracted with its capacitance in every bench that
+holds it; the header, columns, bias, array, shadow register and sequencer are schematics with
+estimated wire loads (so signoff calls every row "met on the schematic"). Rows not met stand in
+`signoff/pending` with their reasons.
 
 | row (limit, corners) | worst value | where | state |
 |---|---|---|---|
-| bits_correct (0 bits wrong, all five) | not measured | read stops or runs out of its 12 minutes | pending; by hand the first word read right at tt and ff_hot |
+| bits_correct (0 bits wrong, all five) | not measured | read stops or runs out of its 12 minutes | pending; by hand the first word read right at tt, and two words at ss_cold and ff_hot (mode-change deck) |
 | read_typical (0 bits wrong, tt) | not measured | read at tt stops at 225 ns | pending |
-| wake_to_ready (2 us, all five) | not measured | | pending; 0.366 us for the first read by hand at tt and ff_hot |
+| wake_to_ready (2 us, all five) | not measured | | pending; by hand 0.366 us at tt and ff_hot, 0.389 us at ss_cold |
 | read_energy (100 pJ, tt) | not measured | | pending; 77.2 pJ for the first read by hand at tt |
 | powerdown_current (250 nA, ff_hot) | not measured | | pending |
 | ready_clears_in_powerdown (0, all five; project row) | not measured | | pending |
