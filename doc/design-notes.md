@@ -552,8 +552,9 @@ whose figures follow from their equations. The column sources of the sense slice
 Verilog-A stand-in compiled with OpenVAF, because the deck reads the drain current from the
 device itself. A transient that stops is made by a source that has no value from a set time on,
 so that ngspice stops with 'timestep too small' there, as the whole-macro read does. Every test
-runs ngspice on one thread, and the 58 tests took 45 s here with other runs sharing the machine. The stubs, sample logs and sample
-flow reports live in `tests/cases/`.
+runs ngspice on one thread. With the tests of the model and of the datasheet's plot and table
+scripts, `make measure` runs 143 tests in about 55 s of one thread. The stubs, sample logs and
+sample reports live in `tests/cases/`.
 
 The tests found these faults in our measurement code, each fixed in a commit of its own:
 
@@ -565,6 +566,7 @@ The tests found these faults in our measurement code, each fixed in a commit of 
 | `benches/sense.sp` | a run that stopped before EN rose printed the starting values (`min_diff_mv = 1000`) as figures | a missing EN edge clears the run's flag |
 | `benches/leak.sp`, `benches/noise.sp` | a stopped run printed zeros (`shadow_bit0_na = -0`) or empty figure lines | figures only from a run that reached its end, and in the noise bench only when GO and the firing edge were found |
 | `benches/show_word.py` | a row of 300, -4 or 60.5, or one printed twice, gave a wrong word without an error | a row must be an integer from 0 to 255, printed once |
+| `benches/offset.sp` (the guard above) | Q low reads a fraction of a mV below zero on the real core, which the first guard took for a step without Q | only the marker value counts as Q not read; a stub with Q low at -0.2 mV tests it |
 
 After the fixes each changed deck ran on the kit's models at tt (`signoff sim
 signoff/edesense.toml BENCH --corner tt`) and printed its figures: comp 216.6 fJ with a firing time
