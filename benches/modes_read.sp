@@ -133,7 +133,8 @@ compose pattern values 1 0 1 0 0 1 0 1 0 0 1 1 1 1 0 0 1 0 0 1 0 0 1 1 0 0 0 0 0
 * FIRST READ
 let t_ready1 = -1
 meas tran t_ready1 when v(READY)=$&vhalf rise=1 td=$&t_release
-let first_done = (t_ready1 gt 0) and (t_ready1 lt t_pd)
+* the word is read 20 ns after READY, so the run must reach that instant
+let first_done = (t_ready1 gt 0) and (t_ready1 lt t_pd) and (t_ready1 + 20n lt t_last)
 if first_done
   let wake_first_ns = 1e9 * (t_ready1 - t_release)
   let t_look = t_ready1 + 20n
@@ -152,7 +153,8 @@ end
 * In power-down (from 10 ns after PD rises to its fall): READY and every strobe low, HDR_N high,
 * D low from 15 ns on. The word just before PD falls against the word just before PD rose.
 let t_pd_end = t_pd + pd_width
-let pd_seen = t_pd_end lt t_last
+* READY is searched up to 5 ns after PD falls: a run that ends sooner gives no power-down figure
+let pd_seen = t_pd_end + 5n lt t_last
 if pd_seen
   let t_before = t_pd - 0.5n
   let t_held = t_pd_end - 0.5n
