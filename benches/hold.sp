@@ -91,6 +91,15 @@ while step < 14
   alterparam skew = $&skew
   reset
   tran 2p $&t_check 0 0.1n
+  * a run that stopped short of t_check has no outcome (a failed measure would keep the run
+  * before's q_end), so the search ends with no figure
+  let t_stop = time[length(time)-1]
+  if t_stop lt (t_check - 1p)
+    let t_stop_ns = 1e9 * t_stop
+    echo "search run at skew $&skew stopped at $&t_stop_ns ns, before its check: no figure"
+    let bracketed = 0
+    break
+  end
   let q_least = 2
   let bit = 0
   while bit < 8
@@ -123,10 +132,19 @@ while step < 14
 end
 
 * LEAST SKEW, MEASURED AT THE PINS
+let complete = 0
 if bracketed
   alterparam skew = $&skew_high
   reset
   tran 2p $&t_check 0 0.1n
+  let t_stop = time[length(time)-1]
+  let complete = t_stop ge (t_check - 1p)
+end
+if bracketed and (complete eq 0)
+  let t_stop_ns = 1e9 * t_stop
+  echo "run at the least skew stopped at $&t_stop_ns ns, before its check: no figure"
+end
+if bracketed and complete
   meas tran t_ld_fall when v(LD0)=$&vhalf fall=1
   meas tran t_d_fall when v(D0)=$&vhalf fall=1
   meas tran q0_end find v(Q0) at=$&t_check

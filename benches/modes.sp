@@ -369,10 +369,16 @@ while runt < 11
     meas tran arst_min min v(xlogic.xcore.n_arst_n) from=$&t_from to=$&t_after
     meas tran ready_core_min min v(xlogic.ready_core) from=$&t_from to=$&t_after
     meas tran ready_after find v(READY) at=$&t_after
+    * no time below half is printed for a runt whose rise the run did not reach (a failed
+    * measure keeps the vector's previous value, so each is set to -1 first)
     let below_ps = 0
+    let below_found = 1
     if rst_min lt vhalf
+      let t_rst_fall = -1
+      let t_rst_rise = -1
       meas tran t_rst_fall when v(RST_N)=$&vhalf fall=1 td=$&t_from
       meas tran t_rst_rise when v(RST_N)=$&vhalf rise=1 td=$&t_from
+      let below_found = (t_rst_fall gt 0) and (t_rst_rise gt t_rst_fall) and (t_rst_rise lt t_after)
       let below_ps = 1e12 * (t_rst_rise - t_rst_fall)
     end
     let cleared = 0
@@ -393,7 +399,11 @@ while runt < 11
     let ready_after_mv = 1e3 * ready_after
     echo "runt_input_ps_$&runt = $&width_ps"
     echo "runt_rst_min_mv_$&runt = $&rst_min_mv"
-    echo "runt_rst_below_ps_$&runt = $&below_ps"
+    if below_found
+      echo "runt_rst_below_ps_$&runt = $&below_ps"
+    else
+      echo "runt $&runt: RST_N had not risen again by the window's end, no time below half"
+    end
     echo "runt_clr_max_mv_$&runt = $&clr_max_mv"
     echo "runt_reset_n_min_mv_$&runt = $&reset_n_min_mv"
     echo "runt_arst_min_mv_$&runt = $&arst_min_mv"

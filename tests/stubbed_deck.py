@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,3 +71,31 @@ def run_deck(deck, stubs, params=None, stop_at=None, osdi=False, vdd=1.2):
 def printed(log, names):
     """The names that the log prints as 'name = ...', with a number or without one."""
     return [name for name in names if re.search(rf"^\s*{name}\s*=", log, re.M)]
+
+
+def failed_measures(log):
+    """The names of the measures that found nothing, once each, in the order of the log."""
+    names = re.findall(r"^\s*meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!", log, re.M | re.I)
+    return list(dict.fromkeys(name.lower() for name in names))
+
+
+def renamed_stub(stub, nodes, folder):
+    """A copy of a stub in folder with each node in nodes renamed, whole words only, so that a probe
+    of it finds no such node. Returns its path, which run_deck takes in place of a stub's name."""
+    text = (CASES / stub).read_text()
+    for node in nodes:
+        text, count = re.subn(rf"(?<![\w.]){re.escape(node)}(?![\w.])", f"{node}_gone", text)
+        if count == 0:
+            raise AssertionError(f"{stub} has no node {node}")
+    path = Path(folder) / f"{Path(stub).stem}_without_{'_'.join(nodes)}.spice"
+    path.write_text(text)
+    return path
+
+
+def run_decks(runs, workers=4):
+    """Several run_deck calls side by side, each ngspice on one thread: {name: (figures, log)} for
+    runs {name: (deck, stubs, keyword arguments of run_deck)}."""
+    with ThreadPoolExecutor(max_workers=min(workers, os.cpu_count() or 1)) as pool:
+        futures = {name: pool.submit(run_deck, deck, stubs, **options)
+                   for name, (deck, stubs, options) in runs.items()}
+        return {name: future.result() for name, future in futures.items()}

@@ -553,10 +553,24 @@ Verilog-A stand-in compiled with OpenVAF, because the deck reads the drain curre
 device itself. A transient that stops is made by a source that has no value from a set time on,
 so that ngspice stops with 'timestep too small' there, as the whole-macro read does. Every test
 runs ngspice on one thread. With the tests of the model and of the datasheet's plot and table
-scripts, `make measure` runs 143 tests in about 55 s of one thread. The stubs, sample logs and
-sample reports live in `tests/cases/`.
+scripts, `make measure` runs 178 tests in about 64 s (2.0 minutes of CPU; the mode-change
+decks' tests run up to four ngspice processes side by side). The stubs, sample logs and sample
+reports live in `tests/cases/`.
 
-The tests found these faults in our measurement code, each fixed in a commit of its own:
+The mode-change decks, which run outside CI (`benches/modes.sp`, `benches/modes_read.sp`,
+`benches/hold.sp`), have the same kind of tests (`tests/test_modes_deck.py`,
+`tests/test_hold_deck.py`): stubs of the logic, shadow register, header, drivers and array with
+edges at set instants, so that each figure has a known answer (the wake-up times, the PD-late
+and active delays, the ones held and changed in power-down, READY's and the strobes' levels, the
+VDDG decay, the abort's D after LD, all eleven runts, the hold search's need and its step). Each
+worst pick (highest strobe, highest D, earliest D fall, the weakest bit in the hold search) is
+tested with the worst first, in the middle and last. Stopped runs, a READY that never rises,
+absent probe nodes and a search that never brackets print no figure. Sixteen deliberate faults in
+copies of the decks (a swapped sign, a loop one short, a moved window, a wrong instant, a broken
+fuse swap, a weakened guard, a wrong pick) were each caught by these tests.
+
+The tests found these faults in our measurement code, each fixed in a commit of its own (the
+two of the mode-change decks in the commit that brought their tests):
 
 | file | fault | fix |
 |---|---|---|
@@ -566,6 +580,8 @@ The tests found these faults in our measurement code, each fixed in a commit of 
 | `benches/sense.sp` | a run that stopped before EN rose printed the starting values (`min_diff_mv = 1000`) as figures | a missing EN edge clears the run's flag |
 | `benches/leak.sp`, `benches/noise.sp` | a stopped run printed zeros (`shadow_bit0_na = -0`) or empty figure lines | figures only from a run that reached its end, and in the noise bench only when GO and the firing edge were found |
 | `benches/show_word.py` | a row of 300, -4 or 60.5, or one printed twice, gave a wrong word without an error | a row must be an integer from 0 to 255, printed once |
+| `benches/hold.sp` | a search run that stopped before its check left `q_end` at the run before's value, so that step took the previous verdict (a stub printed -3198 ps against -3000 ps); the final run was not checked either | a run that ends short of its check ends the search with no figure |
+| `benches/modes.sp` | a runt whose RST_N was still low at the run's end printed its time below half from the runt before's rise (-10778 ps) | the fall and rise are set to -1 before their measures, and no time below half is printed without both inside the window |
 | `benches/offset.sp` (the guard above) | Q low reads a fraction of a mV below zero on the real core, which the first guard took for a step without Q | only the marker value counts as Q not read; a stub with Q low at -0.2 mV tests it |
 
 After the fixes each changed deck ran on the kit's models at tt (`signoff sim
