@@ -13,6 +13,16 @@ XMlast_n gate hdrb VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=2.72p pd=8
 * 1 mm: R_on about 24 ohm at ss_cold (limit 30 ohm), gate about 2.0 pF
 XMswitch VDDG gate VDD VDD sg13_hv_pmos w=1000u l=0.4u ng=100 ad=170p as=173.4p pd=1034u ps=1054.7u
 
+* DISCHARGE
+* Holds VDDG at VSS while the switch is off, so that the gated domain has a defined state in
+* power-down and the header draws only the switch's off current; left floating, VDDG took over
+* 10 us to come down. 4 um: about 1.1 kohm on the domain's 4 pF, below 10 mV within about 0.2 us,
+* and strong enough to take back the charge of the domain's nodes that VDDG's fall pushed below
+* VSS (1 um left the header's current 8.7% apart between 0.4 and 0.8 us and 0.8 and 1.2 us after
+* PD at ff_hot, 4 um 1.3%). It shares the switch's gate: the two conduct together only for the
+* gate's edge of a few ns, about 0.1 pC at ff_hot at each turn-off and under 2 fC at each wake.
+XMdischarge VDDG gate VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+
 * DECAP
 * MIM, not MOS: it leaks nothing when VDDG collapses in power-down. 2 x 1.2 pF typical.
 XCdecap_a VDDG VSS cap_cmim w=28u l=28u
