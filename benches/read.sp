@@ -5,8 +5,8 @@ edesense read: pattern and complement, power-down between, then power-down curre
 .include $ROOT/cells/edesense.spice
 .include $ROOT/build/logic/edesense_logic.spice
 
-.param t_reset=50n t_release1=200n t_down1=1.0u t_swap=1.1u t_release2=1.2u t_down2=2.0u
-.param t_end=6u iref_scale=1 iref_delay=-1
+.param t_reset=50n t_release1=200n t_down1=0.8u t_swap=0.9u t_release2=1.0u t_down2=1.6u
+.param t_end=2.8u t_window=0.4u iref_scale=1 iref_delay=-1
 
 * SUPPLIES
 * The macro's VDD comes through 0.1 ohm of grid; the pin drivers have a supply of their own so that
@@ -18,7 +18,8 @@ Vpins vpins 0 {vdd}
 * CLOCK
 * Stopped low while PD = 1, restarted one cycle after PD falls; enable edges fall in the low phase.
 * The 50 MHz source runs only over the two reads (a pulse count each, on one phase grid), so that
-* the power-down stretches carry no clock breakpoints and the run takes long steps there.
+* the power-down stretches carry no clock breakpoints and the run takes the bound's 0.5 ns steps
+* there (see STEP CONTROL).
 .param cycles1={floor((t_down1+20n)/20n)+1} start2={20n*floor(t_release2/20n)+5n}
 .param cycles2={floor((t_down2-start2+20n)/20n)+2}
 Vclock_first clock_raw clock_second pulse(0 {vdd} 5n 150p 150p 9.85n 20n {cycles1})
@@ -36,17 +37,34 @@ Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
 
 * REFERENCE CURRENT
-* The chip's 15 uA sink: holds its current above 0.2 V and falls to zero at 0 V. iref_delay > 0
-* starts it then, over 1 ns, for the run with IREF late (design review R9); by default it is on.
+* The chip's 15 uA sink: holds its current above 0.2 V and falls to zero at 0 V, with 100 Mohm of
+* output resistance as in the sense bench. iref_delay > 0 starts it then, over 1 ns, for the run
+* with IREF late (design review R9); by default it is on.
 Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))*min(max((time-{iref_delay})/1n,0),1)
+Riref IREF 0 100Meg
+
+* FUSE PATTERN
+* Rows as bytes, bit c of a row in column c, a blown fuse for a 1. The first read's pattern is
+* 0xA5 0x3C 0xC9 0x00 with every intact fuse at 1 kohm and every blown one at 8 kohm, the band
+* edges; the second read reads its complement. The second pattern of design review L2 sets other
+* rows and puts the other ends of the bands on the odd columns (r_intact_odd=100, r_blown_odd=1G).
+.param row0=165 row1=60 row2=201 row3=0
+.param r_intact_even=1k r_intact_odd=1k r_blown_even=8k r_blown_odd=8k
+.func bit(row, weight) {floor(row/weight) - 2*floor(row/(2*weight))}
+.func even(row, weight) {bit(row, weight) > 0.5 ? r_blown_even : r_intact_even}
+.func odd(row, weight) {bit(row, weight) > 0.5 ? r_blown_odd : r_intact_odd}
 
 * MACRO
 Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
-+ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 edesense rf_0_0=8k rf_0_1=1k rf_0_2=8k
-+ rf_0_3=1k rf_0_4=1k rf_0_5=8k rf_0_6=1k rf_0_7=8k rf_1_0=1k rf_1_1=1k rf_1_2=8k rf_1_3=8k
-+ rf_1_4=8k rf_1_5=8k rf_1_6=1k rf_1_7=1k rf_2_0=8k rf_2_1=1k rf_2_2=1k rf_2_3=8k rf_2_4=1k
-+ rf_2_5=1k rf_2_6=8k rf_2_7=8k rf_3_0=1k rf_3_1=1k rf_3_2=1k rf_3_3=1k rf_3_4=1k rf_3_5=1k
-+ rf_3_6=1k rf_3_7=1k
++ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 edesense
++ rf_0_0={even(row0,1)} rf_0_1={odd(row0,2)} rf_0_2={even(row0,4)} rf_0_3={odd(row0,8)}
++ rf_0_4={even(row0,16)} rf_0_5={odd(row0,32)} rf_0_6={even(row0,64)} rf_0_7={odd(row0,128)}
++ rf_1_0={even(row1,1)} rf_1_1={odd(row1,2)} rf_1_2={even(row1,4)} rf_1_3={odd(row1,8)}
++ rf_1_4={even(row1,16)} rf_1_5={odd(row1,32)} rf_1_6={even(row1,64)} rf_1_7={odd(row1,128)}
++ rf_2_0={even(row2,1)} rf_2_1={odd(row2,2)} rf_2_2={even(row2,4)} rf_2_3={odd(row2,8)}
++ rf_2_4={even(row2,16)} rf_2_5={odd(row2,32)} rf_2_6={even(row2,64)} rf_2_7={odd(row2,128)}
++ rf_3_0={even(row3,1)} rf_3_1={odd(row3,2)} rf_3_2={even(row3,4)} rf_3_3={odd(row3,8)}
++ rf_3_4={even(row3,16)} rf_3_5={odd(row3,32)} rf_3_6={even(row3,64)} rf_3_7={odd(row3,128)}
 
 * PIN LOADS
 Xload_ready ready_in READY vpins 0 sg13g2_inv_1
@@ -83,13 +101,16 @@ Xload29 q29_in Q29 vpins 0 sg13g2_inv_1
 Xload30 q30_in Q30 vpins 0 sg13g2_inv_1
 Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
-* Gear integration: with the trapezoidal rule the read stopped ('timestep too small') where the
-* eight comparators fire together, at every corner; gear moves those stops later, and backward
-* Euler, slower still, stops too (design notes, whole-macro read bench). A current
-* tolerance of 100 pA against the milliamperes of a firing; KLU runs about 1.5 times faster than
-* Sparse here.
-.options method=gear reltol=1e-4 abstol=1e-10 klu
-.save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(IREF)
+* STEP CONTROL
+* The kit's PSP103 does not limit its terminal voltages, and ngspice retries a rejected step from
+* the failed iterate, so one Newton attempt that runs away where the circuit regenerates (the
+* replica trips, a latch, the core's flip-flops powering up) leaves a NaN that no smaller step
+* recovers from ('timestep too small', design review N1). Steps of at most 0.5 ns and a truncation
+* tolerance of 4 in place of 7 keep every attempt short there; with 5 ns and 7 the read stopped at
+* every corner. A current tolerance of 100 pA against the milliamperes of a firing; KLU runs about
+* 1.5 times faster than Sparse here.
+.options method=gear reltol=1e-4 abstol=1e-10 trtol=4 klu
+.save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(xtop.EN) V(xtop.GO) V(IREF)
 + I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
 + I(v.xtop.vprobe_column) I(v.xtop.vprobe_core) I(v.xtop.vprobe_driver)
 + V(Q0) V(Q1) V(Q2) V(Q3) V(Q4) V(Q5) V(Q6) V(Q7) V(Q8) V(Q9) V(Q10) V(Q11) V(Q12) V(Q13) V(Q14)
@@ -97,13 +118,16 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 + V(Q28) V(Q29) V(Q30) V(Q31)
 
 .csparam t_release1={t_release1} t_down1={t_down1} t_swap={t_swap} t_release2={t_release2}
-.csparam t_down2={t_down2} t_end={t_end} vhalf={vdd/2}
+.csparam t_down2={t_down2} t_end={t_end} t_window={t_window} vhalf={vdd/2}
+.csparam row0={row0} row1={row1} row2={row2} row3={row3}
+.csparam r_intact_even={r_intact_even} r_intact_odd={r_intact_odd}
+.csparam r_blown_even={r_blown_even} r_blown_odd={r_blown_odd}
 
 .control
 * FIRST READ, THEN THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
-* Steps of at most 5 ns.
+* A blown fuse takes its column's intact value and an intact one its column's blown value.
 stop when time = $&t_swap
-tran 20p $&t_end 0 5n
+tran 20p $&t_end 0 0.5n
 let row = 0
 while row < 4
   let col = 0
@@ -111,11 +135,13 @@ while row < 4
     set row_name = "$&row"
     set col_name = "$&col"
     let ohms = @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance]
+    let odd = col - 2 * floor(col / 2)
     if ohms > 4.5k
-      alter @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance] = 1k
+      let swapped = r_intact_even + odd * (r_intact_odd - r_intact_even)
     else
-      alter @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance] = 8k
+      let swapped = r_blown_even + odd * (r_blown_odd - r_blown_even)
     end
+    alter @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance] = $&swapped
     let col = col + 1
   end
   let row = row + 1
@@ -136,7 +162,26 @@ let t_ready2 = -1
 let t_off = -1
 
 * WORDS READ
-compose pattern values 1 0 1 0 0 1 0 1 0 0 1 1 1 1 0 0 1 0 0 1 0 0 1 1 0 0 0 0 0 0 0 0
+* the fuses' word as the deck's rows set it, bit c of row r at 8r + c; .csparam hands 201 over
+* as 200.99999999999997, so each row is rounded
+let rows = vector(4)
+let rows[0] = floor(row0 + 0.5)
+let rows[1] = floor(row1 + 0.5)
+let rows[2] = floor(row2 + 0.5)
+let rows[3] = floor(row3 + 0.5)
+let pattern = vector(32) * 0
+let row = 0
+while row < 4
+  let byte = rows[row]
+  let col = 0
+  while col < 8
+    let half = floor(byte / 2)
+    let pattern[8 * row + col] = byte - 2 * half
+    let byte = half
+    let col = col + 1
+  end
+  let row = row + 1
+end
 meas tran t_wake1 when v(PD)=$&vhalf fall=1
 meas tran t_ready1 when v(READY)=$&vhalf rise=1 td=$&t_release1
 meas tran t_wake2 when v(PD)=$&vhalf fall=2
@@ -209,16 +254,20 @@ let energy_comparator_pj = 1e12 * e_core
 let energy_logic_pj = 1e12 * (e_logic + e_driver)
 
 * POWER-DOWN CURRENT, WORD HELD, CLK STOPPED
-* Two windows of 1 us at the end of the run: the current counts as settled when they agree within
-* 5%. It is split into the sequencer's always-on shell (the core is unpowered in power-down), the
-* shadow register, and the header with the gated domain behind it.
-let t_leak = t_end - 2u
-let t_mid = t_end - 1u
+* Two windows of t_window at the end of the run: the current counts as settled when they agree
+* within 5%. The header holds VDDG at VSS in power-down, so the gated domain has no floating
+* state to drift. The current is split into the sequencer's always-on shell (the core is
+* unpowered in power-down), the shadow register, and the header with the gated domain behind it.
+let t_leak = t_end - 2 * t_window
+let t_mid = t_end - t_window
 let i_total = -i(Vsupply)
 let i_logic = i(v.xtop.vprobe_logic)
 let i_shadow = i(v.xtop.vprobe_shadow)
 let i_gated = i(v.xtop.vprobe_header)
 meas tran pd_early avg i_total from=$&t_leak to=$&t_mid
+meas tran pd_early_logic avg i_logic from=$&t_leak to=$&t_mid
+meas tran pd_early_shadow avg i_shadow from=$&t_leak to=$&t_mid
+meas tran pd_early_gated avg i_gated from=$&t_leak to=$&t_mid
 meas tran pd_total avg i_total from=$&t_mid to=$&t_end
 meas tran pd_logic avg i_logic from=$&t_mid to=$&t_end
 meas tran pd_shadow avg i_shadow from=$&t_mid to=$&t_end
@@ -263,7 +312,7 @@ if complete
     * wake-up traces for the datasheet, in the run's own folder
     set wr_singlescale
     set wr_vecnames
-    wrdata wake.dat v(PD) v(xtop.HDR_N) v(xtop.VDDG) v(READY)
+    wrdata wake.dat v(PD) v(xtop.HDR_N) v(xtop.VDDG) v(xtop.EN) v(xtop.GO) v(READY)
   else
     echo "first read incomplete: READY or the header's release was not found, no first-read figure"
   end
@@ -292,6 +341,10 @@ if complete
     echo "vddg_pd_mv = $&vddg_pd_mv"
   else
     echo "power-down current not settled: the two windows differ by more than 5%, no ipd figure"
+    let early_logic_na = 1e9 * pd_early_logic
+    let early_shadow_na = 1e9 * pd_early_shadow
+    let early_gated_na = 1e9 * pd_early_gated
+    echo "windows, for the record, nA: first $&ipd_early_na (logic $&early_logic_na, shadow $&early_shadow_na, header $&early_gated_na), last $&ipd_na (logic $&ipd_logic_na, shadow $&ipd_shadow_na, header $&ipd_gated_na); VDDG $&vddg_pd_mv mV"
   end
 else
   echo "read incomplete: the transient stopped at t_last_ns, no figure printed"

@@ -73,21 +73,36 @@ class ReadDeck(unittest.TestCase):
                 self.words(figures, first, second)
                 self.assertEqual(figures["bit_errors"], errors)
 
+    def test_second_pattern(self):
+        # design review L2: other rows, both ends of each fuse band; the expected word follows the
+        # rows, so a deck that kept the first pattern's word would count 24 bits wrong
+        rows = [0x5A, 0x0F, 0x81, 0xFF]
+        params = {"row0": rows[0], "row1": rows[1], "row2": rows[2], "row3": rows[3],
+                  "r_intact_odd": 100, "r_blown_odd": 1e9}
+        figures, log = run_deck("read.sp", STUBS, params=params)
+        self.words(figures, rows, [byte ^ 0xFF for byte in rows])
+        self.assertEqual(figures["bit_errors"], 0)
+        figures, log = run_deck("read.sp", STUBS, params=dict(params, flip2_bit=9))
+        self.words(figures, rows, [0xA5, 0xF0 ^ 0x02, 0x7E, 0x00])
+        self.assertEqual(figures["bit_errors"], 1)
+
     def test_stale_ready(self):
         figures, log = run_deck("read.sp", STUBS, params={"t_stale": 30e-9})
         self.assertEqual(figures["stale_ready"], 1)
 
     def test_long_clock_stop_between_the_reads(self):
         # design review R1's timing: the second read starts 2.2 us after the first went down
-        figures, log = run_deck("read.sp", STUBS, params={"t_release2": 3.2e-6, "t_down2": 4.0e-6})
+        figures, log = run_deck("read.sp", STUBS, params={"t_release2": 3.2e-6, "t_down2": 4.0e-6,
+                                                          "t_end": 5.2e-6})
         self.check(figures, {"ipd_stop_na": 95, "ipd_na": 95, "wake_us": 0.35})
         self.words(figures, WORD, [byte ^ 0xFF for byte in WORD])
 
     # BROKEN RUNS
     def test_unsettled_powerdown_current_prints_no_ipd(self):
+        # 20 nA a microsecond over two 0.4 us windows: 4 nA more in the first, 12 nA in the second
         figures, log = run_deck("read.sp", STUBS, params={"i_drift": 20e-9})
         self.assertEqual(printed(log, POWERDOWN), [])
-        self.check(figures, {"ipd_early_na": 105, "ipd_step_pct": 100 * 20 / 125})
+        self.check(figures, {"ipd_early_na": 99, "ipd_step_pct": 100 * 8 / 107})
 
     def test_missing_second_ready_prints_no_second_read(self):
         figures, log = run_deck("read.sp", STUBS, params={"ready2_dead": 1})
@@ -100,7 +115,7 @@ class ReadDeck(unittest.TestCase):
         self.assertEqual(printed(log, FIRST + BOTH), [])
 
     def test_stopped_transient_prints_no_figure(self):
-        for stop in (0.5e-6, 1.5e-6, 5.5e-6):
+        for stop in (0.5e-6, 1.3e-6, 2.6e-6):
             with self.subTest(stop=stop):
                 figures, log = run_deck("read.sp", STUBS, stop_at=stop)
                 self.assertEqual(printed(log, FIGURES), [], log[-2000:])

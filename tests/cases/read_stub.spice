@@ -101,10 +101,10 @@ Bdriver vddg_driver VSS I = {i_driver}*V(on)
 Bgated VDDG VSS I = {i_gated}*V(on)
 
 * ALWAYS-ON DOMAIN
-* i_drift adds a current that grows by i_drift a microsecond from 4 us, a power-down current
-* that has not settled
+* i_drift adds a current that grows by i_drift a microsecond from the start of the deck's first
+* power-down window, a power-down current that has not settled
 Blogic vdd_logic VSS I = {i_logic_on}*V(awake) + {i_logic_pd}*(1 - V(awake))
-+ + {i_drift}*max(time - 4u, 0)/1u
++ + {i_drift}*max(time - ({t_end} - 2*{t_window}), 0)/1u
 Bshadow vdd_shadow VSS I = {i_shadow_on}*V(awake) + {i_shadow_pd}*(1 - V(awake))
 
 * ARRAY AND WORD
