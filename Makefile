@@ -11,7 +11,7 @@ LAYOUT := build/layout/sense_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout rules measure read sim modes test pending datasheet clean
+.PHONY: all logic layout rules measure read sim modes pattern2 test pending datasheet clean
 
 all: logic layout
 
@@ -45,9 +45,14 @@ measure:
 	python3 -m unittest discover -s tests -t .
 
 # MAIN JOB
+# The read at tt, about 15 minutes of one thread. Its power-down runs 2.8 us in place of the
+# 1.2 us that CI gives it: at tt the current of the unpowered sequencer core and of the shadow
+# register still falls by 13% between the CI run's two windows, and settles within 5% only here,
+# so that every row of the read is measured at tt (design notes, whole-macro read bench).
+READ_TT := --at t_end=4.4u
 read: logic layout
-	signoff sim signoff/edesense.toml read --corner tt
-	@python3 benches/show_word.py build/signoff/edesense.sim.read/spec/read/tt/run.log
+	signoff sim signoff/edesense.toml read --corner tt $(READ_TT)
+	@python3 benches/show_word.py build/signoff/edesense.sim.read/spec/read/tt_t_end_4.4u/run.log
 
 sim: logic layout
 	signoff sim signoff/edesense.toml $(BENCH) --corner $(CORNER)
@@ -57,6 +62,26 @@ sim: logic layout
 # time, each minutes to an hour of one thread
 modes: logic layout
 	sh benches/run_modes.sh
+
+# SECOND PATTERN
+# Design review L2, outside CI: the read with rows 0x5A 0x0F 0x81 0xFF and their complement, the
+# intact fuses at 1 kohm (even columns) and 100 ohm (odd), the blown ones at 8 kohm and 1 Gohm, at
+# the five corners side by side, one thread each. The words are printed beside the expected ones.
+CORNERS5 := tt ff_hot ss_cold sf_cold fs_hot
+PATTERN2_ROWS := 0x5A,0x0F,0x81,0xFF
+PATTERN2 := --at row0=90 --at row1=15 --at row2=129 --at row3=255 --at r_intact_odd=100 \
+  --at r_blown_odd=1e9
+pattern2: logic layout
+	@mkdir -p build/pattern2
+	@for corner in $(CORNERS5); do \
+	  signoff sim benches/long.toml read_long --corner $$corner -j 1 \
+	    --out build/pattern2/$$corner $(PATTERN2) > build/pattern2/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in $(CORNERS5); do \
+	  echo "$$corner:"; tail -n 1 build/pattern2/$$corner.log; \
+	  python3 benches/show_word.py build/pattern2/$$corner/spec/read_long/$$corner*/run.log \
+	    --rows $(PATTERN2_ROWS) || status=1; \
+	done; exit $$status
 
 # TESTS
 # The configurations run side by side, each printing its report once it ends; then our own
@@ -77,14 +102,16 @@ test: logic layout
 	exit $$status
 
 # DATASHEET
-# The runs behind the datasheet's plots, one core each, then the plots. The read at tt stops or
-# runs out of its 12 minutes (design notes, whole-macro read bench), so a failed run does not stop
-# the target; the plot script names every plot whose run is missing or unfinished, and fails.
+# The runs behind the datasheet's plots, one core each, then the plots. The read at tt is CI's:
+# its power-down current does not settle at tt within the run (see the main job), so signoff
+# reports that ff_hot row unmeasured there and exits 1; the plots take only its energy split and
+# wake-up. A failed run does not stop the target: the plot script names every plot whose run is
+# missing or unfinished, and fails.
 datasheet: logic layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	signoff sim -j 1 signoff/edesense.toml offset --corner tt --samples 50
 	signoff sim -j 1 signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85
-	signoff sim -j 1 signoff/edesense.toml read --corner tt || echo "datasheet: the read run failed, see above"
+	signoff sim -j 1 signoff/edesense.toml read --corner tt || echo "datasheet: the read run failed or left a row unmeasured at tt, see above"
 	signoff sim -j 1 signoff/edesense.toml model --corner tt || echo "datasheet: the model run failed, see above"
 	python3 benches/datasheet_plots.py
 

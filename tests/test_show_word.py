@@ -8,12 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = (ROOT / "tests" / "cases" / "read_log_sample.txt").read_text()
 
 
-def show(text):
+def show(text, *options):
     with tempfile.TemporaryDirectory(prefix="show_word_") as folder:
         path = Path(folder) / "run.log"
         path.write_text(text)
-        result = subprocess.run([sys.executable, str(ROOT / "benches" / "show_word.py"), str(path)],
-                                capture_output=True, text=True)
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "show_word.py"), str(path),
+                                 *options], capture_output=True, text=True)
     return result.returncode, result.stdout
 
 
@@ -40,6 +40,21 @@ class ShowWord(unittest.TestCase):
         self.assertEqual(output.splitlines(), [
             "first read: Q = 0x00C93CAD, expected 0x00C93CA5, 1 bits wrong",
             "second read: Q = 0x3F36C35A, expected 0xFF36C35A, 2 bits wrong"])
+
+    def test_other_rows(self):
+        # the second pattern's rows against the sample's words: each byte compared as given
+        status, output = show(SAMPLE, "--rows", "0x5A,0x0F,0x81,0xFF")
+        self.assertEqual(status, 0)
+        self.assertEqual(output.splitlines(), [
+            "first read: Q = 0x00C93CA5, expected 0xFF810F5A, 22 bits wrong",
+            "second read: Q = 0xFF36C35A, expected 0x007EF0A5, 22 bits wrong"])
+
+    def test_rows_that_are_not_four_bytes_fail(self):
+        for rows in ("0x5A,0x0F,0x81", "0x5A,0x0F,0x81,0x100", "0x5A,0x0F,0x81,zz"):
+            with self.subTest(rows=rows):
+                status, output = show(SAMPLE, "--rows", rows)
+                self.assertNotEqual(status, 0)
+                self.assertNotIn("Q = ", output)
 
     def test_rows_in_any_order_in_the_log(self):
         lines = SAMPLE.splitlines()
