@@ -24,7 +24,7 @@ ENERGY_PARTS = (
     ("energy_comparator_pj", "comparators"),
     ("energy_logic_pj", "logic and drivers"),
 )
-WAKE_TRACES = ("v(pd)", "v(xtop.hdr_n)", "v(xtop.vddg)", "v(ready)")
+WAKE_TRACES = ("v(pd)", "v(xtop.hdr_n)", "v(xtop.vddg)", "v(xtop.en)", "v(xtop.go)", "v(ready)")
 
 
 class Missing(Exception):
@@ -263,7 +263,7 @@ def draw_wake_up(plt, columns, path):
     vdd, release, ready = wake_up_times(columns)
     start, stop = release - 20e-9, ready + 60e-9
     window = [i for i, t in enumerate(time) if start <= t <= stop]
-    fig, stack = plt.subplots(len(WAKE_TRACES), 1, sharex=True, figsize=(6.4, 4.4))
+    fig, stack = plt.subplots(len(WAKE_TRACES), 1, sharex=True, figsize=(6.4, 5.6))
     for axes, trace in zip(stack, WAKE_TRACES):
         axes.plot([1e9 * (time[i] - release) for i in window], [columns[trace][i] for i in window],
                   linewidth=1)

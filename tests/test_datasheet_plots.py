@@ -231,11 +231,13 @@ class WakeUp(RunFolder):
     # KNOWN ANSWER
     def test_traces_by_name(self):
         columns = plots.wake_waveform(str(self.build))
-        self.assertEqual(sorted(columns), ["time", "v(pd)", "v(ready)", "v(xtop.hdr_n)",
-                                           "v(xtop.vddg)"])
+        self.assertEqual(sorted(columns), ["time", "v(pd)", "v(ready)", "v(xtop.en)",
+                                           "v(xtop.go)", "v(xtop.hdr_n)", "v(xtop.vddg)"])
         self.assertEqual(len(columns["time"]), 10)
         self.assertEqual(columns["v(xtop.vddg)"][3], 0.6)
         self.assertEqual(columns["v(xtop.hdr_n)"][3], 0.0)
+        self.assertEqual(columns["v(xtop.en)"][4], 1.2)
+        self.assertEqual(columns["v(xtop.go)"][5], 1.2)
 
     def test_pd_falling_to_ready(self):
         # PD crosses 0.6 V falling at 105 ns, READY rising at 1005 ns; the second READY edge is
@@ -259,8 +261,10 @@ class WakeUp(RunFolder):
         self.assert_missing(plots.wake_waveform)
 
     def test_missing_trace_fails(self):
-        self.edit(READ / "wake.dat", "v(xtop.VDDG)", "v(xtop.VDD)")
-        self.assert_missing(plots.wake_waveform)
+        original = (self.build / READ / "wake.dat").read_text()
+        for old, new in (("v(xtop.VDDG)", "v(xtop.VDD) "), ("v(xtop.GO)", "v(xtop.G) ")):
+            with self.subTest(trace=old), self.changed(READ / "wake.dat", original.replace(old, new)):
+                self.assert_missing(plots.wake_waveform)
 
     def test_garbled_file_fails(self):
         # empty, names alone, numbers alone, a row cut short, a value that is not a number
