@@ -61,8 +61,9 @@ supply comes up, and the read then runs on the rising edges of CLK that follow.
 | 18 | READY = 1, EN = 0, HDR_N = 1, ISO_N = 0: sense domain off |
 
 READY thus rises 17 clock periods after the first counted edge, 340 ns at 50 MHz. The read bench
-starts CLK 25 ns after PD falls, so its READY comes 0.366 us after PD, as runs by hand at tt and
-ff_hot gave (electrical table below). The edge numbers are from a scratch Icarus run of the RTL
+starts CLK 25 ns after PD falls, so its READY comes 0.366 us after PD at tt, ff_hot, sf_cold and
+fs_hot; at ss_cold the core's reset releases after the first edge and READY comes a cycle later,
+0.387 us (electrical table below). The edge numbers are from a scratch Icarus run of the RTL
 alone, and the logic bench checks the order of these strobes in every read and abort. A read of
 unchanged fuses rewrites the same values, so Q does not move while it runs. The word then stays
 held until the next read, which the next fall of PD starts, or the release of RST_N with PD low.
@@ -179,8 +180,7 @@ configuration's `spec/table.md` and `spec/values.csv`, and names the commit of t
 
 `make datasheet` runs the benches that the plots need and then `benches/datasheet_plots.py`, which
 writes each plot into `doc/` or says which run it lacks. It installs matplotlib if python3 lacks it.
-The plots below come from its last run (27.3 minutes of one thread), which made three of the five
-and failed on the other two, whose read did not run to its end.
+The plots below come from its last run (29.2 minutes of one thread), which made all four.
 
 **Sense differential against fuse resistance.** The model's column front end at tt, one column read
 through its sense core with the fuse swept from 100 ohm to 20 kohm (`signoff sim -j 1
@@ -198,11 +198,22 @@ signoff/edesense.toml offset --corner tt --samples 50`): mean -0.92 mV, sigma 4.
 
 ![Comparator offset histogram](offset_histogram.png)
 
-**Energy split of one read and the wake-up waveform.** Not made, since the read at tt does not run
-to its end. In `make datasheet` it stopped with 'timestep too small' at 225.0 ns, the first clock
-edge after release, and so did a run by hand with the read's limit raised to 90 minutes (`signoff
-sim -j 1` of a copy of the configuration, outside the repository), after 1.0 minute of one thread.
-The split of the first read from the runs by hand is given under the electrical table.
+**Energy split of one read.** The read at tt (`signoff sim -j 1 signoff/edesense.toml read
+--corner tt`, the CI deck), first read, from PD falling to the header's turn-off: 75.2 pJ against
+the limit of 100 pJ, of which 37.5 pJ for the sixteen read currents, 7.2 pJ for the bias, 6.8 pJ
+for the eight comparators, 16.3 pJ for the sequencer, the shadow register and the drivers, and
+7.5 pJ for the rest of the gated domain (its decap and wiring charged from 0 V, since the header
+holds VDDG at VSS in power-down).
+
+![Energy split of one read at tt](read_energy.png)
+
+**Wake-up.** The same run, from PD falling: HDR_N falls at the second counted clock edge, 45 ns
+after PD, and VDDG follows within a few ns; EN rises with it, the settle count runs seven cycles
+while the bias settles, GO fires once a row for rows 0 to 3, and READY rises 0.366 us after PD
+fell, with HDR_N rising and EN falling on the same edge; VDDG then falls to VSS through the header's discharge device over
+about 30 ns, pulling GO a little below VSS.
+
+![Wake-up waveform at tt](wake_up.png)
 
 **Power-down current against temperature.** The `leak` bench at ff and 1.32 V (`signoff sim -j 1
 signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85`) holds one shadow bit at 0 and

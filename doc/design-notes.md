@@ -615,7 +615,8 @@ The reduced deck's gated domain carries almost no load, so VDDG does not collaps
 The header's gate edge pumps it above VDD (1.124 V at ss_cold, 1.363 V at ff_hot, 100 ns into
 power-down), and the stand-in decisions stay valid. Its clamps are thus tested against QR held at
 its last value, not against QR falling with VDDG. The whole-macro runs cover the collapse (VDDG at
-0.62 to 0.68 V after 200 ns of power-down).
+0.62 to 0.68 V after 200 ns of power-down). These were the runs before the header's discharge
+device (design review H1); see the end of the next section for the cases run again with it.
 
 ### PD in each phase and PD pulses
 
@@ -660,6 +661,17 @@ in the first read where PD came after row 0, and every run reached its end:
 | 3 ns pulse after a read, clock running | ss_cold | 618 ns | first word right, kept (12 ones); new read right in 366 ns | 16 min |
 | 3 ns pulse after a read, clock running | ff_hot | 598 ns | first word right, kept; new read right in 345 ns | 15 min |
 | row 0, LD0 high | ss_cold | 438 to 638 ns | row 0 read by the comparators and kept (4 ones), D 2.43 ns after LD; wake-up read right in 389 ns | 11 min |
+
+**Again with the header's discharge device (H1).** With VDDG pulled to VSS in power-down, both
+decks' gated domains now collapse, the reduced deck's too. The cases that wake from a short or a
+partly discharged power-down ran again at ss_cold and ff_hot (`OUT=build/modes_h1 JOBS=8 sh
+benches/run_modes.sh pulse3 pulse40 read_pulse3 read_settle`, eight runs side by side, 10.0
+minutes): every run reached its end, every first read that completed was right, no held bit changed
+in power-down, and every wake-up read was right (3 ns pulse: 345 ns at ff_hot and 366 ns at
+ss_cold in both decks, as before; 40 ns pulse: 368 and 389 ns; settle count on the whole macro:
+366 and 387 ns). In power-down READY stayed below 0.03 mV, HDR_N within 0.5 mV of VDD, the strobes
+below 7.0 mV (whole macro, settle count, ss_cold) and VDDG at 0.16 to 1.0 mV in place of 0.62 to
+0.68 V.
 
 ### D after LD in a PD abort
 
