@@ -11,7 +11,7 @@ LAYOUT := build/layout/sense_core.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout rules measure read sim modes pattern2 test pending datasheet clean
+.PHONY: all logic layout rules measure read sim modes pattern2 go_reset test pending datasheet clean
 
 all: logic layout
 
@@ -82,6 +82,26 @@ pattern2: logic layout
 	  python3 benches/show_word.py build/pattern2/$$corner/spec/read_long/$$corner*/run.log \
 	    --rows $(PATTERN2_ROWS) || status=1; \
 	done; exit $$status
+
+# GO LATCH RESET ON THE ROUTED CORE
+# The flow's final netlist and SPEF as SPICE, with and without the hold buffer that the flow puts on
+# the GO latch's reset, then benches/go_reset.sp at ff_hot, at the flow's fast corner (ff, 1.32 V,
+# -40 C) and at ss_cold side by side, one thread each, outside CI: 5, 6 and 17 minutes.
+FLOW_FINAL := build/flow/results/ihp-sg13g2/edesense_seq/base
+ROUTED := build/go_reset/edesense_seq_routed.spice
+$(FLOW_FINAL)/6_final.v: rtl/edesense_seq.sv $(wildcard flow/*)
+	sh flow/run.sh
+$(ROUTED): $(FLOW_FINAL)/6_final.v logic/flow_spice.py logic/write_spice.py
+	@mkdir -p $(dir $@)
+	set -o pipefail; python3 logic/flow_spice.py $(FLOW_FINAL)/6_final.v $(FLOW_FINAL)/6_final.spef \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ \
+	  --bypass go_latch/RESET_B --probe go_latch | tee $(dir $@)cells.txt
+go_reset: $(ROUTED)
+	signoff sim -j 1 benches/long.toml go_reset --corner ff_hot --out build/go_reset/ff_hot > build/go_reset/ff_hot.log 2>&1 & \
+	signoff sim -j 1 benches/long.toml go_reset --corner ff_hot --at temp=-40 --out build/go_reset/ff_cold > build/go_reset/ff_cold.log 2>&1 & \
+	signoff sim -j 1 benches/long.toml go_reset --corner ss_cold --out build/go_reset/ss_cold > build/go_reset/ss_cold.log 2>&1 & \
+	status=0; for job in 1 2 3; do wait -n || status=1; done; \
+	for run in ff_hot ff_cold ss_cold; do echo "$$run:"; grep -h -E "^(removal_margin_ns|go_rises|goi_rises|go_early_mv)_" build/go_reset/$$run/spec/go_reset/*/run.log; tail -n 1 build/go_reset/$$run.log; done; exit $$status
 
 # TESTS
 # The configurations run side by side, each printing its report once it ends; then our own
