@@ -191,12 +191,72 @@ clone. Each serious finding below has a test or run.
      - ``sense`` prints the least and greatest read current at the firing instant; rows
        ``read_current_low`` and ``read_current_high`` at every corner.
 
+Review of the whole-macro read's stops
+--------------------------------------
+
+The read deck was run outside CI at every corner with its settings varied, and the failing step
+was read with ngspice's debug output and a diagnostic copy of the kit's PSP103 (kit notes, cause
+of the whole-macro stops). One serious finding; it changes no block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - N1
+     - The read deck's 5 ns step bound let a Newton attempt on a regenerative loop run away, and
+       the run never recovered: at ff_hot's row-2 firing the eight replica loops trip together
+       while the step grows to 0.26 ns, the next attempt reaches 1e8 V, JUNCAP returns NaN, and
+       ngspice retries every smaller step from that NaN, so 'timestep too small' follows at any
+       corner where such an attempt occurs (tt at 225 ns in CI).
+     - serious
+     - Steps of at most 0.5 ns for the whole run and a truncation tolerance of 4, one setting
+       for every corner (design notes, whole-macro read bench, step control).
+     - ``read`` to its end at all five corners in ``signoff run``, with each corner's time
+       recorded.
+
+Review of the header's discharge device
+---------------------------------------
+
+To give the power-down current a settled figure, the header gained an hv nMOS that holds VDDG at
+VSS while the switch is off. The change was read by one reviewer before it landed, against the
+plan, the specification's power-down, energy and wake-up rows and the blocks in the gated domain,
+with scratch runs of the header and the gated domain behind it (schematic core, ideal HDR_N and
+EN, every fuse at 1 kohm, 3 us of power-down) at tt, ff_hot and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - H1
+     - With the discharge device at 1 um the header drew 14.2 nA at ff_hot 0.4 to 0.8 us after PD
+       and 13.1 nA 0.8 to 1.2 us after (8.7% apart, 12.6 nA settled): the gated domain's nodes
+       that VDDG's fall pushes below VSS recover through its 4 to 5 kohm, so the read's two
+       windows need not agree within 5% and powerdown_current stays unmeasured.
+     - serious
+     - Discharge device widened to 4 um (about 1.1 kohm): 12.8 and 12.7 nA (1.3% apart). The
+       reviewer found no other fault: the crossing charge is about 0.1 pC a turn-off at ff_hot;
+       no always-on signal into the gated domain reaches more than gates, all held low; each
+       column's clamp gate follows VDDG to about -0.7 V at ff_hot through its hold capacitor,
+       held by a forward-biased junction, as the floating domain did more slowly; VDDG reaches
+       99% 4 to 10 ns after HDR_N falls, as before.
+     - ``read`` at ff_hot prints ipd_na with its two windows within 5%, and vddg_pd_mv.
+
 Review table
 ------------
 
 Each finding above, with the test or run that shows it fixed and the state of that evidence.
-"Open" says what will show it. Runs named "by hand" are the read deck run outside CI without its
-12-minute limit (design notes, whole-macro read bench).
+"Open" says what will show it. "The CI run" is the CI run of commit 8311bc5 (``.ci/run`` on a clean clone, 17.0 minutes); its figures are in the README and the
+datasheet. Runs named "by hand" are runs outside CI, each named in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -211,15 +271,16 @@ Each finding above, with the test or run that shows it fixed and the state of th
        full re-read
      - shown in the ``logic`` bench through the shell model (PD rising at 60 instants across a
        read with the clock stopping, PD pulses of 0.1 to 400 ns, power-up with PD = 1 and no CLK;
-       failures = 0). Transistor run by hand at ff_hot, PD raised at 430 ns in row 1 and CLK stopped for 5 us: READY low 10 ns after PD
-       and 28.2 nA drawn over the last microsecond of the stop; the re-read stopped at its first
-       firing (design notes, whole-macro read bench)
+       failures = 0), and on transistors at ff_hot with the final read deck outside CI: PD raised
+       at 430 ns in row 1 and CLK stopped for 5 us, 17.4 nA drawn over the last microsecond of
+       the stop, and the full re-read right (design notes, whole-macro read bench, design review
+       runs on the final deck)
    * - R2
      - ``read``: pattern with rows all different, then its complement, so row 3 is read all intact
        and then all blown, with a power-down between the reads
-     - partly shown: the ``logic`` bench checks the ISO_N and LD order in every read and abort
-       (failures = 0); the read runs to its end at no corner (L1), and runs by hand read the
-       first word right at tt and ff_hot, with row 3 all intact
+     - shown: the ``logic`` bench checks the ISO_N and LD order in every read and abort
+       (failures = 0); in the CI run the read gives both words right at all five corners (0 of
+       32 bits wrong), row 3 read all intact and then all blown
    * - R3
      - flip-flop count of the synthesised sequencer (``build/logic/cells.txt``)
      - shown: 45 cells, 15 flip-flops, one latch and one clock gate, settle count 7 cycles
@@ -232,9 +293,10 @@ Each finding above, with the test or run that shows it fixed and the state of th
    * - R5
      - ``read`` at ff_hot prints the power-down current split by part; ``leak`` holds one shadow
        bit at 0 and 1 and measures the sequencer
-     - partly shown: ``leak`` at ff_hot gives 0.04 and 0.05 nA for a shadow bit holding 0 and 1
-       and 1.65 nA for the sequencer behind its hv switch (first landing); the read reaches its
-       power-down windows at no corner (L1)
+     - shown: ``leak`` at ff_hot gives 0.04 and 0.05 nA for a shadow bit holding 0 and 1
+       and 1.65 nA for the sequencer behind its hv switch; the read at ff_hot in the CI run
+       prints 22.42 nA (logic 3.66, shadow register 6.13, header and gated domain 12.64 nA) with
+       its two windows 3.6% apart and VDDG at 0.39 mV
    * - R6
      - ``sense`` from EN = 0: least V(IREF), VBP settling time, differential at row 0's firing
      - shown at all five corners: least V(IREF) 0.377 V (ss_cold) against the sink's 0.2 V, VBP
@@ -247,24 +309,23 @@ Each finding above, with the test or run that shows it fixed and the state of th
        signoff/sense_core.toml``, row core_energy)
    * - R8
      - ``read`` at tt splits the energy by line with zero-volt probes on each supply branch
-     - partly shown by hand at tt, first read only, extracted core: 77.2 pJ, of which read
-       currents 39.8, bias 7.3, comparators 7.0, logic and drivers 16.7; the row is pending (L1,
-       L3)
+     - shown in the CI run at tt: 75.2 pJ for the first read, of which read currents 37.5, bias
+       7.2, comparators 6.8, logic and drivers 16.3 and the rest of the gated domain 7.5 pJ
    * - R9
      - ``sense`` at 0.8 and 1.2 times IREF; transistor run of the read with IREF 1 us late
      - shown on the slice: at 0.8 and 1.2 times IREF every decision is right at every corner,
        least differential 36.9 mV (0.8 times, ss_cold); with IREF 1 us late the decisions came out
        right only by chance, with 7.1 to 14.5 mV of margin, so the datasheet must require IREF
        before PD falls and the IREF-present flag stays planned. On the whole macro with IREF 1 us
-       late, the first read at ff_hot and ss_cold (run to 1.3 us) gave the right word and READY
-       with no reference current at all, which the slice shows to be luck, not margin; the tt run
-       stopped at 225 ns as the tt read does (L1)
+       late, the first read at ff_hot and ss_cold (run to 1.3 us) and, with the final deck, at tt
+       (run to its end) gave the right word and READY with no reference current at all, which
+       the slice shows to be luck, not margin
    * - S1
      - ``read`` checks READY 10 ns after PD rises between its two reads (``stale_ready``, row
        ``ready_clears_in_powerdown``); a second wake-up in the ``logic`` bench
-     - shown in the ``logic`` bench (three second wake-ups with READY high, failures = 0); open in
-       the read, which stops or times out before its check at every corner (L1, L3); R1's run by
-       hand had READY low 10 ns after PD at ff_hot
+     - shown in the ``logic`` bench (three second wake-ups with READY high, failures = 0) and in
+       the CI run: READY low 10 ns after PD rose at all five corners (row
+       ready_clears_in_powerdown met)
    * - V1
      - ``logic`` bench: a runt reset in every phase, READY = 1 only after four rows were read
      - shown: iso_n takes the count's reset; the ``logic`` bench with runts of 0.2 to 1.5 ns on
@@ -286,20 +347,18 @@ Each finding above, with the test or run that shows it fixed and the state of th
      - the note is corrected (design notes, sequencer and shadow register)
    * - L1
      - ``read`` at all five corners in ``signoff run``
-     - open: the stops moved with every change tried and are not removed. In this landing's CI
-       run (gear, extracted core) tt stopped at 225 ns and fs_hot at 965 ns, and ss_cold, sf_cold
-       and ff_hot ran out of their 12 minutes; backward Euler ran 20 minutes at every corner
-       without a stop but stopped later in runs by hand (design notes, whole-macro read bench)
+     - shown: in the CI run the read runs to its end at all five corners with both words right
+       (cause and fix in N1)
    * - L2
      - ``read`` at tt with a second pattern and fuses at the band edges, outside CI
-     - partly shown by hand at tt (backward Euler, extracted core): a second pattern, rows 0x5A,
-       0x0F, 0x81 and 0xFF, with intact fuses of 100 ohm and 1 kohm and blown ones of 8 kohm and
-       1 Gohm, read right in the first read (0 of 32 bits wrong); the run stopped at 965 ns,
-       before the complement
+     - shown at all five corners, outside CI (``make pattern2``, design notes, second pattern):
+       rows 0x5A, 0x0F, 0x81 and 0xFF with intact fuses of 1 kohm and 100 ohm and blown ones of
+       8 kohm and 1 Gohm, then the complement, both words right (0 of 32 bits wrong) at every
+       corner
    * - L3
      - time of each corner's ``read`` recorded in the design notes
-     - open: a corner takes 20 to 60 minutes of one thread; the bench has 12 in CI and its rows are
-       pending
+     - shown: 11.3 (ff_hot) to 13.9 minutes (ss_cold) of one thread alone, 13.5 to 14.7 minutes in the CI
+       run; the bench's limit is 30 minutes (design notes, whole-macro read bench, time)
    * - L4
      - ``read`` with its end cut to 300 ns (``--at t_end=300n``) prints no figure
      - shown at tt: it printed ``t_last_ns = 300``, that both reads were incomplete, and no
@@ -310,3 +369,13 @@ Each finding above, with the test or run that shows it fixed and the state of th
      - shown: cascoded sources on a copy of the master's cascode gate and charge compensation on
        VBP give 15.005 to 15.087 uA over the five corners in CI (rows read_current_low and
        read_current_high met), 14.99 to 15.10 uA over the four corner crossings
+   * - N1
+     - ``read`` to its end at all five corners in ``signoff run``, with each corner's time recorded
+     - shown: the CI run read both words right at all five corners with steps of at most 0.5 ns
+       and ``trtol=4``; each corner's time alone and in CI is in the design notes
+       (whole-macro read bench, time)
+   * - H1
+     - ``read`` at ff_hot prints ipd_na with its two windows within 5%, and vddg_pd_mv
+     - shown in the CI run: 22.42 nA (logic 3.66, shadow register 6.13, header and gated domain 12.64 nA) with
+       its two windows 3.6% apart and VDDG at 0.39 mV; run to 8 us, the same deck gave 20.83 nA with
+       its windows 0.19% apart (design notes, power-down current)

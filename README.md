@@ -19,23 +19,23 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-Worst value of each row over its corners, from `.ci/run` on a clean clone of this landing
-(`signoff run` of each configuration within `make test`; 22.4 minutes). Which netlist each figure
-comes from: the sense core is the drawn core extracted with its capacitance in every bench that
-holds it; the header, columns, bias, array, shadow register and sequencer are schematics with
-estimated wire loads (so signoff calls every row "met on the schematic"). Rows not met stand in
-`signoff/pending` with their reasons.
+Worst value of each row over its corners, from the CI run of commit 8311bc5 (`.ci/run` on a
+clean clone: `signoff run` of each configuration within `make test`; 17.0 minutes, SIGNOFF PASS for
+both configurations). Which netlist each figure comes from: the sense core is the drawn core
+extracted with its capacitance in every bench that holds it; the header, columns, bias, array,
+shadow register and sequencer are schematics with estimated wire loads (so signoff calls every row
+"met on the schematic"). Items still open stand in `signoff/pending` with their reasons.
 
 | row (limit, corners) | worst value | where | state |
 |---|---|---|---|
-| bits_correct (0 bits wrong, all five) | not measured | read stops or runs out of its 12 minutes | pending; by hand the first word read right at tt, and two words at ss_cold and ff_hot (mode-change deck) |
-| read_typical (0 bits wrong, tt) | not measured | read at tt stops at 225 ns | pending |
-| wake_to_ready (2 us, all five) | not measured | | pending; by hand 0.366 us at tt and ff_hot, 0.389 us at ss_cold |
-| read_energy (100 pJ, tt) | not measured | | pending; 77.2 pJ for the first read by hand at tt |
-| powerdown_current (250 nA, ff_hot) | not measured | | pending |
-| ready_clears_in_powerdown (0, all five; project row) | not measured | | pending |
+| bits_correct (0 bits wrong, all five) | 0 | every corner, pattern and complement | met |
+| read_typical (0 bits wrong, tt) | 0 | tt | met |
+| wake_to_ready (2 us, all five) | 0.387 us | ss_cold (0.366 us at the other four) | met |
+| read_energy (100 pJ, tt) | 75.2 pJ | tt (91.6 pJ at ff_hot) | met |
+| powerdown_current (250 nA, ff_hot) | 22.4 nA | ff_hot, 1.2 us after PD (20.8 nA settled, design notes) | met |
+| ready_clears_in_powerdown (0, all five; project row) | 0 | every corner | met |
 | sense_margin (at least 30 mV, all five) | 44.6 mV | ss_cold | met |
-| sense_margin_mismatch (at least 30 mV, 10 fixed-seed samples at tt; project row) | 47.1 mV | tt, sample 9 | met |
+| sense_margin_mismatch (at least 30 mV, 10 fixed-seed samples at tt; project row) | 46.1 mV | tt, sample 7 | met |
 | read_current_low (at least 14.55 uA, all five; project row) | 15.01 uA | ss_cold | met |
 | read_current_high (at most 15.45 uA, all five; project row) | 15.09 uA | fs_hot | met |
 | comparator_offset (sigma at most 6 mV, 50 samples at tt, extracted core) | 4.36 mV | tt | met |
@@ -43,13 +43,13 @@ estimated wire loads (so signoff calls every row "met on the schematic"). Rows n
 | core_energy (at most 300 fJ, tt, drawn core's own configuration) | 216.3 fJ | tt | met |
 | core_firing (at least 1.5 ns, tt ss_cold ff_hot; project row) | 1.95 ns | ff_hot | met |
 | comparator_noise (stretch, at most 0.5 mV, estimate from .noise) | 0.395 mV | ff_hot | met |
-| powerdown_current_stretch (stretch, 100 nA, ff_hot) | not measured | | pending |
+| powerdown_current_stretch (stretch, 100 nA, ff_hot) | 22.4 nA | ff_hot | met |
 | logic_bench (0 failed checks; bench through a model of the always-on shell) | 0 | tt (RTL) | met |
 | logic_reset (0 unknown outputs after reset, Icarus, RTL and mapped gates) | 0 | tt (RTL) | met |
 | flow_routed (0 violations, stock OpenROAD flow) | 0 | slow and fast in one run | met; the kit's 15 global density and fill rules are printed apart (see `signoff/pending`) |
 | flow_setup (slack at least 0, 5% derate) | 4.91 ns | slow and fast in one run | met |
 | flow_hold (slack at least 0, 5% derate) | 0.128 ns | slow and fast in one run | met |
-| model_match (at most 10%, all five; model against the sense slice) | 2.27% | ff_hot | met |
+| model_match (at most 10%, all five; model against the sense slice) | 2.28% | ff_hot | met |
 
 The drawn core (`make layout`) is DRC clean and matches its schematic in LVS; our own measure of
 LU.b and of the wide-metal space rule on it (`make rules`) passes (worst tie distance 2.33 um
@@ -95,17 +95,21 @@ verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everyt
 on the pending list, `signoff/pending`, which `make test` prints).
 
 ```
-make read    # the read bench at the typical corner: the two words read and the macro's figures
+make read    # the read bench at the typical corner, about 15 minutes of one thread: the two
+             # words read and the macro's figures (power-down run to 2.8 us so that it settles)
 make test    # builds the logic and the core's layout, runs signoff on each configuration in
              # signoff/, our own LU.b and wide-metal measure on the core, the tests of our
              # measurement code and of the model (make measure), prints signoff/pending
 ```
 
 `make sim BENCH=sense CORNER=ss_cold` runs one bench at one corner; `make layout` draws the sense
-core into `build/layout/sense_core.gds`. Two longer jobs stay outside CI: `make datasheet` runs the
-benches behind the datasheet's plots and draws them (27 minutes of one thread), and `make modes`
+core into `build/layout/sense_core.gds`. Four longer jobs stay outside CI: `make datasheet` runs
+the benches behind the datasheet's plots and draws them (29 minutes of one thread), `make modes`
 runs the mode changes on transistors of the design review (PD in each phase, PD pulses, runts on
-RST_N, IREF late; 1 to 16 minutes a case, three at a time).
+RST_N, IREF late; 1 to 16 minutes a case, three at a time), and `make pattern2` reads a second
+fuse pattern with fuses at both ends of each band at the five corners (design review L2; five
+threads, 15 minutes), and `make go_reset` checks the order of RD and the GO latch's reset on the
+flow's routed sequencer with and without the flow's hold buffer (three threads, 18 minutes).
 
 ## Layout of the repository
 

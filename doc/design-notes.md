@@ -90,88 +90,173 @@ corner that showed them; scratch runs are called so.
 
 ## Whole-macro read bench
 
-- **ngspice stops the whole-macro read with 'timestep too small' (open).** The first landing's
-  read ran through only at tt, and only with its first fuse pattern. The kit notes record the
-  first rounds (capacitance floors, rshunt, pivrel, gmin, an ideal supply, recompiled models,
-  mismatch models): each moved the stops, none removed them. This landing bisected further on the
-  read deck itself, one thread a run, the machine shared with other runs:
-  - *The stdcell core on a switched supply.* In a shell-and-core case the fourteen identical
-    dfrbpq_1 of the core rose from 0 V together and sat at the same intermediate voltages at the
-    stop. With the fanout wire loads that the specification asks for (the generator's wire-load
-    table, 1 fF plus 0.5 fF a pin), the stops at release and at the first clock edge went, and
-    the read then stopped where the eight comparators fire: tt 397.8 ns, ff_hot 437.1 ns,
-    sf_cold 398.4 ns, fs_hot 398.9 ns (trapezoidal rule as landed).
-  - *The firing.* A dump of every node over the last 8 ns before the sf_cold stop (gear, core
-    wire loads) shows one accepted step of 342 ps in which each replica node rose from 0.374 to
-    0.564 V, then steps of 72 and 145 ps in which each trip inverter's output fell from 0.997 to
-    0.755 V, identical in the columns whose bit lines match; the next step fails down to 2.5e-21 s.
-    The node named is always vdd, the first node whose voltage the solver can move: with 100 pF on
-    vdd, where no finite current could move it in such a step, the run still stopped naming vdd,
-    so the failing iterate is garbage over the whole circuit, not a slow node. The kit's PSP103 has
-    no Newton voltage limiting (kit notes), which fits a Newton step that runs away at the
-    regenerative trip of the replica and its keeper.
-  - *What moved the firing stops, tt unless named:* 0.5 fF on each internal net of the schematic
-    core, 397.8 to 437.7 ns; gear in place of the trapezoidal rule, 517.6 ns; 100 pF on vdd,
-    517.4 ns; gear with the core's wire loads, through the first read at tt and ss_cold and ff_hot,
-    but sf_cold and fs_hot stopped at 398 ns and ss_cold at 1.419 us in the second read; Sparse in
-    place of KLU and backward Euler (gear, maxord=1) took sf_cold through its first firings, where
-    KLU stopped. What made it worse: no 0.1 ohm supply grid (the run crawled at 20 ps steps from
-    the start, 1.5 ns in 150 s), trtol=1 (crawled at the first clock edge), itl4=40 (crawled at the
-    first firing), reltol=1e-3 (crawled at sf_cold's release), rshunt=1e12 (crawled at 478 ns);
-    the comparators' outputs cut from the shell made the operating point fail.
-  - *Backward Euler (gear, maxord=1)* stopped at no corner within 20 minutes, but it is slow (tt
-    took 32 minutes of one thread to 965 ns with the extracted core, where gear had taken 7.3
-    minutes to 700 ns with the schematic core), and run by hand without the limit it stopped
-    too: tt at 965 ns, after its first word; ff_hot at 1.345 us in the second read, its first
-    word right (0x00C93CA5, READY 0.366 us after release, 93.0 pJ); ff_hot with PD raised in
-    row 1 (design review R1) at 5.605 us, in the re-read's first firing.
-  - *Where it stands.* The deck uses gear with KLU and 100 pA of current tolerance, and the
-    extracted core. The cause stays open: a Newton step that runs away at the trip of eight
-    identical replica loops, with the kit's model unlimited, is the reading that fits every run
-    above, but no change of netlist or model use removed it, and the fallback of two reads each
-    from its own operating point would still cross eight firings.
-- **Rounds of this landing (runs by hand, one thread each, the deck's limit raised).** A step
-  bound at the firings, from breakpoints every 50 ps from 1 ns before each row's GO to 7 ns after
-  it (as the 100 ps bound does in the sense slice): tt still stopped at 225.0 ns, the first clock
-  edge after release; ff_hot ran through the first read's four firings and stopped at 1.325 us,
-  a clock edge of the second read, after 10.9 minutes. The IREF sink with the sense bench's
-  100 Mohm output resistance, the schematic core in place of the extracted one, and the clock
-  moved by 0.37 ns each left tt stopping at the first gated clock edge, at the edge's very first
-  step (time 225.0 ns or 225.37 ns, step down to 6e-21 s), which places the trouble at the
-  breakpoint that the clock source sets at each edge rather than at the gates it drives.
-  A clock from a sine source gated by a slow window, squared by the bench's and2 and buffer, which
-  sets no breakpoint at its edges, took tt past 225 ns, but the run then crawled (about 30 time
-  points a minute by its memory growth) and was stopped by hand after 84 minutes of one thread
-  without reaching its end, as were ss_cold and ff_hot after 48 minutes. The deck in the
-  repository keeps the pulse clock.
-- **What the runs by hand read before they stopped.** tt, backward Euler, extracted core (run
-  folder of `signoff sim` with the read's limit raised, 32 minutes of one thread to 965 ns): the
-  first word read right (0x00C93CA5, 0 of 32 bits wrong), PD release to READY 0.366 us, 77.2 pJ
-  from release to the header's turn-off (read currents 39.8, bias 7.3, comparators 7.0, logic and
-  drivers 16.7, the rest the gated domain), all short of the full deck, so no row counts them.
-  ff_hot with PD raised at 430 ns in row 1 and CLK stopped for 5 us (R1): READY was low 10 ns
-  after PD rose and the macro drew 28.2 nA over the last microsecond of the stop, against the
-  255 uA of the fault the review found; the re-read stopped at its first firing. tt with a second
-  pattern (rows 0x5A, 0x0F, 0x81, 0xFF; intact fuses alternately 100 ohm and 1 kohm, blown ones
-  8 kohm and 1 Gohm; 30 minutes of one thread): the first word read right, and the run stopped at
-  965 ns like the first pattern's, before the complement.
-- **The read does not fit CI (open).** A profile of the first 260 ns at tt (backward Euler, the
-  extracted core) took 255 s: 9103 equations, 12179 Newton iterations of 18.6 ms each (device
-  evaluation is 89% of the time), 3889 time points of which 1602 were rejected. The two reads need
-  about 1 us of such activity, so a corner takes 20 to 60 minutes of one thread on this machine
-  against the 12 that CI can give it. The clock now runs only over the two reads and the
-  power-down stretch takes long steps, and the run ends 4 us after the second read in place of
-  8 us; the rest is device evaluation, which no solver setting tried here reduced. The read's
-  time limit is 12 minutes. In this landing's CI run (a clean clone, the machine shared with
-  other runs) tt stopped at 225 ns, the first clock edge after release, which the schematic core
-  had passed; fs_hot stopped at 965 ns after 11.5 minutes; ss_cold, sf_cold and ff_hot ran out of
-  time. The read's rows are listed in `signoff/pending`, and the figures above come from the same
-  deck run by hand without the limit.
+The read bench (`benches/read.sp`, bench `read`) runs the whole macro on transistors: the
+sequencer from `make logic` with its wire loads, the extracted sense core, every other block as a
+schematic, the chip's 15 uA IREF sink with 100 Mohm of output resistance. It releases PD at
+200 ns and reads the pattern 0xA5 0x3C 0xC9 0x00 (every intact fuse at 1 kohm and every blown
+one at 8 kohm, the band edges), raises PD at 0.8 us, swaps every fuse to the other band while PD
+= 1, releases PD at 1.0 us and reads the complement, and raises PD at 1.6 us for 1.2 us of
+power-down; the last two 0.4 us windows give the power-down current. It runs to its end at every
+corner in `signoff run`; the figures of its rows are in the README and the datasheet, from the
+CI run that they name.
+
+### Step control (design review N1)
+
+- **Cause, for other designers on this kit.** The stops were a NaN, not a slow node (kit notes,
+  cause of the whole-macro stops). The kit's PSP103 is compiled through OSDI and has no limiting
+  of its terminal voltages, and ngspice retries a rejected time step from the last iterate of the
+  failed attempt, not from a prediction out of the accepted history as it does for its built-in
+  models. So one Newton attempt that runs away leaves every smaller step starting from NaN, and
+  the run stops with 'timestep too small' at a node that says nothing (always vdd here, the
+  first node the solver can move). The attempts that ran away were those whose step was long
+  against a regenerative loop's C/gm: the eight replica loops tripping together at a firing
+  (ff_hot's row 2, where the step had grown to 0.26 ns while the replica nodes rose from 0.24 to
+  0.58 V), the core's fourteen flip-flops at the first gated clock edge after the core's supply
+  rises (tt, 225 ns), a clock edge in the second read (fs_hot). What follows from that: floors of
+  capacitance, resistance or gmin, Sparse in place of KLU, more Newton iterations, mismatch or a
+  slower integration method only move the stop, because none of them bounds the attempt; a bound
+  on the step and a tighter truncation-error control do. `set ngdebug` in the deck shows the NaN
+  (`non-convergence, node vdd is nan`) at every cut before the stop; without it the log shows
+  only the stop.
+- **Settings.** One setting for the whole run and every corner: gear, KLU, reltol 1e-4, abstol
+  100 pA, steps of at most 0.5 ns (`tran 20p t_end 0 0.5n`) and `trtol=4` in place of the default
+  7. The bound alone (0.5 ns) took tt, fs_hot, ss_cold and sf_cold through, and ff_hot still
+  stopped at its row-2 firing, also with 0.25 ns; `trtol=4` cuts the step before it grows across
+  the trip, and with it ff_hot reads through (review runs, kit notes). A tighter bound through the
+  firings and clock edges alone was tried in the earlier rounds (breakpoints every 50 ps from 1 ns
+  before each GO to 7 ns after it): ff_hot then ran through the first read but tt stopped at its
+  first clock edge, so the deck bounds the whole run and sets no windows of its own; with the
+  whole-run bound none was needed at any corner or with the second pattern (below).
+- **Rounds.** The first landings tried, at each stop: capacitance floors on every node of the
+  core, 0.1 ohm of supply grid and ideal supplies, rshunt, pivrel, gmin, itl4, recompiled and
+  mismatch models, the trapezoidal rule, gear and backward Euler, the schematic core in place of
+  the extracted one, the clock moved and made of a sine without breakpoints, wire loads on the
+  stdcell core. Each moved the stops; the wire loads removed those at release and at the first
+  clock edge for a while, and backward Euler ran 20 minutes without a stop but stopped later
+  (tt at 965 ns, ff_hot at 1.345 us) and took 32 minutes of one thread to 965 ns at tt. The
+  review of the third landing found the NaN and measured the step settings on the landed deck
+  (5 ns as landed: tt stopped at 225 ns; 2 ns: ss_cold and sf_cold through, tt, fs_hot and
+  ff_hot stopped; 0.5 ns: all but ff_hot through; 2 ns with `trtol` 2 or 4: ff_hot through, tt
+  stopped; 0.5 ns with `trtol=4`: all five through to 6 us). This landing took the last of these,
+  shortened the schedule (reads at 0.2 and 1.0 us, 1.2 us of power-down in place of 4 us) and
+  added the header's discharge device (below); the final deck ran to its end at all five corners
+  with both patterns, in every run made here.
+
+### Power-down current: the header discharges the gated domain
+
+- **The floating domain never settled.** With the header off and VDDG left floating, the gated
+  domain came down over microseconds (ff_hot: 30.3 nA from 4 to 5 us, 27.6 nA from 5 to 6 us,
+  VDDG still at 0.19 V; 21.9 nA after 14 us of power-down), so the read's two-window rule printed
+  no figure at any corner.
+- **Fix.** The header now pulls VDDG to VSS in power-down through an hv nMOS of 4 um that shares
+  the switch's gate (`cells/header.spice`, DISCHARGE). It was read by one reviewer before it
+  landed, with scratch runs of the header and the whole gated domain behind it (design review,
+  H1): the domain, about 4 pF with 2.4 pF of MIM decap, falls below 10 mV within about 0.2 us;
+  the two devices conduct together only for the gate's edge of a few ns, about 0.1 pC at ff_hot
+  at each turn-off and under 2 fC at each wake; every wake charges the whole 4 pF again (about
+  1 pJ more than the floating domain after 3 us of power-down at tt, up to about 3 pJ after a
+  short one, an estimate); VDDG still reaches 99% within 4 to 10 ns of HDR_N falling, and the
+  read's wake-up is a count of clock cycles, so READY does not move (0.366 us at tt as before).
+  The first width, 1 um, left the header's current 8.7% apart between 0.4 to 0.8 us and 0.8 to
+  1.2 us after PD at ff_hot (the domain's nodes that VDDG's fall pushed below VSS, each column's
+  clamp gate to about -0.7 V through its hold capacitor, recover through the device's 4 to
+  5 kohm), and the whole read's windows 5.08% apart: no figure. At 4 um the header's part is
+  1.3% apart in the reviewer's runs.
+- **Why the figure is settled.** At ff_hot the two windows are 3.6% apart (23.24 and 22.42
+  nA; logic 3.66, shadow register 6.13, header 12.64 nA; VDDG at 0.39 mV; run of this deck with
+  `signoff sim -j 1 signoff/edesense.toml read --corner ff_hot`). The header's part is the
+  switch's off current and no longer moves; what still falls are the unpowered sequencer core's
+  rail behind its hv switch and the shadow register's internal nodes, and only downwards. The same
+  deck run to 8 us at ff_hot (6.4 us of power-down, `--at t_end=8u`, 16.6 minutes of one thread)
+  gave 20.83 nA with its windows 0.19% apart (logic 2.42, shadow register 5.84, header 12.57 nA,
+  VDDG 0.11 mV). So the figure of the 1.2 us power-down is 7.6% above the settled current and
+  bounds it from above, against limits of 250 nA and 100 nA (stretch).
+- **The sense slice holds the header too.** With the discharge device the slice's least
+  differential over its ten mismatch samples at tt moved from 47.1 mV (sample 9) to 46.1 mV
+  (sample 7), and sense_margin stayed at 44.6 mV (ss_cold), in the CI run of commit 8311bc5.
+- **At the other corners** the power-down current is 0.2 to 6 nA, and its slowest parts (the
+  unpowered sequencer core's rail behind its hv switch and the shadow register's internal nodes)
+  take longer to settle as the leakage that drives them falls: at tt the two windows of the CI
+  run are 13% apart, and 4.0% apart with the power-down run to 2.8 us (`make read`, 0.785 nA:
+  logic 0.18, shadow register 0.55, header 0.06 nA). The specification bounds the current at
+  ff_hot only, so CI runs 1.2 us of power-down and prints no figure elsewhere; `make read` runs
+  the longer power-down at tt so that every row of the read is measured there.
+
+### Time
+
+Each corner's time alone: the final deck, one thread, with no more runs on the machine than its
+8 cores (so CPU time and wall time agree within 0.5%), from `/usr/bin/time` around `signoff sim -j
+1 signoff/edesense.toml read --corner C`. The first read and its complement take about half of the
+run each side of the fuse swap at 0.9 us; the 1.2 us of power-down at 0.5 ns steps takes about a
+minute at ff_hot.
+
+| corner | alone (min) | in CI (min) |
+|---|---|---|
+| tt | 11.7 | 13.8 |
+| ss_cold | 13.9 | 14.7 |
+| ff_hot | 11.3 | 13.5 |
+| sf_cold | 13.6 | 14.2 |
+| fs_hot | 12.7 | 13.8 |
+
+The five corners take 63 minutes of CPU together. The bench's limit in `signoff/edesense.toml` is
+30 minutes, over twice the slowest corner alone. In the CI run of commit 8311bc5 (`.ci/run` on a
+clean clone, 17.0 minutes) the five corners ran side by side with the rest of both configurations
+on the 8 cores and took 13.5 to 14.7 minutes each (from each run's deck to its log's last write);
+the whole of CI took 17.0 minutes against the 45 that it may take. All of CI's runs together used
+118.6 minutes of CPU (`/usr/bin/time` around `.ci/run`: 7079 s user and 37 s system), so a 2-core
+machine needs at least 59 minutes for them, against 100; the longest single run is the slowest
+read, 13.9 minutes alone. A 2-core machine was not tried.
+
+### Second pattern (design review L2)
+
+`make pattern2` runs the read outside CI (`benches/long.toml`, bench `read_long`) with rows 0x5A,
+0x0F, 0x81 and 0xFF, intact fuses at 1 kohm in even columns and 100 ohm in odd ones, blown fuses
+at 8 kohm and 1 Gohm, then their complement, at the five corners side by side, one thread each,
+and prints each word beside the expected one. Run of this landing's deck (`make pattern2`, five
+corners side by side, 14.8 minutes):
+
+| corner | first word | second word | bits wrong | PD to READY (us) | energy (pJ) | power-down |
+|---|---|---|---|---|---|---|
+| tt | 0xFF810F5A | 0x007EF0A5 | 0 | 0.366 | 72.8 | windows 14.0% apart, no figure |
+| ss_cold | 0xFF810F5A | 0x007EF0A5 | 0 | 0.387 | 58.3 | windows 46% apart, no figure |
+| ff_hot | 0xFF810F5A | 0x007EF0A5 | 0 | 0.366 | 90.3 | 20.9 nA, windows 3.5% apart |
+| sf_cold | 0xFF810F5A | 0x007EF0A5 | 0 | 0.366 | 59.9 | windows 27% apart, no figure |
+| fs_hot | 0xFF810F5A | 0x007EF0A5 | 0 | 0.367 | 61.0 | windows 13% apart, no figure |
+
+### Design review runs on the final deck (R1, R9)
+
+Outside CI, `signoff sim -j 1 benches/long.toml read_long`, one thread each:
+
+- **R1, PD in row 1 with CLK stopped, ff_hot** (`--at t_down1=430n --at t_swap=2u --at
+  t_release2=5.5u --at t_down2=6.1u --at t_end=7.3u`, 13.0 minutes). PD rose at 430 ns in row 1
+  of the first read and CLK stopped for 5 us. The macro drew 17.4 nA over the last microsecond
+  of the stop (the review's fault drew about 255 uA). The re-read after release gave the
+  complement right (0x5A, 0xC3, 0x36, 0xFF), and the power-down after it 22.42 nA (windows 3.6%
+  apart), as in the read. The deck's own word check does not fit this case: with no READY in the
+  aborted read it takes the re-read's READY for the first read's and compares the complement
+  with the pattern, so it prints `bit_errors = 32` and a wake-up of 5.67 us; both words it reads
+  are the re-read's, and right.
+- **R9, IREF 1 us late, tt** (`--at iref_delay=1u`, 12.8 minutes). With no reference current
+  at all in the first read, the macro still read the pattern right and raised READY (60.4 pJ
+  against 75.2 pJ with IREF), and read the complement right once IREF flowed. The
+  sense slice shows why this is luck and not margin (design review runs); the datasheet's rule
+  that IREF flows before PD falls stands.
+
+### Failures met on the way
+
+- **`.csparam` hands a row over rounded wrong.** The deck builds the expected word from the rows
+  that it passes to the control language; 201 came over as 200.99999999999997, so the halving
+  loop read a wrong bit. Each row is rounded (`floor(row + 0.5)`) before it is split into bits.
 - **A `>` in a `.control` let line is a redirection.** `let b = q > vhalf` wrote a file named
   vhalf and left b equal to q, so every bit read as wrong. The comparisons use `gt`.
-- **The fuse swap.** The bench changes all 32 fuses to the complement while PD = 1 by stopping the
-  transient, altering each fuse resistor and resuming, so one run reads both words with a
-  power-down between them.
+- **The fuse swap.** The bench changes all 32 fuses to the other band while PD = 1 by stopping
+  the transient, altering each fuse resistor and resuming, so one run reads both words with a
+  power-down between them. A blown fuse takes its column's intact value and an intact one its
+  column's blown value, so the second pattern's band edges stay on their columns.
+- **A stopped run printed figures.** A transient that stopped printed `bit_errors = 0` and
+  `ipd_na = 0` (design review L4); the deck prints figures only from a run that reached its end
+  with every crossing found, and the power-down current only when its two windows agree within
+  5%.
 - **The sense slice starts from an operating point that only the transient fallback finds.**
   signoff notes it: the gated domain floats behind the open header at time zero. The figures are
   taken well after release, and the slice is driven from EN = 0 as the design review asks.
@@ -330,6 +415,27 @@ and only the synchroniser sees them on the free-running clock.
   `route_violations = 0` (no router DRC, no antenna net, no local rule of the deck),
   `setup_slack_ns = 4.9088` and `hold_slack_ns = 0.1279`, worst over both corners, in about two
   and a half minutes of one thread.
+- **GO latch reset on the routed core.** The flow puts a hold buffer (`hold41`,
+  sg13g2_dlygate4sd3_1, 0.24 ns at the fast library) between RD and the GO latch's RESET_B: at
+  clock-tree repair the removal check had 0.093 ns of slack, under the flow's 0.1 ns hold margin.
+  On the final netlist and SPEF the fast corner gives 0.32 ns with it and 0.09 ns with it taken
+  out, so the check is met without it too. That check takes the reset alone with D already high;
+  here D and RESET_B are one net, so GO can only pass if the rising RD gets through D before the
+  latch closes, and D's hold time in the kit's Liberty is negative (-0.04 ns at the fast corner).
+  `make go_reset` writes the flow's final netlist as SPICE (`logic/flow_spice.py`, each net's
+  SPEF wire capacitance lumped to VSS, its 20 to 45 ohm left out) beside a copy without the
+  buffer, runs both from the read bench's clock and reset (`benches/go_reset.sp`, the core on the
+  supply directly, not through the shell's switch), and searches a lone latch, driven by ramps
+  with the routed slews, for the least skew of RESET_B after GATE_N at which GO stays low.
+  Run of `make go_reset` (the flow, then three runs side by side, 17.5 minutes; ss_cold the
+  longest), worst over the four RD pulses of a read, without the buffer / with it: RD reaches
+  RESET_B 0.140 / 0.448 ns after GATE_N at ff_hot, 0.134 / 0.378 ns at ff, 1.32 V, -40 C and
+  0.337 / 0.793 ns at ss_cold; the lone latch keeps GO low from -0.044 / +0.040, -0.038 / +0.039
+  and -0.080 / +0.105 ns on, so the margins are 0.184 / 0.408, 0.172 / 0.339 and 0.417 / 0.687 ns.
+  In both copies GO rose once a RD pulse (four a read, at the latch and at the core's pin) and
+  stayed below 1.04 mV while the latch was closed and while RD was low. The order holds on
+  transistors with the flow's netlist without the buffer, and the buffer the flow adds only widens
+  it; tt, sf_cold and fs_hot were not run.
 
 ## Read current and corners
 
@@ -793,6 +899,8 @@ Every run is one thread; times are wall-clock minutes on the shared machine.
 | R9 | read_long | tt | iref_delay 1 us | stopped 225.0 ns | 1 |
 | R9 | read_long | ff_hot | iref_delay 1 us | stopped 1.345 us | 13 |
 | R9 | read_long | ff_hot, ss_cold | iref_delay 1 us, to 1.3 us | first word right | 11, 10 |
+| R9, final read deck | read_long | tt | iref_delay 1 us | both words right (whole-macro read bench) | 13 |
+| H1 again | modes, modes_read | ff_hot, ss_cold | pulse3, pulse40, read_pulse3, read_settle | as above, eight side by side | 10 |
 
 ## Build
 
