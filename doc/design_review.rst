@@ -255,8 +255,9 @@ Review table
 ------------
 
 Each finding above, with the test or run that shows it fixed and the state of that evidence.
-"Open" says what will show it. "The CI run" is the CI run of commit 8311bc5 (``.ci/run`` on a clean clone, 17.0 minutes); its figures are in the README and the
-datasheet. Runs named "by hand" are runs outside CI, each named in the design notes.
+"Open" says what will show it. "The CI run" is the CI run of commit 4f279dc (``.ci/run`` on a
+clean clone, 16.0 minutes); its figures are in the README and the datasheet. Runs named "by hand"
+are runs outside CI, each named in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -357,8 +358,8 @@ datasheet. Runs named "by hand" are runs outside CI, each named in the design no
        corner
    * - L3
      - time of each corner's ``read`` recorded in the design notes
-     - shown: 11.3 (ff_hot) to 13.9 minutes (ss_cold) of one thread alone, 13.5 to 14.7 minutes in the CI
-       run; the bench's limit is 30 minutes (design notes, whole-macro read bench, time)
+     - shown: 11.3 (ff_hot) to 13.9 minutes (ss_cold) of one thread alone, 12.3 to 13.6 minutes
+       in the CI run; the bench's limit is 30 minutes (design notes, whole-macro read bench, time)
    * - L4
      - ``read`` with its end cut to 300 ns (``--at t_end=300n``) prints no figure
      - shown at tt: it printed ``t_last_ns = 300``, that both reads were incomplete, and no

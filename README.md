@@ -19,9 +19,9 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-Worst value of each row over its corners, from the CI run of commit 8311bc5 (`.ci/run` on a
-clean clone: `signoff run` of each configuration within `make test`; 17.0 minutes, SIGNOFF PASS for
-both configurations). Which netlist each figure comes from: the sense core is the drawn core
+Worst value of each row over its corners, from the CI run of commit 4f279dc (`.ci/run` on a
+clean clone beside the shared folder, with an empty HOME: `signoff run` of each configuration
+within `make test`; 16.0 minutes, SIGNOFF PASS for both configurations, the lock compared). Which netlist each figure comes from: the sense core is the drawn core
 extracted with its capacitance in every bench that holds it; the header, columns, bias, array,
 shadow register and sequencer are schematics with estimated wire loads (so signoff calls every row
 "met on the schematic"). Items still open stand in `signoff/pending` with their reasons.

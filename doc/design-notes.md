@@ -173,7 +173,7 @@ CI run that they name.
   bounds it from above, against limits of 250 nA and 100 nA (stretch).
 - **The sense slice holds the header too.** With the discharge device the slice's least
   differential over its ten mismatch samples at tt moved from 47.1 mV (sample 9) to 46.1 mV
-  (sample 7), and sense_margin stayed at 44.6 mV (ss_cold), in the CI run of commit 8311bc5.
+  (sample 7), and sense_margin stayed at 44.6 mV (ss_cold), in the CI run of commit 4f279dc.
 - **At the other corners** the power-down current is 0.2 to 6 nA, and its slowest parts (the
   unpowered sequencer core's rail behind its hv switch and the shadow register's internal nodes)
   take longer to settle as the leakage that drives them falls: at tt the two windows of the CI
@@ -192,19 +192,19 @@ minute at ff_hot.
 
 | corner | alone (min) | in CI (min) |
 |---|---|---|
-| tt | 11.7 | 13.8 |
-| ss_cold | 13.9 | 14.7 |
-| ff_hot | 11.3 | 13.5 |
-| sf_cold | 13.6 | 14.2 |
-| fs_hot | 12.7 | 13.8 |
+| tt | 11.7 | 12.9 |
+| ss_cold | 13.9 | 13.6 |
+| ff_hot | 11.3 | 12.5 |
+| sf_cold | 13.6 | 13.2 |
+| fs_hot | 12.7 | 12.3 |
 
 The five corners take 63 minutes of CPU together. The bench's limit in `signoff/edesense.toml` is
-30 minutes, over twice the slowest corner alone. In the CI run of commit 8311bc5 (`.ci/run` on a
-clean clone, 17.0 minutes) the five corners ran side by side with the rest of both configurations
-on the 8 cores and took 13.5 to 14.7 minutes each (from each run's deck to its log's last write);
-the whole of CI took 17.0 minutes against the 45 that it may take. All of CI's runs together used
-118.6 minutes of CPU (`/usr/bin/time` around `.ci/run`: 7079 s user and 37 s system), so a 2-core
-machine needs at least 59 minutes for them, against 100; the longest single run is the slowest
+30 minutes, over twice the slowest corner alone. In the CI run of commit 4f279dc (`.ci/run` on a
+clean clone, 16.0 minutes) the five corners ran side by side with the rest of both configurations
+on the 8 cores and took 12.3 to 13.6 minutes each (from each run's deck to its log's last write);
+the whole of CI took 16.0 minutes against the 45 that it may take. All of CI's runs together used
+110.1 minutes of CPU (`/usr/bin/time` around `.ci/run`: 6569 s user and 35 s system), so a 2-core
+machine needs at least 55 minutes for them, against 100; the longest single run is the slowest
 read, 13.9 minutes alone. A 2-core machine was not tried.
 
 ### Second pattern (design review L2)
