@@ -256,7 +256,8 @@ let energy_logic_pj = 1e12 * (e_logic + e_driver)
 * POWER-DOWN CURRENT, WORD HELD, CLK STOPPED
 * Two windows of t_window at the end of the run: the current counts as settled when they agree
 * within 5%. The header holds VDDG at VSS in power-down, so the gated domain has no floating
-* state to drift. The current is split into the sequencer's always-on shell (the core is
+* state to drift; what still falls is the unpowered sequencer core's rail and the shadow
+* register's internal nodes, slower at the slow corners (design notes). The current is split into the sequencer's always-on shell (the core is
 * unpowered in power-down), the shadow register, and the header with the gated domain behind it.
 let t_leak = t_end - 2 * t_window
 let t_mid = t_end - t_window
@@ -292,7 +293,10 @@ if stop_long
   let ipd_stop_na = 1e9 * pd_stop
 end
 
-let found1 = (t_wake1 gt 0) and (t_ready1 gt 0) and (t_off gt 0)
+* the first read's READY and header turn-off count only before the first power-down: in a read
+* that PD aborts (design review R1) they would be the second read's, and its word the complement
+let found1 = (t_wake1 gt 0) and (t_ready1 gt 0) and (t_ready1 lt t_down1) and (t_off gt 0)
+let found1 = found1 and (t_off lt t_down1)
 let found2 = (t_wake2 gt 0) and (t_ready2 gt 0)
 let t_last_ns = 1e9 * t_last
 echo "t_last_ns = $&t_last_ns"

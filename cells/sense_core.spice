@@ -34,7 +34,7 @@ XCint_m out_m VSS cap_cmim w=3u l=3u
 * REPLICA DELAY
 * A scaled copy of one preamplifier side charges its own capacitor. It trips when the preamplifier
 * outputs reach about 0.4 V and follows the tail over corners. t_amp is about 1.5 ns at tt on this
-* schematic; the drawn core, extracted, fires about 2.5 ns after GO (its replica node carries
+* schematic; the drawn core, extracted, fires about 2.5 ns after GO at tt (its replica node carries
 * 4.3 fF of wiring beside XCrep).
 * quarter of the tail's W/L: half of one side's current
 XMrep_tail rep_tail tail_bar VDDG VDDG sg13_lv_pmos w=0.15u l=1.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -110,6 +110,13 @@ class ReadDeck(unittest.TestCase):
         self.assertEqual([figures[f"row{row}_first"] for row in range(4)], WORD)
         self.assertIn("energy_pj", figures)
 
+    def test_aborted_first_read_prints_no_first_read(self):
+        # READY would need 700 ns of PD low, PD rises after 600: the only READY is the second read's
+        figures, log = run_deck("read.sp", STUBS, params={"t_wake1": 700e-9})
+        self.assertEqual(printed(log, FIRST + BOTH), [])
+        self.assertEqual([figures[f"row{row}_second"] for row in range(4)],
+                         [255 - byte for byte in WORD])
+
     def test_header_never_off_prints_no_first_read(self):
         figures, log = run_deck("read.sp", STUBS, params={"header_stuck": 1})
         self.assertEqual(printed(log, FIRST + BOTH), [])

@@ -151,7 +151,8 @@ CI run that they name.
 - **Fix.** The header now pulls VDDG to VSS in power-down through an hv nMOS of 4 um that shares
   the switch's gate (`cells/header.spice`, DISCHARGE). It was read by one reviewer before it
   landed, with scratch runs of the header and the whole gated domain behind it (design review,
-  H1): the domain, about 4 pF with 2.4 pF of MIM decap, falls below 10 mV within about 0.2 us;
+  H1): the domain, about 4 pF with 2.4 pF of MIM decap, fell below 10 mV in 0.13 to 0.23 us with
+  the first width of 1 um, and about four times faster at 4 um (an estimate from the width);
   the two devices conduct together only for the gate's edge of a few ns, about 0.1 pC at ff_hot
   at each turn-off and under 2 fC at each wake; every wake charges the whole 4 pF again (about
   1 pJ more than the floating domain after 3 us of power-down at tt, up to about 3 pJ after a
@@ -235,7 +236,9 @@ Outside CI, `signoff sim -j 1 benches/long.toml read_long`, one thread each:
   apart), as in the read. The deck's own word check does not fit this case: with no READY in the
   aborted read it takes the re-read's READY for the first read's and compares the complement
   with the pattern, so it prints `bit_errors = 32` and a wake-up of 5.67 us; both words it reads
-  are the re-read's, and right.
+  are the re-read's, and right. The deck now counts the first read's READY and header turn-off
+  only before the first power-down, so such a run prints no first-read figure (a test on the
+  read stub holds it); this run was made before that change.
 - **R9, IREF 1 us late, tt** (`--at iref_delay=1u`, 12.8 minutes). With no reference current
   at all in the first read, the macro still read the pattern right and raised READY (60.4 pJ
   against 75.2 pJ with IREF), and read the complement right once IREF flowed. The
@@ -659,7 +662,7 @@ Verilog-A stand-in compiled with OpenVAF, because the deck reads the drain curre
 device itself. A transient that stops is made by a source that has no value from a set time on,
 so that ngspice stops with 'timestep too small' there, as the whole-macro read does. Every test
 runs ngspice on one thread. With the tests of the model and of the datasheet's plot and table
-scripts, `make measure` runs 178 tests in about 64 s (2.0 minutes of CPU; the mode-change
+scripts, `make measure` runs 204 tests in about 45 s (1.6 minutes of CPU; the mode-change
 decks' tests run up to four ngspice processes side by side). The stubs, sample logs and sample
 reports live in `tests/cases/`.
 
