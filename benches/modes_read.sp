@@ -9,6 +9,9 @@ edesense modes on the whole macro: one PD pulse in a read, then the wake-up read
 * in the middle of it, so a row that the wake-up does not read shows as stale.
 .param t_reset=50n t_release=200n t_pd=300n pd_width=200n clk_stop=1 t_end=1.2u
 .param t_swap={t_pd+pd_width/2}
+* mr is the MR[1:0] code held on the pins all run (a screen mode's read of the band-edge pattern
+* gives the same word); t_rst and w_rst place one RST_N pulse, by default after the run.
+.param mr=0 t_rst=10 w_rst=40n
 
 * SUPPLIES
 * as the read bench: 0.1 ohm of grid, and pin drivers on a supply of their own
@@ -36,11 +39,16 @@ Xclock_driver CLK clock_gated vpins 0 sg13g2_buf_4
 Vpd pd_raw 0 pwl(0 {vdd} {t_release} {vdd} {t_release+0.2n} 0 {t_pd} 0 {t_pd+0.2n} {vdd}
 + {t_pd+pd_width} {vdd} {t_pd+pd_width+0.2n} 0)
 Xpd_driver PD pd_raw vpins 0 sg13g2_buf_2
-Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
+Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd} {t_rst} {vdd} {t_rst+0.2n} 0
++ {t_rst+w_rst} 0 {t_rst+w_rst+0.2n} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
+Vmr0 mr0_raw 0 {vdd*(mr-2*floor(mr/2))}
+Vmr1 mr1_raw 0 {vdd*floor(mr/2)}
+Xmr0_driver MR0 mr0_raw vpins 0 sg13g2_buf_2
+Xmr1_driver MR1 mr1_raw vpins 0 sg13g2_buf_2
 
 * MACRO
-Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
+Xtop VDD 0 IREF CLK RST_N PD MR0 MR1 READY IREF_OK Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
 + Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 edesense rf_0_0=8k rf_0_1=1k rf_0_2=8k
 + rf_0_3=1k rf_0_4=1k rf_0_5=8k rf_0_6=1k rf_0_7=8k rf_1_0=1k rf_1_1=1k rf_1_2=8k rf_1_3=8k
 + rf_1_4=8k rf_1_5=8k rf_1_6=1k rf_1_7=1k rf_2_0=8k rf_2_1=1k rf_2_2=1k rf_2_3=8k rf_2_4=1k
@@ -49,6 +57,7 @@ Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
 
 * PIN LOADS
 Xload_ready ready_in READY vpins 0 sg13g2_inv_1
+Xload_iref_ok iref_ok_in IREF_OK vpins 0 sg13g2_inv_1
 Xload0 q0_in Q0 vpins 0 sg13g2_inv_1
 Xload1 q1_in Q1 vpins 0 sg13g2_inv_1
 Xload2 q2_in Q2 vpins 0 sg13g2_inv_1
@@ -91,13 +100,13 @@ Biref IREF 0 I = 15u*(1-exp(-max(V(IREF),0)/30m))
 + V(xtop.RDI) V(xtop.GOI) V(xtop.LD0) V(xtop.LD1) V(xtop.LD2) V(xtop.LD3) V(xtop.WLI0) V(xtop.WLI1)
 + V(xtop.WLI2) V(xtop.WLI3) V(xtop.D0) V(xtop.D1) V(xtop.D2) V(xtop.D3) V(xtop.D4) V(xtop.D5)
 + V(xtop.D6) V(xtop.D7) V(xtop.xlogic.reset_n) V(xtop.xlogic.active) V(xtop.xlogic.pd_late_n)
-+ V(xtop.xlogic.ready_core) V(xtop.xlogic.vddl)
++ V(xtop.xlogic.ready_core) V(xtop.xlogic.vddl) V(IREF_OK) V(xtop.KICK) V(xtop.SEL_LO) V(xtop.SEL_HI)
 + V(Q0) V(Q1) V(Q2) V(Q3) V(Q4) V(Q5) V(Q6) V(Q7) V(Q8) V(Q9) V(Q10) V(Q11) V(Q12) V(Q13) V(Q14)
 + V(Q15) V(Q16) V(Q17) V(Q18) V(Q19) V(Q20) V(Q21) V(Q22) V(Q23) V(Q24) V(Q25) V(Q26) V(Q27)
 + V(Q28) V(Q29) V(Q30) V(Q31)
 
 .csparam t_release={t_release} t_pd={t_pd} pd_width={pd_width} t_end={t_end}
-.csparam t_swap={t_swap} vhalf={vdd/2} vdd_value={vdd}
+.csparam t_swap={t_swap} vhalf={vdd/2} vdd_value={vdd} t_rst={t_rst} w_rst={w_rst}
 
 .control
 * THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
@@ -145,8 +154,11 @@ if first_done
     let errors_first = errors_first + ((q_value gt vhalf) ne pattern[bit])
     let bit = bit + 1
   end
+  meas tran ok_value find v(IREF_OK) at=$&t_look
+  let iref_ok_first = ok_value gt vhalf
   echo "wake_first_ns = $&wake_first_ns"
   echo "errors_first = $&errors_first"
+  echo "iref_ok_first = $&iref_ok_first"
 end
 
 * PD PULSE
@@ -283,12 +295,56 @@ if t_ready2 gt 0
       let bit = bit + 1
     end
     let wake_second_ns = 1e9 * (t_ready2 - t_pd_end)
+    meas tran ok_value find v(IREF_OK) at=$&t_look
+    let iref_ok_second = ok_value gt vhalf
     echo "wake_second_ns = $&wake_second_ns"
     echo "errors_second = $&errors_second"
+    echo "iref_ok_second = $&iref_ok_second"
   end
 end
 if pd_seen and complete and (t_ready2 lt 0)
   echo "second read: READY did not rise after PD fell"
+end
+
+* RST_N PULSE
+* While RST_N is low the word, IREF_OK and READY clear (looked at 1 ns before RST_N rises); after
+* it the macro reads again with PD low, and that word is checked against the fuses then in place.
+let t_rst_end = t_rst + w_rst
+if t_rst_end + 1n lt t_last
+  let t_cleared = t_rst_end - 1n
+  let ones_in_reset = 0
+  let bit = 0
+  while bit < 32
+    meas tran q_value find v(Q$&bit) at=$&t_cleared
+    let ones_in_reset = ones_in_reset + (q_value gt vhalf)
+    let bit = bit + 1
+  end
+  meas tran ready_value find v(READY) at=$&t_cleared
+  meas tran ok_value find v(IREF_OK) at=$&t_cleared
+  let ones_in_reset = ones_in_reset + (ready_value gt vhalf) + (ok_value gt vhalf)
+  echo "ones_in_reset = $&ones_in_reset"
+  let t_ready3 = -1
+  meas tran t_ready3 when v(READY)=$&vhalf rise=1 td=$&t_rst_end
+  if (t_ready3 gt 0) and (t_ready3 + 20n lt t_last)
+    let t_look = t_ready3 + 20n
+    let errors_reset = 0
+    let bit = 0
+    while bit < 32
+      meas tran q_value find v(Q$&bit) at=$&t_look
+      let want = pattern[bit]
+      if t_swap lt t_rst_end
+        let want = 1 - pattern[bit]
+      end
+      let errors_reset = errors_reset + ((q_value gt vhalf) ne want)
+      let bit = bit + 1
+    end
+    meas tran ok_value find v(IREF_OK) at=$&t_look
+    let iref_ok_reset = ok_value gt vhalf
+    let wake_reset_ns = 1e9 * (t_ready3 - t_rst_end)
+    echo "wake_reset_ns = $&wake_reset_ns"
+    echo "errors_reset = $&errors_reset"
+    echo "iref_ok_reset = $&iref_ok_reset"
+  end
 end
 
 .endc

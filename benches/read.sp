@@ -8,6 +8,13 @@ edesense read: pattern and complement, power-down between, then power-down curre
 .param t_reset=50n t_release1=200n t_down1=0.8u t_swap=0.9u t_release2=1.0u t_down2=1.6u
 .param t_end=2.8u t_window=0.4u iref_scale=1 iref_delay=-1
 
+* MODES AND CASES
+* mr_first and mr_second are the MR[1:0] codes of the two reads (MR moves while PD = 1, at t_swap).
+* swap=0 reads the same fuses twice in place of the complement; iref_second scales IREF from t_swap
+* on (0: the second read has no reference current); a reset pulse of w_reset at t_reset_pulse, by
+* default after the run.
+.param mr_first=0 mr_second=0 swap=1 iref_second=1 t_reset_pulse=10 w_reset=50n
+
 * SUPPLIES
 * The macro's VDD comes through 0.1 ohm of grid; the pin drivers have a supply of their own so that
 * the energy counts only the macro.
@@ -33,14 +40,23 @@ Xclock_driver CLK clock_gated vpins 0 sg13g2_buf_4
 Vpd pd_raw 0 pwl(0 {vdd} {t_release1} {vdd} {t_release1+0.2n} 0 {t_down1} 0 {t_down1+0.2n} {vdd}
 + {t_release2} {vdd} {t_release2+0.2n} 0 {t_down2} 0 {t_down2+0.2n} {vdd})
 Xpd_driver PD pd_raw vpins 0 sg13g2_buf_2
-Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
+Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd} {t_reset_pulse} {vdd}
++ {t_reset_pulse+0.2n} 0 {t_reset_pulse+w_reset} 0 {t_reset_pulse+w_reset+0.2n} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
+.param mr0_first={mr_first-2*floor(mr_first/2)} mr1_first={floor(mr_first/2)}
+.param mr0_second={mr_second-2*floor(mr_second/2)} mr1_second={floor(mr_second/2)}
+Vmr0 mr0_raw 0 pwl(0 {vdd*mr0_first} {t_swap} {vdd*mr0_first} {t_swap+0.2n} {vdd*mr0_second})
+Vmr1 mr1_raw 0 pwl(0 {vdd*mr1_first} {t_swap} {vdd*mr1_first} {t_swap+0.2n} {vdd*mr1_second})
+Xmr0_driver MR0 mr0_raw vpins 0 sg13g2_buf_2
+Xmr1_driver MR1 mr1_raw vpins 0 sg13g2_buf_2
 
 * REFERENCE CURRENT
 * The chip's 15 uA sink: holds its current above 0.2 V and falls to zero at 0 V, with 100 Mohm of
-* output resistance as in the sense bench. iref_delay > 0 starts it then, over 1 ns, for the run
-* with IREF late (design review R9); by default it is on.
-Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))*min(max((time-{iref_delay})/1n,0),1)
+* output resistance as in the sense bench. iref_delay > 0 starts it then, over 1 ns, for the runs
+* with IREF late (design review R9, B4); by default it is on. From t_swap on it is scaled by
+* iref_second.
+Biref IREF 0 I = {iref_scale}*(time < {t_swap} ? 1 : {iref_second})*15u*(1-exp(-max(V(IREF),0)/30m))
++ *min(max((time-{iref_delay})/1n,0),1)
 Riref IREF 0 100Meg
 
 * FUSE PATTERN
@@ -55,7 +71,7 @@ Riref IREF 0 100Meg
 .func odd(row, weight) {bit(row, weight) > 0.5 ? r_blown_odd : r_intact_odd}
 
 * MACRO
-Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
+Xtop VDD 0 IREF CLK RST_N PD MR0 MR1 READY IREF_OK Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
 + Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 edesense
 + rf_0_0={even(row0,1)} rf_0_1={odd(row0,2)} rf_0_2={even(row0,4)} rf_0_3={odd(row0,8)}
 + rf_0_4={even(row0,16)} rf_0_5={odd(row0,32)} rf_0_6={even(row0,64)} rf_0_7={odd(row0,128)}
@@ -68,6 +84,7 @@ Xtop VDD 0 IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
 
 * PIN LOADS
 Xload_ready ready_in READY vpins 0 sg13g2_inv_1
+Xload_iref_ok iref_ok_in IREF_OK vpins 0 sg13g2_inv_1
 Xload0 q0_in Q0 vpins 0 sg13g2_inv_1
 Xload1 q1_in Q1 vpins 0 sg13g2_inv_1
 Xload2 q2_in Q2 vpins 0 sg13g2_inv_1
@@ -111,6 +128,7 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 * 1.5 times faster than Sparse here.
 .options method=gear reltol=1e-4 abstol=1e-10 trtol=4 klu
 .save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(xtop.EN) V(xtop.GO) V(IREF)
++ V(IREF_OK) V(xtop.KICK) V(MR0) V(MR1)
 + I(v.xtop.vprobe_header) I(v.xtop.vprobe_logic) I(v.xtop.vprobe_shadow) I(v.xtop.vprobe_bias)
 + I(v.xtop.vprobe_column) I(v.xtop.vprobe_core) I(v.xtop.vprobe_driver)
 + V(Q0) V(Q1) V(Q2) V(Q3) V(Q4) V(Q5) V(Q6) V(Q7) V(Q8) V(Q9) V(Q10) V(Q11) V(Q12) V(Q13) V(Q14)
@@ -119,15 +137,18 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
 .csparam t_release1={t_release1} t_down1={t_down1} t_swap={t_swap} t_release2={t_release2}
 .csparam t_down2={t_down2} t_end={t_end} t_window={t_window} vhalf={vdd/2}
-.csparam row0={row0} row1={row1} row2={row2} row3={row3}
 .csparam r_intact_even={r_intact_even} r_intact_odd={r_intact_odd}
 .csparam r_blown_even={r_blown_even} r_blown_odd={r_blown_odd}
+.csparam mr_first={mr_first} mr_second={mr_second} swap={swap} iref_second={iref_second}
 
 .control
 * FIRST READ, THEN THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
-* A blown fuse takes its column's intact value and an intact one its column's blown value.
+* A blown fuse takes its column's intact value and an intact one its column's blown value; with
+* swap=0 the fuses stay. Each fuse's value in each read is kept for the expected words.
 stop when time = $&t_swap
 tran 20p $&t_end 0 0.5n
+let r_first = vector(32) * 0
+let r_second = vector(32) * 0
 let row = 0
 while row < 4
   let col = 0
@@ -141,6 +162,11 @@ while row < 4
     else
       let swapped = r_blown_even + odd * (r_blown_odd - r_blown_even)
     end
+    if swap < 0.5
+      let swapped = ohms
+    end
+    let r_first[8 * row + col] = ohms
+    let r_second[8 * row + col] = swapped
     alter @r.xtop.xarray.xcell_{$row_name}_{$col_name}.rfuse[resistance] = $&swapped
     let col = col + 1
   end
@@ -162,31 +188,34 @@ let t_ready2 = -1
 let t_off = -1
 
 * WORDS READ
-* the fuses' word as the deck's rows set it, bit c of row r at 8r + c; .csparam hands 201 over
-* as 200.99999999999997, so each row is rounded
-let rows = vector(4)
-let rows[0] = floor(row0 + 0.5)
-let rows[1] = floor(row1 + 0.5)
-let rows[2] = floor(row2 + 0.5)
-let rows[3] = floor(row3 + 0.5)
-let pattern = vector(32) * 0
-let row = 0
-while row < 4
-  let byte = rows[row]
-  let col = 0
-  while col < 8
-    let half = floor(byte / 2)
-    let pattern[8 * row + col] = byte - 2 * half
-    let byte = half
-    let col = col + 1
-  end
-  let row = row + 1
+* Each read's expected bit is its fuse against that read's mode: the leg of 4.5 kohm in normal
+* mode (MR 00 and 11), 3.6 kohm in the intact screen (01), 5.4 kohm in the blown screen (10).
+* .csparam hands integers over with floating-point error, so the codes are rounded.
+let code_first = floor(mr_first + 0.5)
+let code_second = floor(mr_second + 0.5)
+let leg_first = 4.5k
+if code_first eq 1
+  let leg_first = 3.6k
 end
+if code_first eq 2
+  let leg_first = 5.4k
+end
+let leg_second = 4.5k
+if code_second eq 1
+  let leg_second = 3.6k
+end
+if code_second eq 2
+  let leg_second = 5.4k
+end
+let normal = (leg_first eq 4.5k) and (leg_second eq 4.5k)
+let absent = iref_second lt 0.5
 meas tran t_wake1 when v(PD)=$&vhalf fall=1
 meas tran t_ready1 when v(READY)=$&vhalf rise=1 td=$&t_release1
 meas tran t_wake2 when v(PD)=$&vhalf fall=2
 meas tran t_ready2 when v(READY)=$&vhalf rise=1 td=$&t_release2
 let errors = 0
+let errors_first = 0
+let changed = 0
 let t_first = t_ready1 + 20n
 let t_second = t_ready2 + 20n
 let byte_first = vector(4) * 0
@@ -200,7 +229,11 @@ while row < 4
     meas tran q_second find v(Q$&bit) at=$&t_second
     let b_first = q_first gt vhalf
     let b_second = q_second gt vhalf
-    let errors = errors + (b_first ne pattern[bit]) + (b_second ne (1 - pattern[bit]))
+    let want_first = r_first[bit] gt leg_first
+    let want_second = r_second[bit] gt leg_second
+    let errors = errors + (b_first ne want_first) + (b_second ne want_second)
+    let errors_first = errors_first + (b_first ne want_first)
+    let changed = changed + (b_second ne b_first)
     let byte_first[row] = byte_first[row] + b_first * 2^col
     let byte_second[row] = byte_second[row] + b_second * 2^col
     let col = col + 1
@@ -215,6 +248,12 @@ let row0_second = byte_second[0]
 let row1_second = byte_second[1]
 let row2_second = byte_second[2]
 let row3_second = byte_second[3]
+
+* IREF_OK WITH EACH READY
+meas tran ok_first find v(IREF_OK) at=$&t_first
+meas tran ok_second find v(IREF_OK) at=$&t_second
+let iref_ok_first = ok_first gt vhalf
+let iref_ok_second = ok_second gt vhalf
 
 * READY MUST FALL AT ONCE WHEN PD RISES
 let t_check = t_down1 + 10n
@@ -293,6 +332,16 @@ if stop_long
   let ipd_stop_na = 1e9 * pd_stop
 end
 
+* THE KICK'S END AND THE GATED DOMAIN'S DISCHARGE
+* KICK falls where the settle count ends (the runs with IREF late are placed from it); VDDG is
+* timed from the header's turn-off after the first read to 10 mV.
+let t_kick = -1
+let t_vddg_off = -1
+meas tran t_kick when v(xtop.KICK)=$&vhalf fall=1 td=$&t_release1
+meas tran t_vddg_off when v(xtop.VDDG)=10m fall=1 td=$&t_off
+let kick_off_ns = 1e9 * (t_kick - t_wake1)
+let vddg_off_ns = 1e9 * (t_vddg_off - t_off)
+
 * the first read's READY and header turn-off count only before the first power-down: in a read
 * that PD aborts (design review R1) they would be the second read's, and its word the complement
 let found1 = (t_wake1 gt 0) and (t_ready1 gt 0) and (t_ready1 lt t_down1) and (t_off gt 0)
@@ -306,6 +355,9 @@ if complete
     echo "row1_first = $&row1_first"
     echo "row2_first = $&row2_first"
     echo "row3_first = $&row3_first"
+    echo "iref_ok_first = $&iref_ok_first"
+    echo "first_read_errors = $&errors_first"
+    echo "kick_off_ns = $&kick_off_ns"
     echo "stale_ready = $&stale_ready"
     echo "energy_pj = $&energy_pj"
     echo "energy_read_pj = $&energy_read_pj"
@@ -325,12 +377,31 @@ if complete
     echo "row1_second = $&row1_second"
     echo "row2_second = $&row2_second"
     echo "row3_second = $&row3_second"
+    echo "iref_ok_second = $&iref_ok_second"
   else
     echo "second read incomplete: READY was not found, no second-read figure"
   end
-  if found1 and found2
-    echo "bit_errors = $&errors"
-    echo "wake_us = $&wake_us"
+  * Normal reads give the specification's rows; a screen mode in either read gives margin_errors;
+  * a second read with no IREF must raise READY with IREF_OK = 0 over the first word.
+  if found1 and found2 and not absent
+    if normal
+      let iref_ok_errors = (1 - iref_ok_first) + (1 - iref_ok_second)
+      echo "bit_errors = $&errors"
+      echo "iref_ok_errors = $&iref_ok_errors"
+      echo "wake_us = $&wake_us"
+    else
+      echo "margin_errors = $&errors"
+    end
+  end
+  if found1 and absent
+    let absent_failures = 1
+    if found2
+      let absent_failures = iref_ok_second + changed
+    end
+    echo "iref_absent_failures = $&absent_failures"
+  end
+  if found1 and (t_vddg_off gt t_off)
+    echo "vddg_off_ns = $&vddg_off_ns"
   end
   if stop_long
     echo "ipd_stop_na = $&ipd_stop_na"

@@ -5,9 +5,9 @@ from tests.stubbed_deck import printed, run_deck
 STUBS = ["kit_cells.spice", "read_stub.spice"]
 FIRST = ["row0_first", "row1_first", "row2_first", "row3_first", "stale_ready", "energy_pj",
          "energy_read_pj", "energy_bias_pj", "energy_gated_pj", "energy_comparator_pj",
-         "energy_logic_pj"]
-SECOND = ["row0_second", "row1_second", "row2_second", "row3_second"]
-BOTH = ["bit_errors", "wake_us"]
+         "energy_logic_pj", "iref_ok_first", "kick_off_ns", "vddg_off_ns"]
+SECOND = ["row0_second", "row1_second", "row2_second", "row3_second", "iref_ok_second"]
+BOTH = ["bit_errors", "wake_us", "iref_ok_errors", "margin_errors"]
 POWERDOWN = ["ipd_na", "ipd_logic_na", "ipd_shadow_na", "ipd_gated_na", "vddg_pd_mv"]
 FIGURES = FIRST + SECOND + BOTH + POWERDOWN + ["ipd_early_na", "ipd_step_pct", "ipd_stop_na"]
 
@@ -53,6 +53,12 @@ class ReadDeck(unittest.TestCase):
             "ipd_early_na": 95})
         self.assertLess(figures["ipd_step_pct"], 0.1)
         self.assertLess(abs(figures["vddg_pd_mv"]), 0.01)
+        # KICK 200 ns after release; VDDG 2 fF on 0.2 uS, 4.8 time constants after the switch has
+        # let go (the stub's header edge adds about 16 ns)
+        self.check(figures, {"kick_off_ns": 200, "vddg_off_ns": 62.3}, relative=0.03)
+        self.assertEqual(figures["iref_ok_first"], 1)
+        self.assertEqual(figures["iref_ok_errors"], 0)
+        self.assertEqual(printed(log, ["margin_errors", "iref_absent_failures"]), [])
 
     # WORST CASE IN EITHER ORDER
     def test_wake_is_the_slower_read_either_order(self):
@@ -85,6 +91,57 @@ class ReadDeck(unittest.TestCase):
         figures, log = run_deck("read.sp", STUBS, params=dict(params, flip2_bit=9))
         self.words(figures, rows, [0xA5, 0xF0 ^ 0x02, 0x7E, 0x00])
         self.assertEqual(figures["bit_errors"], 1)
+
+    # MODES
+    # Odd columns hold fuses between the normal threshold and each screen's: 4.05 kohm reads blown
+    # only in the intact screen (MR = 01), 4.95 kohm intact only in the blown screen (MR = 10).
+    MARGIN = {"r_intact_odd": 4.05e3, "r_blown_odd": 4.95e3, "swap": 0}
+
+    def test_screen_modes_in_either_order(self):
+        intact_screen = [(byte & 0x55) | 0xAA for byte in WORD]
+        blown_screen = [byte & 0x55 for byte in WORD]
+        for first, second, words in ((1, 2, (intact_screen, blown_screen)),
+                                     (2, 1, (blown_screen, intact_screen))):
+            with self.subTest(first=first, second=second):
+                figures, log = run_deck("read.sp", STUBS, params=dict(
+                    self.MARGIN, mr_first=first, mr_second=second))
+                self.words(figures, *words)
+                self.assertEqual(figures["margin_errors"], 0)
+                self.assertEqual(printed(log, ["bit_errors", "wake_us", "iref_ok_errors"]), [])
+
+    def test_screen_read_counts_a_wrong_bit(self):
+        figures, log = run_deck("read.sp", STUBS, params=dict(
+            self.MARGIN, mr_first=1, mr_second=2, flip2_bit=12))
+        self.assertEqual(figures["margin_errors"], 1)
+
+    def test_normal_codes_read_the_normal_threshold(self):
+        # MR = 11 is normal; the odd fuses then read as their band says
+        figures, log = run_deck("read.sp", STUBS, params=dict(self.MARGIN, mr_first=3,
+                                                              mr_second=0))
+        self.words(figures, WORD, WORD)
+        self.assertEqual(figures["bit_errors"], 0)
+        self.assertEqual(printed(log, ["margin_errors"]), [])
+
+    # IREF_OK
+    def test_iref_ok_low_in_a_normal_read(self):
+        figures, log = run_deck("read.sp", STUBS, params={"ok_dead": 1})
+        self.assertEqual(figures["iref_ok_errors"], 2)
+
+    ABSENT = {"iref_second": 0, "t_down2": 2.4e-6, "t_end": 3.2e-6}
+
+    def test_iref_absent_keeps_the_word(self):
+        figures, log = run_deck("read.sp", STUBS, params=self.ABSENT)
+        self.words(figures, WORD, WORD)
+        self.assertEqual(figures["iref_ok_second"], 0)
+        self.assertEqual(figures["iref_absent_failures"], 0)
+        self.assertEqual(printed(log, ["bit_errors", "margin_errors", "iref_ok_errors"]), [])
+
+    def test_iref_absent_failures(self):
+        cases = (({"ok_stuck": 1}, 1), ({"hold_without_iref": 1}, 32), ({"ready2_dead": 1}, 1))
+        for params, failures in cases:
+            with self.subTest(params=params):
+                figures, log = run_deck("read.sp", STUBS, params=dict(self.ABSENT, **params))
+                self.assertEqual(figures["iref_absent_failures"], failures)
 
     def test_stale_ready(self):
         figures, log = run_deck("read.sp", STUBS, params={"t_stale": 30e-9})
