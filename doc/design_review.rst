@@ -251,6 +251,87 @@ EN, every fuse at 1 kohm, 3 us of power-down) at tt, ff_hot and ss_cold.
        99% 4 to 10 ns after HDR_N falls, as before.
      - ``read`` at ff_hot prints ipd_na with its two windows within 5%, and vddg_pd_mv.
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+Once every row of the specification was met in CI, the plan gained three steps: a margin read with
+an IREF check, a shorter read, and more drawn blocks. One reviewer read the specification, the
+whole plan and the landed netlists, RTL and datasheet, without simulation, hunting faults in
+ordinary operation, at limits and mode changes, and against the budgets. The plan was changed for
+each finding; no limit was eased. The first step (margin read and IREF check) builds the fixes of
+B4, B5, B6, B8 and B9; B1, B2, B3 and B7 belong to the later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - A pipelined row load (one row per cycle) with core flops that take QR of row r + 1 on the
+       edge where LD of row r falls writes the wrong word: D (about 40 fF) beats LD (about 64 fF)
+       through the shell, most at sf_cold; moving LD's fall to the falling edge makes D change as
+       LD rises, which glitches Q on a re-read.
+     - serious
+     - LD's window inside D's still time on both sides (D still before LD rises and at least 1 ns
+       after LD falls, every corner), or else two cycles per row.
+     - ``logic`` bench check; LD, D and GO order on the routed sequencer at ff_hot and sf_cold;
+       ``read`` at every corner.
+   * - B2
+     - 50 pJ is out of reach by a shorter read alone: 43.8 pJ of fixed charge per read at tt
+       before the clamp legs, hold capacitors, followers and logic.
+     - serious
+     - Means that cut fixed charge: one clamp-level generator and follower for all columns, VDDG
+       decap from the measured droop, header and VDDL capacitor from their measured need.
+     - ``read`` at tt with the energy split by line.
+   * - B3
+     - A 0.25 us wake-up at ss_cold is impossible by count: 12 periods after the first counted
+       edge at 45 ns.
+     - minor
+     - Target 0.30 us at ss_cold.
+     - ``read`` at ss_cold.
+   * - B4
+     - IREF_OK = 1 over a wrong word when IREF is late: a first sample at the edge where the kick
+       stops reads the kick loop's chance state.
+     - serious
+     - First sample one full cycle after the kick stops, through two flip-flops; a sample at every
+       row; IREF_OK is the AND of all.
+     - whole macro with IREF 10 to 70 ns after the settle count ends, at tt and ss_cold.
+   * - B5
+     - A screen mode's band edge falls below 26 mV at 0.8 times IREF (blown screen, ss_cold,
+       12 uA, 8 kohm: about 25 mV).
+     - minor
+     - Screen rows at 15 uA; the 0.8 times figure printed; the datasheet asks for IREF within 5%
+       of 15 uA for a screen read.
+     - ``margin`` slice in each mode at every corner, at 1.0 and 0.8 times IREF.
+   * - B6
+     - 1 nA more in power-down can't be resolved on the read bench, whose two windows agree only
+       within 5%.
+     - minor
+     - Measure the added always-on devices on the leak bench.
+     - ``leak`` at ff_hot.
+   * - B7
+     - Dropping a drawn block's wire loads would drop wiring that no cell holds (REF, RDN and VBP
+       run between blocks at an undrawn top level).
+     - minor
+     - Drop only the wire that the block's extraction holds.
+     - netlist read at the review.
+   * - B8
+     - A read with no IREF after the wait overwrites the word with noise (the sources carry tens of
+       nA with the kick off; offsets decide every bit).
+     - serious
+     - If IREF still fails after the wait: write no row, store IREF_OK = 0, raise READY.
+     - whole macro with IREF absent: word unchanged, IREF_OK = 0, READY = 1.
+   * - B9
+     - An IREF floor at 40% may sit at 0.28 of 15 uA at ss_cold (the floor's nMOS has about 0.7
+       times its tt current there).
+     - minor
+     - Keep the floor near today's 45%, which is also the kick's let-go point.
+     - short bias bench: flag at 0, 0.25, 0.8, 1.0 and 1.2 times IREF at every corner.
+
 Review table
 ------------
 

@@ -3,18 +3,23 @@
 Edesense is a 32-bit eFuse read macro for a power-management chip on IHP SG13G2 (VDD 1.08 to
 1.32 V, -40 to 85 C). When PD falls it switches on a gated sense domain, reads a 4 x 8 fuse array
 one row at a time through eight pMOS-input dynamic comparators, loads the word into an always-on
-shadow register, raises READY and gates the sense domain off again. Every circuit is SPICE on the
+shadow register, raises READY and gates the sense domain off again. MR0 and MR1 select a normal
+read or a margin read against a threshold 20% below or above the normal one, and IREF_OK says
+whether the reference current flowed through the whole read. Every circuit is SPICE on the
 kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit's standard cells.
 
 ```
- VDD (always-on) ──┬──────────────────────────────────────────────┬─────────────────────────
-                   │ header: hv pMOS 1000/0.4 <── HDR_N            │ edesense_logic
-                 VDDG (gated) ── bias <── IREF (15 uA sink)       │  hv switch, stdcell
-                   │             │ VBP                            │  sequencer, hv output
+ VDD (always-on) ──┬─────────────────────────────────────────────┬─────────────────────────────
+                   │ header: hv pMOS 1000/0.4 <── HDR_N           │ edesense_logic <── CLK RST_N PD
+                 VDDG (gated) ── bias <── IREF (15 uA sink)      │  hv gates in (MR0 MR1 via hv)
+                   │             │ VBP   <── KICK (kick enable)  │  stdcell sequencer behind an hv
+                   │             │       ──> IOK (IREF present)  │  switch, hv outputs
    WL[3:0] <─ gdrv ┤  efuse_array 4x8 ── BL[c] ─> col_front[c] ─> sense_core[c] ─> QR[c]
-   RDN, GO  <─ gdrv┘  (fuse + select)    REF[c] ─┘ (15 uA x2, rppd, clamps)       │
+   RDN, GO <─ gdrv ┤  (fuse + select)    REF[c] ─┘ (15 uA x2, segmented rppd leg)       │
+   SEL_LO, SEL_HI <┘ (mode: short 0, 1 or 2 of the leg's six 0.9 kohm segments)        │
                                                   isolation clamps (and2, ISO_N) <┘
                                                   D[7:0], LD[3:0] ─> shadow_reg (hv) ─> Q[31:0]
+                                                  iref_ok, its LD ─> shadow_bit (hv) ─> IREF_OK
 ```
 
 ## Results
@@ -83,7 +88,9 @@ legs at half their length (row sense_margin; the model's least differential foll
 | CLK | input | 50 MHz, duty 45 to 55%; may stop while PD = 1 and must run within 2 cycles after PD falls |
 | RST_N | input | asynchronous reset: word cleared, READY = 0, a read requested |
 | PD | input | 1 = power-down; its fall starts a read of every fuse |
+| MR0, MR1 | input | read mode, taken with the synchronised release and held for the read: 00 and 11 normal (reference leg 4.5 kohm), 01 intact screen (3.6 kohm), 10 blown screen (5.4 kohm); a change acts at the next read; hv gates, may be high in power-down |
 | READY | output | 1 once a read has completed; 0 at once when PD rises and until the next read completes |
+| IREF_OK | output | valid with READY: 1 when IREF flowed at the first sample and at every row; 0 when it was missing (after a wait of 32 cycles no row is written and the word stays) or dropped at a row; cleared by RST_N; held through power-down |
 | Q0 .. Q31 | output | Q[8r + c] = 1 for a blown fuse in row r, column c; held through power-down |
 
 ## Set-up
