@@ -1,7 +1,9 @@
 * ALWAYS-ON SHELL OF THE SEQUENCER
 * In power-down the stdcell sequencer sits behind a thick-oxide header and loses its supply: at
 * ff_hot each lv flip-flop leaks about 20 nA, so only hv devices stay powered. Every output is
-* held by an hv gate, LD, WL, RD, GO, EN and READY first, D a few ns later.
+* held by an hv gate, LD, WL, RD, GO, EN, KICK, the reference selects and READY first, D a few ns
+* later. MR reaches the core through hv gates, so that an MR pin high in power-down drives no
+* unpowered lv gate. IREF_OK is stored beside the word in an always-on shadow_bit.
 
 .subckt logic_inv VDD VSS A Y
 XMp Y A VDD VDD sg13_hv_pmos w=1u l=0.4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -29,8 +31,9 @@ XMn Y A VSS VSS sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XC Y VSS cap_cmim w=3u l=3u
 .ends logic_slow_inv
 
-.subckt edesense_logic VDD VSS CLK RST_N PD QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
-+ D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN WLI0 WLI1 WLI2 WLI3 RDI GOI
+.subckt edesense_logic VDD VSS CLK RST_N PD MR0 MR1 IOK QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
++ IREF_OK D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN KICK WLI0 WLI1 WLI2 WLI3 RDI GOI
++ SELI_LO SELI_HI
 
 * SEQUENCER SUPPLY
 * The header follows PD itself. The sequencer is reset at once by PD and released only after
@@ -48,10 +51,17 @@ Xactive    VDD VSS pd_n pd_late_n active logic_and2
 Xreset     VDD VSS RST_N active reset_n logic_and2
 Xclear     VDD VSS RST_N CLR logic_inv
 
+* MODE INPUTS
+* as the core's reset: low while PD holds the core unpowered
+Xmr0       VDD VSS MR0 active mr_core0 logic_and2
+Xmr1       VDD VSS MR1 active mr_core1 logic_and2
+
 * SEQUENCER
-Xcore vddl VSS CLK reset_n VSS QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 ready_core
+* IOK comes from the gated bias (VDDG) straight into the core, as QR does; the core clamps it.
+Xcore vddl VSS CLK reset_n VSS mr_core0 mr_core1 IOK QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 ready_core
 + d_core0 d_core1 d_core2 d_core3 d_core4 d_core5 d_core6 d_core7 ld_core0 ld_core1 ld_core2 ld_core3
-+ clr_core hdr_n_core en_core wl_core0 wl_core1 wl_core2 wl_core3 rd_core go_core edesense_seq
++ clr_core hdr_n_core en_core kick_core sel_lo_core sel_hi_core wl_core0 wl_core1 wl_core2 wl_core3
++ rd_core go_core iref_ok_core ld_ok_core edesense_seq
 
 * OUTPUT HOLD
 Xhdr_n VDD VSS en_core active HDR_N logic_nand2
@@ -67,6 +77,9 @@ Xwl2   VDD VSS wl_core2 active WLI2 logic_and2
 Xwl3   VDD VSS wl_core3 active WLI3 logic_and2
 Xrd    VDD VSS rd_core active RDI logic_and2
 Xgo    VDD VSS go_core active GOI logic_and2
+Xkick  VDD VSS kick_core active KICK logic_and2
+Xsello VDD VSS sel_lo_core active SELI_LO logic_and2
+Xselhi VDD VSS sel_hi_core active SELI_HI logic_and2
 * D is held by pd_late_n alone, so in an abort it falls a few ns after every LD.
 Xd0    VDD VSS d_core0 pd_late_n D0 logic_and2
 Xd1    VDD VSS d_core1 pd_late_n D1 logic_and2
@@ -76,4 +89,11 @@ Xd4    VDD VSS d_core4 pd_late_n D4 logic_and2
 Xd5    VDD VSS d_core5 pd_late_n D5 logic_and2
 Xd6    VDD VSS d_core6 pd_late_n D6 logic_and2
 Xd7    VDD VSS d_core7 pd_late_n D7 logic_and2
+
+* IREF_OK LATCH
+* A shadow_bit as the word's: its LD is held by `active` like LD0..3, its D by pd_late_n like D, and
+* CLR (RST_N) clears it. ld_ok strobes it at the read's end, also when the wait gives up.
+Xld_ok VDD VSS ld_ok_core active ld_ok logic_and2
+Xd_ok  VDD VSS iref_ok_core pd_late_n d_ok logic_and2
+Xiref_ok VDD VSS d_ok ld_ok CLR IREF_OK shadow_bit
 .ends edesense_logic

@@ -9,14 +9,15 @@ CORE = "edesense_seq"
 # SPICE PORTS
 # Pin of the subcircuit, then the SystemVerilog port bit behind it.
 PINS = (
-    [("CLK", "clk"), ("RST_N", "rst_n"), ("PD", "pd")]
+    [("CLK", "clk"), ("RST_N", "rst_n"), ("PD", "pd"), ("MR0", "mr[0]"), ("MR1", "mr[1]"), ("IOK", "iok")]
     + [(f"QR{c}", f"qr[{c}]") for c in range(8)]
     + [("READY", "ready")]
     + [(f"D{c}", f"d[{c}]") for c in range(8)]
     + [(f"LD{r}", f"ld[{r}]") for r in range(4)]
-    + [("CLR", "clr"), ("HDR_N", "hdr_n"), ("EN", "en")]
+    + [("CLR", "clr"), ("HDR_N", "hdr_n"), ("EN", "en"), ("KICK", "kick"), ("SEL_LO", "sel_lo"),
+       ("SEL_HI", "sel_hi")]
     + [(f"WLI{r}", f"wl[{r}]") for r in range(4)]
-    + [("RDI", "rd"), ("GOI", "go")]
+    + [("RDI", "rd"), ("GOI", "go"), ("IREF_OK", "iref_ok"), ("LD_OK", "ld_ok")]
 )
 SUPPLIES = ("VDD", "VSS")
 
@@ -133,7 +134,7 @@ def convert(netlist, kit, top):
     return lines + wire_loads(fanout, "wire"), counts
 
 
-SHELL_INPUTS = {"CLK", "RST_N", "PD"} | {f"QR{c}" for c in range(8)}
+SHELL_INPUTS = {"CLK", "RST_N", "PD", "MR0", "MR1", "IOK"} | {f"QR{c}" for c in range(8)}
 
 
 def shell_with_wire_loads(text, subckt="edesense_logic"):

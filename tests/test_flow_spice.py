@@ -73,9 +73,10 @@ class FlowSpice(unittest.TestCase):
     def test_subcircuit_pins_are_those_of_write_spice(self):
         status, text, error = self.run_script()
         header = re.search(r"^\.subckt edesense_seq_routed (.*)$", text, re.M)[1].split()
-        pins = (["VDD", "VSS", "CLK", "RST_N", "PD"] + [f"QR{c}" for c in range(8)] + ["READY"]
-                + [f"D{c}" for c in range(8)] + [f"LD{r}" for r in range(4)]
-                + ["CLR", "HDR_N", "EN"] + [f"WLI{r}" for r in range(4)] + ["RDI", "GOI"])
+        pins = (["VDD", "VSS", "CLK", "RST_N", "PD", "MR0", "MR1", "IOK"] + [f"QR{c}" for c in range(8)]
+                + ["READY"] + [f"D{c}" for c in range(8)] + [f"LD{r}" for r in range(4)]
+                + ["CLR", "HDR_N", "EN", "KICK", "SEL_LO", "SEL_HI"] + [f"WLI{r}" for r in range(4)]
+                + ["RDI", "GOI", "IREF_OK", "LD_OK"])
         self.assertEqual(header, pins)
 
     def test_wire_from_the_spef_totals(self):

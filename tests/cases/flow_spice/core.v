@@ -1,6 +1,7 @@
 // A routed sequencer in the form of the flow's final netlist: one port or wire a declaration,
 // named connections, escaped names ending in a space. The RD flop drives the GO latch's D and,
-// through the hold buffer hold41, its RESET_B; a clock-load buffer has its output open.
+// through the hold buffer hold41, its RESET_B; a clock-load buffer has its output open. The mode,
+// IOK and IREF check ports are declared and reach no cell here.
 module edesense_seq (clk,
     clr,
     en,
@@ -13,7 +14,14 @@ module edesense_seq (clk,
     d,
     ld,
     qr,
-    wl);
+    wl,
+    mr,
+    iok,
+    kick,
+    sel_lo,
+    sel_hi,
+    iref_ok,
+    ld_ok);
  input clk;
  output clr;
  output en;
@@ -27,6 +35,13 @@ module edesense_seq (clk,
  output [3:0] ld;
  input [7:0] qr;
  output [3:0] wl;
+ input [1:0] mr;
+ input iok;
+ output kick;
+ output sel_lo;
+ output sel_hi;
+ output iref_ok;
+ output ld_ok;
 
  wire \count[0] ;
  wire net21;
