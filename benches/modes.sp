@@ -10,6 +10,9 @@ edesense modes: PD pulses, PD in each phase of a read and runts on RST_N, always
 * the first w_runt wide and each 1.5 times the one before.
 .param t_reset=50n t_release=200n t_pd=1 pd_width=300n clk_stop=1 t_end=1.2u
 .param t_runt=1 w_runt=0.1n v_runt=0
+* mr0, mr1: the read mode at the MR pins (normal); t_iref: when the bias's IREF flag may rise (IREF
+* present from the start)
+.param mr0=0 mr1=0 t_iref=0
 .param t_swap={t_pd+pd_width/2}
 
 * SUPPLIES
@@ -56,10 +59,23 @@ Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd}
 + {t_runt+270n-25p} {vdd} {t_runt+270n+25p} {v_runt} {t_runt+270n+w_runt*38.4434-25p} {v_runt} {t_runt+270n+w_runt*38.4434+25p} {vdd}
 + {t_runt+300n-25p} {vdd} {t_runt+300n+25p} {v_runt} {t_runt+300n+w_runt*57.665-25p} {v_runt} {t_runt+300n+w_runt*57.665+25p} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
+Vmr0 mr0_raw 0 pwl(0 0 20n {mr0*vdd})
+Xmr0_driver MR0 mr0_raw vpins 0 sg13g2_buf_2
+Vmr1 mr1_raw 0 pwl(0 0 20n {mr1*vdd})
+Xmr1_driver MR1 mr1_raw vpins 0 sg13g2_buf_2
+
+* IREF FLAG
+* As the bias gives it: on VDDG, up about 10 ns after EN with IREF flowing (from t_iref on), down
+* about 10 ns after EN falls, since VBP relaxes in that time once the kick has stopped.
+Vtiref iref_flows 0 pwl(0 0 {t_iref} 0 {t_iref+0.1n} 1)
+Biok_target iok_target 0 V = V(VDDG)*V(iref_flows)*0.5*(1 + tanh((V(EN) - {vdd/2})/0.02))
+Riok iok_target IOK 10k
+Ciok IOK 0 1p
 
 * ALWAYS-ON DOMAIN
-Xlogic vdd_logic 0 CLK RST_N PD QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
-+ D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN WLI0 WLI1 WLI2 WLI3 RDI GOI edesense_logic
+Xlogic vdd_logic 0 CLK RST_N PD MR0 MR1 IOK QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
++ IREF_OK D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN KICK WLI0 WLI1 WLI2 WLI3 RDI GOI
++ SELI_LO SELI_HI edesense_logic
 Xshadow vdd_shadow 0 D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25
 + Q26 Q27 Q28 Q29 Q30 Q31 shadow_reg
@@ -69,10 +85,15 @@ Xheader vdd_header VDDG HDR_N 0 header
 * The word lines load the real array, its bit lines held at VSS as the clamps nearly hold them.
 * RDN carries sixteen 4 um read switches and eight column inverters, GO eight comparators' GO
 * inputs (gate estimates from the device areas), each with its wire.
-Xdriver VDDG 0 WLI0 WLI1 WLI2 WLI3 RDI GOI WL0 WL1 WL2 WL3 RDN GO gdrv
+Xdriver VDDG 0 WLI0 WLI1 WLI2 WLI3 RDI GOI SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI gdrv
 Xarray 0 0 0 0 0 0 0 0 WL0 WL1 WL2 WL3 0 efuse_array
 Crdn RDN 0 150f
 Cgo GO 0 45f
+* the eight columns' segment switches on each select (estimate from their gate areas) and the bias's
+* kick input
+Csel_lo SEL_LO 0 40f
+Csel_hi SEL_HI 0 40f
+Ckick KICK 0 10f
 
 * COMPARATOR STAND-INS
 * Not the sense path: each column's decision is the selected row's fuse bit, taken by a kit latch
@@ -125,9 +146,14 @@ Cwire_ld3 LD3 0 16f
 Cwire_go GO 0 20f
 Cwire_rdn RDN 0 20f
 Cwire_clr CLR 0 20f
+Cwire_kick KICK 0 20f
+Cwire_seli_lo SELI_LO 0 20f
+Cwire_seli_hi SELI_HI 0 20f
+Cwire_iok IOK 0 10f
 
 * PIN LOADS
 Xload_ready ready_in READY vpins 0 sg13g2_inv_1
+Xload_iref_ok iref_ok_in IREF_OK vpins 0 sg13g2_inv_1
 Xload0 q0_in Q0 vpins 0 sg13g2_inv_1
 Xload1 q1_in Q1 vpins 0 sg13g2_inv_1
 Xload2 q2_in Q2 vpins 0 sg13g2_inv_1
@@ -163,6 +189,7 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4 abstol=1e-10 klu
 .save V(CLK) V(PD) V(RST_N) V(READY) V(HDR_N) V(EN) V(VDDG) V(CLR) V(RDI) V(GOI)
++ V(KICK) V(SELI_LO) V(SELI_HI) V(IOK) V(IREF_OK) V(xlogic.ld_ok) V(xlogic.d_ok)
 + V(LD0) V(LD1) V(LD2) V(LD3) V(WLI0) V(WLI1) V(WLI2) V(WLI3)
 + V(D0) V(D1) V(D2) V(D3) V(D4) V(D5) V(D6) V(D7)
 + V(xlogic.reset_n) V(xlogic.active) V(xlogic.pd_late_n) V(xlogic.ready_core) V(xlogic.vddl)
@@ -202,8 +229,11 @@ if first_done
     let errors_first = errors_first + ((q_value gt vhalf) ne pattern[bit])
     let bit = bit + 1
   end
+  meas tran iref_ok_value find v(IREF_OK) at=$&t_look
+  let iref_ok_first = iref_ok_value gt vhalf
   echo "wake_first_ns = $&wake_first_ns"
   echo "errors_first = $&errors_first"
+  echo "iref_ok_first = $&iref_ok_first"
 end
 
 * PD PULSE
@@ -250,12 +280,28 @@ if pd_seen
     meas tran en_pd max v(EN) from=$&t_from to=$&t_pd_end
     meas tran rd_pd max v(RDI) from=$&t_from to=$&t_pd_end
     meas tran go_pd max v(GOI) from=$&t_from to=$&t_pd_end
+    meas tran kick_pd max v(KICK) from=$&t_from to=$&t_pd_end
+    meas tran sel_lo_pd max v(SELI_LO) from=$&t_from to=$&t_pd_end
+    meas tran sel_hi_pd max v(SELI_HI) from=$&t_from to=$&t_pd_end
+    meas tran ld_ok_pd max v(xlogic.ld_ok) from=$&t_from to=$&t_pd_end
     let strobe_pd = en_pd
     if rd_pd gt strobe_pd
       let strobe_pd = rd_pd
     end
     if go_pd gt strobe_pd
       let strobe_pd = go_pd
+    end
+    if kick_pd gt strobe_pd
+      let strobe_pd = kick_pd
+    end
+    if sel_lo_pd gt strobe_pd
+      let strobe_pd = sel_lo_pd
+    end
+    if sel_hi_pd gt strobe_pd
+      let strobe_pd = sel_hi_pd
+    end
+    if ld_ok_pd gt strobe_pd
+      let strobe_pd = ld_ok_pd
     end
     let row = 0
     while row < 4
@@ -343,9 +389,12 @@ if t_ready2 gt 0
       let errors_second = errors_second + ((q_value gt vhalf) ne (1 - pattern[bit]))
       let bit = bit + 1
     end
+    meas tran iref_ok_value find v(IREF_OK) at=$&t_look
+    let iref_ok_second = iref_ok_value gt vhalf
     let wake_second_ns = 1e9 * (t_ready2 - t_pd_end)
     echo "wake_second_ns = $&wake_second_ns"
     echo "errors_second = $&errors_second"
+    echo "iref_ok_second = $&iref_ok_second"
   end
 end
 if pd_seen and complete and (t_ready2 lt 0)

@@ -86,7 +86,9 @@ Cwl2 WL2 VSS 100f
 Cwl3 WL3 VSS 100f
 .ends efuse_array
 
-.subckt gdrv VDDG VSS WLI0 WLI1 WLI2 WLI3 RDI GOI WL0 WL1 WL2 WL3 RDN GO
+.subckt gdrv VDDG VSS WLI0 WLI1 WLI2 WLI3 RDI GOI SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI
+BSEL_LO SEL_LO VSS V = V(VDDG)*vstep(V(SELI_LO) - {vdd/2})
+BSEL_HI SEL_HI VSS V = V(VDDG)*vstep(V(SELI_HI) - {vdd/2})
 BWL0 WL0 VSS V = V(VDDG)*vstep(V(WLI0) - {vdd/2})
 BWL1 WL1 VSS V = V(VDDG)*vstep(V(WLI1) - {vdd/2})
 BWL2 WL2 VSS V = V(VDDG)*vstep(V(WLI2) - {vdd/2})
@@ -158,8 +160,18 @@ Xarst VDD VSS RST_N n_arst_n slew rate={s_arst}
 Earst ARST VSS n_arst_n VSS 1
 .ends modes_core
 
-.subckt edesense_logic VDD VSS CLK RST_N PD QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
-+ D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN WLI0 WLI1 WLI2 WLI3 RDI GOI
+.subckt edesense_logic VDD VSS CLK RST_N PD MR0 MR1 IOK QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
++ IREF_OK D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN KICK WLI0 WLI1 WLI2 WLI3 RDI GOI
++ SELI_LO SELI_HI
+
+* IREF CHECK AND MODE OUTPUTS
+* IREF_OK stored high; KICK, the selects and the IREF_OK latch's LD and D low.
+BIREF_OK IREF_OK VSS V = V(VDD)
+Rkick KICK VSS 1Meg
+Rseli_lo SELI_LO VSS 1Meg
+Rseli_hi SELI_HI VSS 1Meg
+Rld_ok ld_ok VSS 1Meg
+Rd_ok d_ok VSS 1Meg
 
 * STATE
 Basleep asleep VSS V = vstep(V(PD) - 0.5*V(VDD))
