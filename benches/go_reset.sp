@@ -12,11 +12,17 @@ edesense go_reset: the GO latch's reset against its gate on the flow's routed se
 * with the routed pins' slews, in 3 ns runs with search = 1, which hold the latch alone: once
 * with D and RESET_B rising together (the wiring without the buffer), once with D leading RESET_B
 * by the routed core's lead (with it). Each margin is the routed skew less that least safe skew.
+*
+* The routed copy also gives the order of the strobes of the margin read and the IREF check: KICK
+* and SEL_HI (MR = 00) against EN, the kick's length, and the IREF_OK latch's strobe LD_OK against
+* its data IREF_OK and against LD3 and EN. IOK is high from the start and falls in row 3's read, so
+* that the last row's sample changes IREF_OK on the edge one cycle before LD_OK rises, the
+* closest that the sequencer brings them.
 
 .include $ROOT/build/go_reset/edesense_seq_routed.spice
 .include $ROOT/logic/always_on.spice
 
-.param t_reset=50n t_end=420n search=0
+.param t_reset=50n t_end=500n search=0 t_iok_low=390n
 * the lone latch: gate edge, ramps (0 to 100%), skew of RESET_B after GATE_N and lead of D, all
 * at half supply; the search sets them
 .param t_lone=1n tr_gate=50p tr_data=50p skew=0.5n lead=0
@@ -36,20 +42,32 @@ Xclock_driver CLK clock_raw vpins 0 sg13g2_buf_4
 Vreset reset_raw 0 pwl(0 0 {t_reset} 0 {t_reset+0.2n} {vdd})
 Xreset_driver RST_N reset_raw vpins 0 sg13g2_buf_2
 
+* IREF FLAG
+* High through the settle and rows 0 to 2, low from within row 3's read (release at 50 ns, EN at
+* 85 ns, row 3's read from 385 to 405 ns).
+Vmr_low mr_low 0 0
+Viok iok_raw 0 pwl(0 0 20n {vdd} {t_iok_low} {vdd} {t_iok_low+0.2n} 0)
+Xiok_driver IOK iok_raw vpins 0 sg13g2_buf_2
+
 * THE ROUTED CORE AND ITS COPY WITHOUT THE HOLD BUFFER
-* QR are held low; the fuse data plays no part in the order of RD and GATE_N.
-Xrouted vcore 0 CLK RST_N 0 0 0 0 0 0 0 0 0 READY_r
-+ D0_r D1_r D2_r D3_r D4_r D5_r D6_r D7_r LD0_r LD1_r LD2_r LD3_r CLR_r HDR_N_r EN_r
-+ WLI0_r WLI1_r WLI2_r WLI3_r RDI_r GOI_r edesense_seq_routed
-Xbypassed vcore 0 CLK RST_N 0 0 0 0 0 0 0 0 0 READY_b
-+ D0_b D1_b D2_b D3_b D4_b D5_b D6_b D7_b LD0_b LD1_b LD2_b LD3_b CLR_b HDR_N_b EN_b
-+ WLI0_b WLI1_b WLI2_b WLI3_b RDI_b GOI_b edesense_seq_bypassed
+* QR are held low; the fuse data plays no part in the order of RD and GATE_N. MR = 00.
+Xrouted vcore 0 CLK RST_N 0 mr_low mr_low IOK 0 0 0 0 0 0 0 0 READY_r
++ D0_r D1_r D2_r D3_r D4_r D5_r D6_r D7_r LD0_r LD1_r LD2_r LD3_r CLR_r HDR_N_r EN_r KICK_r
++ SEL_LO_r SEL_HI_r WLI0_r WLI1_r WLI2_r WLI3_r RDI_r GOI_r IREF_OK_r LD_OK_r edesense_seq_routed
+Xbypassed vcore 0 CLK RST_N 0 mr_low mr_low IOK 0 0 0 0 0 0 0 0 READY_b
++ D0_b D1_b D2_b D3_b D4_b D5_b D6_b D7_b LD0_b LD1_b LD2_b LD3_b CLR_b HDR_N_b EN_b KICK_b
++ SEL_LO_b SEL_HI_b WLI0_b WLI1_b WLI2_b WLI3_b RDI_b GOI_b IREF_OK_b LD_OK_b edesense_seq_bypassed
 * RD and GO each drive one input of the shell's hv output gate; the core buffers every output,
 * so the other pins are left unloaded.
 Xload_rd_r vpins 0 RDI_r vpins rd_hold_r logic_and2
 Xload_go_r vpins 0 GOI_r vpins go_hold_r logic_and2
 Xload_rd_b vpins 0 RDI_b vpins rd_hold_b logic_and2
 Xload_go_b vpins 0 GOI_b vpins go_hold_b logic_and2
+* and so do the new strobes of the routed copy
+Xload_kick_r vpins 0 KICK_r vpins kick_hold_r logic_and2
+Xload_sel_hi_r vpins 0 SEL_HI_r vpins sel_hi_hold_r logic_and2
+Xload_ld_ok_r vpins 0 LD_OK_r vpins ld_ok_hold_r logic_and2
+Xload_iref_ok_r vpins 0 IREF_OK_r vpins d_ok_hold_r logic_and2
 .else
 * THE LONE LATCH
 * Ramps straight onto its pins; Q drives a sg13g2_buf_1, as GO does in the core.
@@ -215,6 +233,58 @@ foreach k 1 2
     end
   else
     echo "go_reset: copy $c stopped early or lacks a crossing, no figure of it printed"
+  end
+end
+
+* STROBES OF THE MARGIN READ AND THE IREF CHECK (routed copy)
+* At half supply: KICK's and SEL_HI's rise after EN's, KICK's length, SEL_HI's fall after EN's;
+* IREF_OK's fall (the row 3 sample) to LD_OK's rise, LD3's fall to LD_OK's rise, LD_OK's fall to
+* EN's fall (the clamps close on that edge), and IREF_OK still at LD_OK's fall and at EN's fall.
+if t_last ge (t_end - 1n)
+  let t_en = -1
+  let t_en_fall = -1
+  let t_kick = -1
+  let t_kick_fall = -1
+  let t_sel = -1
+  let t_sel_fall = -1
+  let t_ok_fall = -1
+  let t_ld3_fall = -1
+  let t_ldok = -1
+  let t_ldok_fall = -1
+  meas tran t_en when v(EN_r)=$vh rise=1
+  meas tran t_en_fall when v(EN_r)=$vh fall=1
+  meas tran t_kick when v(KICK_r)=$vh rise=1
+  meas tran t_kick_fall when v(KICK_r)=$vh fall=1
+  meas tran t_sel when v(SEL_HI_r)=$vh rise=1
+  meas tran t_sel_fall when v(SEL_HI_r)=$vh fall=1
+  meas tran t_ok_fall when v(IREF_OK_r)=$vh fall=1
+  meas tran t_ld3_fall when v(LD3_r)=$vh fall=1
+  meas tran t_ldok when v(LD_OK_r)=$vh rise=1
+  meas tran t_ldok_fall when v(LD_OK_r)=$vh fall=1
+  let found = (t_en gt 0) * (t_en_fall gt 0) * (t_kick gt 0) * (t_kick_fall gt 0) * (t_sel gt 0)
+  let found = found * (t_sel_fall gt 0) * (t_ok_fall gt 0) * (t_ld3_fall gt 0) * (t_ldok gt 0)
+  let found = found * (t_ldok_fall gt 0)
+  if found
+    let kick_after_en_ps = 1e12 * (t_kick - t_en)
+    let kick_ns = 1e9 * (t_kick_fall - t_kick)
+    let sel_after_en_ps = 1e12 * (t_sel - t_en)
+    let sel_fall_after_en_ps = 1e12 * (t_sel_fall - t_en_fall)
+    let d_ok_before_ld_ok_ns = 1e9 * (t_ldok - t_ok_fall)
+    let ld_ok_after_ld3_ns = 1e9 * (t_ldok - t_ld3_fall)
+    let en_after_ld_ok_ns = 1e9 * (t_en_fall - t_ldok_fall)
+    meas tran ok_at_ldok_fall find v(IREF_OK_r) at=$&t_ldok_fall
+    meas tran ok_at_en_fall find v(IREF_OK_r) at=$&t_en_fall
+    let d_ok_held_mv = 1e3 * max(ok_at_ldok_fall, ok_at_en_fall)
+    echo "kick_after_en_ps = $&kick_after_en_ps"
+    echo "kick_ns = $&kick_ns"
+    echo "sel_after_en_ps = $&sel_after_en_ps"
+    echo "sel_fall_after_en_ps = $&sel_fall_after_en_ps"
+    echo "d_ok_before_ld_ok_ns = $&d_ok_before_ld_ok_ns"
+    echo "ld_ok_after_ld3_ns = $&ld_ok_after_ld3_ns"
+    echo "en_after_ld_ok_ns = $&en_after_ld_ok_ns"
+    echo "d_ok_held_mv = $&d_ok_held_mv"
+  else
+    echo "go_reset: a strobe of the IREF check lacks a crossing, no figure of them printed"
   end
 end
 

@@ -13,5 +13,8 @@ set_timing_derate -late 1.05
 # RST_N and PD release every register while the gated clock is stopped; only the sync flop and
 # the power flop see the release on the free-running clock, and they are the synchroniser.
 set_false_path -from [get_ports {rst_n pd}]
+# IOK is asynchronous to clk and enters through the iok_seen synchroniser flop; MR is taken on the
+# edge where EN rises and held (a static pin, sampled once a read).
+set_false_path -from [get_ports {iok mr[*]}]
 set_input_delay [expr {$clk_period * $clk_io_pct}] -clock clk [get_ports {qr[*]}]
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_outputs]

@@ -440,6 +440,89 @@ and only the synchroniser sees them on the free-running clock.
   transistors with the flow's netlist without the buffer, and the buffer the flow adds only widens
   it; tt, sf_cold and fs_hot were not run.
 
+## Margin read and IREF check: sequencer and shell
+
+The plan of the architecture, beyond the specification, margin read and IREF check: MR picks the
+reference leg, and the read waits for the bias's IREF flag before it writes any row.
+
+- **Timing as built** (clock edges counted from the edge E where EN rises; gated edges from E+1).
+  KICK rises with EN on E and falls on E+7 (140 ns), the edge after the clamps open (ISO_N on
+  E+6, as before). IOK passes the core's isolation and2 (with ISO_N, as QR does) into `iok_seen`,
+  the synchroniser's first flop, on every gated edge; the flops that act on it are the second
+  stage, a full cycle later. The first decision, on E+9, takes the sample of E+8, one full cycle
+  after the kick fell (design review B4): a good one starts row 0 (WL0 and RD on E+9, 180 ns after
+  EN, two cycles later than before) and sets `iref_ok`; each row then samples IOK on the edge that
+  ends its read (when its LD rises) and `iref_ok` takes the AND on the next edge, the last on
+  E+17. `ld_ok` is high from E+18 to E+19, ISO_N falls and READY rises on E+20 (EN 20 cycles, was
+  16). A failing first decision waits with the kick off, deciding every cycle; a good sample
+  there clears the count, sets the upper count bit and the kick again and closes the clamps, so
+  the settle runs as from EN before the next first sample. The read gives up at the 32nd failing
+  sample in all (a 5-bit count of failures kept across settles, so that an IREF that comes and
+  goes still ends the read): no WL, RD, GO or LD, `ld_ok` stores IREF_OK = 0 and READY rises. With
+  IREF absent throughout the samples are on E+8 to E+39, the give-up on E+40, `ld_ok` on E+41 and
+  READY on E+43 (860 ns after EN). MR is taken on E by the two select flops (`sel_lo` for 01,
+  `sel_hi` for 00 and 11) and held to the edge where EN falls; kick and selects are on the
+  free-running clock so that they rise with EN, and the shell holds them with `active` like WL.
+- **Count.** The settle count (the sync flop over two gated flops) also runs the two-cycle gap
+  after the kick, the first decision (DECIDE), the wait (WAITS) and the three-cycle tail; a `busy`
+  flop (rows begun or wait given up) tells the tail's counts from the settle's. The count stands
+  at DECIDE through the rows and at WAITS through the wait. The gated flops still read the upper
+  count bit only on edges where it does not move. The synthesised core has 98 cells (was 45): 27
+  flip-flops (was 15: kick, two selects, `iok_seen`, `iref_ok`, `busy`, `ld_ok` and the 5-bit
+  failure count), one latch, one clock gate and nine isolation and2 cells; the flow's own
+  synthesis gives 96 cells, 2023 um2. The core is unpowered in power-down, so the flops cost no
+  standby current, only clock charge in a read.
+- **Shell.** MR0 and MR1 reach the core through two hv and2 gates with `active`, as RST_N does, so
+  an MR pin high in power-down drives no unpowered lv gate. IOK goes from the gated bias straight
+  into the core, as QR does. KICK, SELI_LO and SELI_HI come out through hv and2 gates with
+  `active`. IREF_OK is a `shadow_bit` beside the word: its LD is `ld_ok` through an hv and2 with
+  `active` (as LD0..3), its D is `iref_ok` through one with `pd_late_n` (as D), its CLR is CLR.
+- **The bench's kick check fired at every wake-up.** KICK leaves the shell through one hv gate,
+  EN through two (HDR_N's nand and an inverter), so the KICK pin rises 0.3 ns before EN in the
+  model. The bias only acts on its kick with EN high, so the check allows 1 ns.
+- **The kick-length check fired at every runt reset.** A reset or PD cuts the kick short; the
+  check now leaves out a kick in which the core's reset or `active` fell.
+- **The comparator model gave X once IREF came back in a row.** With IREF back, VBP is not settled
+  for 65 ns, and the model read X as for any unsettled read, so D went unknown. Once IREF has been
+  lost in a read the model's comparators now take seeded random values, the offsets deciding
+  (design review B8); an unsettled read with IREF never lost stays X.
+- **Two bench cases sat outside the wait.** IREF 662 ns after the kick stopped came after the
+  wait's last sample (640 ns after it), and PD later than about 880 ns into an IREF-absent read
+  came after its READY; the sequencer gave up as designed. The cases now stop at 565 ns and
+  830 ns; the limit itself has its own cases.
+- **The planted fault no longer applied** (its line numbers moved). Rewritten on the new RTL;
+  `tb/run.sh` on the patched copy gave 6772 failed checks.
+- **Bench cases added** (`tb/logic_bench.sv`): each mode, with the select checked at every GO and
+  a word of its own (a screen reads marginal fuses the other way); PD at 39 instants of a screen
+  read; MR moved after the release's first edge but before EN (that read's mode) and just after
+  EN (the next read's); MR moved in row 1 (acts at the next read); IREF absent three times (no LD,
+  word kept, IREF_OK = 0, READY 43 cycles after EN); IREF on from 38 to 41 cycles after EN, so
+  that IOK is first seen by the 31st, 32nd, 33rd failing sample (the 32nd still reads, the 33rd
+  gives up); IREF 10 to 70 ns and up to 565 ns after the kick (B4); IREF lost at each row for good
+  and for 30 ns (IREF_OK = 0); PD at 17 instants of the wait. The model's IOK sits at a chance
+  level drawn at each kick and keeps it 10 ns after the kick, as VBP relaxes. Also checked
+  throughout: KICK with EN for 7 cycles and row 0 two cycles after it falls, the selects only
+  with EN, every new output safe 3 ns after PD, IREF_OK held through power-down and cleared by
+  RST_N, IREF_OK's D still in its LD window. The reset test covers the new outputs and checks
+  that RST_N clears `iref_ok` and that a read with IOK low ends with READY and `iref_ok` = 0.
+- **Runs.** `signoff sim signoff/edesense.toml logic --corner tt`: `failures = 0`,
+  `unknown_outputs = 0` on RTL and gates (1.54 ms of simulated time in about a second).
+- **How we know the new checks bite.** Changed RTL copies run by hand and not kept: a wait of 16
+  gave 52 failed checks, the limit one sample early 8, no row samples in `iref_ok` 8, MR not held
+  for the read 13, `sel_hi` low in mode 11 4291, IOK ignored 650; `ld_ok` one cycle early fired
+  the RTL's assertion that `iref_ok` moved in the `ld_ok` window, and a first decision one count
+  earlier fired the ISO_N assertion.
+- **Flow.** `signoff sim signoff/edesense.toml flow --corner tt` (2.2 minutes): `route_violations
+  = 0`, `setup_slack_ns = 4.9356`, `hold_slack_ns = 0.1213`. IOK and MR are false paths in the
+  SDC (IOK asynchronous into its synchroniser, MR static and sampled once a read). The only hold
+  buffer is again the one on the GO latch's RESET_B (`hold60`).
+- **Power-down current of the added devices** (design review B6). `signoff sim
+  signoff/edesense.toml leak --corner ff_hot` (1.8 minutes): a copy of the added always-on
+  devices on a supply of its own (two MR gates with MR high, the hold gates of KICK, both selects
+  and the IREF_OK latch's LD and D, the IREF_OK latch holding 1) draws `added_pd_na = 0.315` nA;
+  the whole shell with them, MR high, `logic_pd_na = 1.95` nA (1.65 nA before); the shadow bits
+  0.039 and 0.052 nA.
+
 ## Read current and corners
 
 The figures in this section are from the sense slice on the schematic, `signoff sim
