@@ -1,5 +1,5 @@
 * bias
-.subckt bias VDDG VSS IREF EN VBP
+.subckt bias VDDG VSS IREF EN KICK VBP IOK
 
 * MASTER
 * The same 4u/0.5u unit as the 16 column sources. The short channel lets VBP recover within a few
@@ -30,5 +30,16 @@ XMsink detect VDDG VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1
 XMinvert_p kick detect VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMinvert_n kick detect VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMkick VBP kick kickmid VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMkick_enable kickmid EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMkick_enable kickmid KICK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* IREF PRESENT
+* The comparator's verdict for the sequencer: high while the quarter copy carries more than the
+* sink, that is while IREF flows, once the kick has stopped. Gated by EN, so that it reads low
+* whenever the bias is parked.
+XMpresent_nand_pa present_b detect VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpresent_nand_pb present_b EN VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpresent_nand_na present_b detect present_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpresent_nand_nb present_mid EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpresent_p IOK present_b VDDG VDDG sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpresent_n IOK present_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends bias

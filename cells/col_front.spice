@@ -1,5 +1,5 @@
 * col_front
-.subckt col_front VDDG VSS VBP RDN BL REF
+.subckt col_front VDDG VSS VBP RDN SEL_LO SEL_HI BL REF
 
 * READ CURRENT SOURCES
 * The master's 4u/0.5u unit, 1:1. 2 um2 each gives about 1.5% current mismatch sigma; a longer
@@ -59,7 +59,23 @@ XRclamp_level vlevel VSS VSS rppd w=0.5u l=121u
 XCclamp_hold vclamp VDDG cap_cmim w=20u l=20u
 
 * REFERENCE LEG
-* 4.5 kohm at the typical sheet resistance, over a select replica held on
-XRreference REF rmid VSS rppd w=1u l=17.25u
+* Six equal segments over a select replica held on. 3.205 um gives 893 ohm at the typical sheet
+* resistance (70 ohm of it in the two heads), so that five segments and SEL_HI's switch make the
+* 4.50 kohm of the single 17.25 um leg before it: REF within 0.05 mV of it at tt, 0.6 mV at slow
+* and hot. Four segments and a switch are 0.81 of the normal leg, six are 1.18, with the replica.
+XRsegment1 REF leg1 VSS rppd w=1u l=3.205u
+XRsegment2 leg1 leg2 VSS rppd w=1u l=3.205u
+XRsegment3 leg2 leg3 VSS rppd w=1u l=3.205u
+XRsegment4 leg3 leg4 VSS rppd w=1u l=3.205u
+XRsegment5 leg4 leg5 VSS rppd w=1u l=3.205u
+XRsegment6 leg5 rmid VSS rppd w=1u l=3.205u
 XMreplica rmid VDDG VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+
+* LEG SELECT
+* SEL_HI shorts the top segment (normal, 4.5 kohm), SEL_LO the top two (intact screen,
+* 3.6 kohm), neither the blown screen's 5.4 kohm. 20 um: 33 ohm on at tt, 42 ohm at ss_cold,
+* 48 ohm at slow and hot (under 1% of the leg); 16 um was 51 ohm at ss_cold. Off, each leaks
+* under 0.01 mV of REF at ff_hot. Drains on REF, four fingers.
+XMselect_hi REF SEL_HI leg1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u
+XMselect_lo REF SEL_LO leg2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.36u ps=32.04u
 .ends col_front
