@@ -11,10 +11,11 @@ Biref IREF 0 I = {iref_scale}*15u*(1-exp(-max(V(IREF),0)/30m))*min(max((time-{ir
 Riref IREF 0 100Meg
 
 * TIMING
-* Release at 10 ns, then a settle count of 7 cycles, then rows every two 20 ns cycles as the
+* Release at 10 ns, then a settle count of 7 cycles with the bias's kick on, the two cycles of
+* the sequencer's first IREF sample with the kick off, then rows every two 20 ns cycles as the
 * sequencer steps them.
-.param edge=150p cycle=20n release=10n settle=140n
-.param row0={release+settle} row1={row0+2*cycle} row2={row1+2*cycle} row3={row2+2*cycle}
+.param edge=150p cycle=20n release=10n settle=140n sample=40n
+.param row0={release+settle+sample} row1={row0+2*cycle} row2={row1+2*cycle} row3={row2+2*cycle}
 .param fire_delay={cycle/2}
 
 * FUSE PATTERN
@@ -25,6 +26,10 @@ Riref IREF 0 100Meg
 * Ideal steps into kit buffers on VDD, so each pin sees a real driver.
 Vhdr_step hdr_step 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
 Ven_step en_step 0 PWL(0 0 {release} 0 {release+edge} {vdd})
+Vkick_step kick_step 0 PWL(0 0 {release} 0 {release+edge} {vdd} {release+settle} {vdd} {release+settle+edge} 0)
+* normal mode: SEL_HI from EN, SEL_LO low
+Vsel_hi_step sel_hi_step 0 PWL(0 0 {release} 0 {release+edge} {vdd})
+Vsel_lo_step sel_lo_step 0 0
 Vwl0_step wl0_step 0 PWL(0 0 {row0} 0 {row0+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0)
 Vwl1_step wl1_step 0 PWL(0 0 {row1} 0 {row1+edge} {vdd} {row1+cycle} {vdd} {row1+cycle+edge} 0)
 Vwl2_step wl2_step 0 PWL(0 0 {row2} 0 {row2+edge} {vdd} {row2+cycle} {vdd} {row2+cycle+edge} 0)
@@ -41,6 +46,9 @@ Vgo_step go_step 0 PWL(0 0
 + {row3+fire_delay} 0 {row3+fire_delay+edge} {vdd} {row3+cycle} {vdd} {row3+cycle+edge} 0)
 Xbuf_hdr HDR_N hdr_step VDD 0 sg13g2_buf_2
 Xbuf_en EN en_step VDD 0 sg13g2_buf_2
+Xbuf_kick KICK kick_step VDD 0 sg13g2_buf_2
+Xbuf_sel_hi SELI_HI sel_hi_step VDD 0 sg13g2_buf_2
+Xbuf_sel_lo SELI_LO sel_lo_step VDD 0 sg13g2_buf_2
 Xbuf_wl0 WLI0 wl0_step VDD 0 sg13g2_buf_2
 Xbuf_wl1 WLI1 wl1_step VDD 0 sg13g2_buf_2
 Xbuf_wl2 WLI2 wl2_step VDD 0 sg13g2_buf_2
@@ -50,8 +58,8 @@ Xbuf_go GOI go_step VDD 0 sg13g2_buf_2
 
 * GATED DOMAIN
 Xheader VDD VDDG HDR_N 0 header
-Xbias VDDG 0 IREF EN VBP bias
-Xdriver VDDG 0 WLI0 WLI1 WLI2 WLI3 RDI GOI WL0 WL1 WL2 WL3 RDN GO gdrv
+Xbias VDDG 0 IREF EN KICK VBP IOK bias
+Xdriver VDDG 0 WLI0 WLI1 WLI2 WLI3 RDI GOI SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI gdrv
 
 * ARRAY
 .include $ROOT/cells/efuse_array.spice
@@ -66,14 +74,14 @@ Xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 WL0 WL1 WL2 WL3 0 efuse_array
 + rf_3_4={intact} rf_3_5={blown} rf_3_6={intact} rf_3_7={blown}
 
 * COLUMNS
-Xfront0 VDDG 0 VBP RDN BL0 REF0 col_front
-Xfront1 VDDG 0 VBP RDN BL1 REF1 col_front
-Xfront2 VDDG 0 VBP RDN BL2 REF2 col_front
-Xfront3 VDDG 0 VBP RDN BL3 REF3 col_front
-Xfront4 VDDG 0 VBP RDN BL4 REF4 col_front
-Xfront5 VDDG 0 VBP RDN BL5 REF5 col_front
-Xfront6 VDDG 0 VBP RDN BL6 REF6 col_front
-Xfront7 VDDG 0 VBP RDN BL7 REF7 col_front
+Xfront0 VDDG 0 VBP RDN SEL_LO SEL_HI BL0 REF0 col_front
+Xfront1 VDDG 0 VBP RDN SEL_LO SEL_HI BL1 REF1 col_front
+Xfront2 VDDG 0 VBP RDN SEL_LO SEL_HI BL2 REF2 col_front
+Xfront3 VDDG 0 VBP RDN SEL_LO SEL_HI BL3 REF3 col_front
+Xfront4 VDDG 0 VBP RDN SEL_LO SEL_HI BL4 REF4 col_front
+Xfront5 VDDG 0 VBP RDN SEL_LO SEL_HI BL5 REF5 col_front
+Xfront6 VDDG 0 VBP RDN SEL_LO SEL_HI BL6 REF6 col_front
+Xfront7 VDDG 0 VBP RDN SEL_LO SEL_HI BL7 REF7 col_front
 Xcore0 VDDG 0 BL0 REF0 GO Q0 sense_core
 Xcore1 VDDG 0 BL1 REF1 GO Q1 sense_core
 Xcore2 VDDG 0 BL2 REF2 GO Q2 sense_core
@@ -94,7 +102,7 @@ Xload5 qa5 Q5 VDD VDD 0 sg13g2_and2_1
 Xload6 qa6 Q6 VDD VDD 0 sg13g2_and2_1
 Xload7 qa7 Q7 VDD VDD 0 sg13g2_and2_1
 
-.save v(VDDG) v(VBP) v(IREF) v(EN) v(RDN) v(GO) v(xfront0.vclamp)
+.save v(VDDG) v(VBP) v(IREF) v(EN) v(KICK) v(IOK) v(SEL_HI) v(SEL_LO) v(RDN) v(GO) v(xfront0.vclamp)
 + v(BL0) v(BL1) v(BL2) v(BL3) v(BL4) v(BL5) v(BL6) v(BL7)
 + v(REF0) v(REF1) v(REF2) v(REF3) v(REF4) v(REF5) v(REF6) v(REF7)
 + v(xcore0.fire) v(xcore1.fire) v(xcore2.fire) v(xcore3.fire)

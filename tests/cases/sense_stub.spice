@@ -3,7 +3,9 @@
 * dr_R_C adds to one fuse. VDDG, IREF, VBP and the clamp gate follow first-order steps whose
 * settling times are tau*ln(200), with per-row dips. A core fires t_amp after GO, except while
 * its bit line is above half the supply, and latches INP > INM within 0.5 ns of firing.
-* q_flip inverts every Q and go_flip the polarity of GO.
+* q_flip inverts every Q and go_flip the polarity of GO. The reference leg is r_ref in normal mode
+* (SEL_HI high) and follows the leg select as six segments of r_ref/5: four with SEL_LO high, six
+* with both low. IOK follows EN.
 
 * PARAMETERS
 .param i_src=15u g_src=1u r_ref=4.8k r_sel=100 t_amp=1n q_flip=0 go_flip=0
@@ -23,7 +25,8 @@ Vdip dip VSS PWL(0 0
 Bvddg VDDG VSS V = V(smooth) - V(dip)
 .ends header
 
-.subckt bias VDDG VSS IREF EN VBP
+.subckt bias VDDG VSS IREF EN KICK VBP IOK
+Biok IOK VSS V = V(EN)
 Bon on VSS V = {vbp_level}*0.5*(1 + tanh((V(EN) - 0.6)/0.02))
 Rfilter on VBP 1k
 Cfilter VBP VSS {tau_vbp/1k}
@@ -34,7 +37,9 @@ Viref IREF VSS PWL(0 {iref_level}
 + {row3+3n} {iref_level} {row3+3.5n} {iref_level-iref_dip_3} {row3+5n} {iref_level-iref_dip_3} {row3+5.5n} {iref_level})
 .ends bias
 
-.subckt gdrv VDDG VSS WLI0 WLI1 WLI2 WLI3 RDI GOI WL0 WL1 WL2 WL3 RDN GO
+.subckt gdrv VDDG VSS WLI0 WLI1 WLI2 WLI3 RDI GOI SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI
+Bsel_lo SEL_LO VSS V = V(VDDG)*0.5*(1 + tanh((V(SELI_LO) - 0.6)/0.02))
+Bsel_hi SEL_HI VSS V = V(VDDG)*0.5*(1 + tanh((V(SELI_HI) - 0.6)/0.02))
 Bwl0 WL0 VSS V = V(VDDG)*0.5*(1 + tanh((V(WLI0) - 0.6)/0.02))
 Bwl1 WL1 VSS V = V(VDDG)*0.5*(1 + tanh((V(WLI1) - 0.6)/0.02))
 Bwl2 WL2 VSS V = V(VDDG)*0.5*(1 + tanh((V(WLI2) - 0.6)/0.02))
@@ -98,10 +103,12 @@ Nsg13_lv_pmos d g s b source_model
 .model source_model source_stub i0={i_src} gds={g_src}
 .ends column_source
 
-.subckt col_front VDDG VSS VBP RDN BL REF
+.subckt col_front VDDG VSS VBP RDN SEL_LO SEL_HI BL REF
 XMsource_bl BL RDN VDDG VDDG column_source
 XMsource_ref REF RDN VDDG VDDG column_source
-Rreference REF VSS {r_ref}
+Blo lo VSS V = 0.5*(1 + tanh((V(SEL_LO) - 0.6)/0.02))
+Bhi hi VSS V = 0.5*(1 + tanh((V(SEL_HI) - 0.6)/0.02))
+Breference REF VSS I = V(REF)/({r_ref}/5*(6 - 2*V(lo) - V(hi)*(1 - V(lo))))
 Bon on VSS V = {clamp_level}*0.5*(1 + tanh((V(VDDG) - 0.6)/0.02))
 Rfilter on vclamp 1k
 Cfilter vclamp VSS {tau_clamp/1k}
