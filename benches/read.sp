@@ -14,6 +14,8 @@ edesense read: pattern and complement, power-down between, then power-down curre
 * on (0: the second read has no reference current); a reset pulse of w_reset at t_reset_pulse, by
 * default after the run.
 .param mr_first=0 mr_second=0 swap=1 iref_second=1 t_reset_pulse=10 w_reset=50n
+* the transient's step bound (design notes, step control)
+.param step_max=0.5n
 
 * SUPPLIES
 * The macro's VDD comes through 0.1 ohm of grid; the pin drivers have a supply of their own so that
@@ -140,13 +142,14 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 .csparam r_intact_even={r_intact_even} r_intact_odd={r_intact_odd}
 .csparam r_blown_even={r_blown_even} r_blown_odd={r_blown_odd}
 .csparam mr_first={mr_first} mr_second={mr_second} swap={swap} iref_second={iref_second}
+.csparam step_max={step_max}
 
 .control
 * FIRST READ, THEN THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
 * A blown fuse takes its column's intact value and an intact one its column's blown value; with
 * swap=0 the fuses stay. Each fuse's value in each read is kept for the expected words.
 stop when time = $&t_swap
-tran 20p $&t_end 0 0.5n
+tran 20p $&t_end 0 $&step_max
 let r_first = vector(32) * 0
 let r_second = vector(32) * 0
 let row = 0
