@@ -22,12 +22,15 @@ XMfollower_sink vcas VDDG VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p
 XMpark VBP EN VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * FAST START
-* A quarter copy of the master compares its current with a 1.7 uA sink. While the copy carries
-* less, the kick pulls VBP down hard. It lets go near 45% of the final current, so the master
-* finishes the approach alone. A stronger sink would hold the kick half on and VBP low. The
+* A quarter copy of the master compares its current with a 2.2 uA sink. While the copy carries
+* less, the kick pulls VBP down hard. It lets go near 54% of the final current at tt, so the
+* master finishes the approach alone. A stronger sink would hold the kick half on and VBP low. The
 * inverter's output is 'pull': SPICE names are case-blind, so a node 'kick' would be the KICK pin.
+* The same comparison is the IREF check below, so the sink sets its threshold: 33 um puts it at
+* 0.34 (fs_hot) to 0.58 (sf_cold) of 15 uA, 0.54 at tt (DC sweeps of the bias alone, kick off);
+* 40 um gave 0.28 at fs_hot, where the IREF bench read a 0.25 x IREF as present at one sample.
 XMsense detect VBP VDDG VDDG sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsink detect VDDG VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsink detect VDDG VSS VSS sg13_lv_nmos w=0.5u l=33u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMinvert_p pull detect VDDG VDDG sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMinvert_n pull detect VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMkick VBP pull kickmid VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
