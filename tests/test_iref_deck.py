@@ -1,0 +1,73 @@
+import unittest
+
+from tests.stubbed_deck import printed, run_deck
+
+STUBS = ["kit_cells.spice", "iref_stub.spice"]
+FIGURES = ["iref_flag_errors", "iref_threshold_ratio"]
+
+# STUB VALUES (tests/cases/iref_stub.spice): IOK is high while the sink draws more than
+# iok_threshold x 15 uA. The deck's copies draw 0, 0.25, 0.8, 1.0 and 1.2 x 15 uA, and each is
+# sampled five times: one cycle after KICK falls (170 ns) and at the end of each row's read
+# (210, 250, 290 and 330 ns).
+THRESHOLD = 0.45
+SAMPLES = 5
+
+
+class IrefDeck(unittest.TestCase):
+    def assert_no_figure(self, figures, log):
+        self.assertEqual(printed(log, FIGURES), [], log[-2000:])
+
+    # KNOWN ANSWER
+    def test_known_answer(self):
+        figures, log = run_deck("iref.sp", STUBS)
+        self.assertEqual(figures["iref_flag_errors"], 0)
+        self.assertAlmostEqual(figures["iref_threshold_ratio"], THRESHOLD, delta=0.002)
+        self.assertIn("copy 0: IREF_OK 0, 0 of 5 samples wrong", log)
+        self.assertIn("copy 4: IREF_OK 1, 0 of 5 samples wrong", log)
+
+    # THRESHOLD OUTSIDE THE WINDOW: EVERY SAMPLE OF THE COPY ON THE WRONG SIDE COUNTS
+    def test_high_threshold_loses_the_low_copy(self):
+        figures, log = run_deck("iref.sp", STUBS, params={"iok_threshold": 0.9})
+        self.assertEqual(figures["iref_flag_errors"], SAMPLES)
+        self.assertAlmostEqual(figures["iref_threshold_ratio"], 0.9, delta=0.002)
+
+    def test_low_threshold_takes_the_quarter_copy(self):
+        figures, log = run_deck("iref.sp", STUBS, params={"iok_threshold": 0.2})
+        self.assertEqual(figures["iref_flag_errors"], SAMPLES)
+        self.assertAlmostEqual(figures["iref_threshold_ratio"], 0.2, delta=0.002)
+
+    # SAMPLING INSTANTS
+    def test_kick_state_is_not_sampled(self):
+        # IOK high while the kick acts: the first sample comes a full cycle after it stops
+        figures, log = run_deck("iref.sp", STUBS, params={"iok_kick_on": 1})
+        self.assertEqual(figures["iref_flag_errors"], 0)
+
+    def test_each_row_sample_counts(self):
+        # IOK low around row 1's end (250 ns) only: one wrong sample in each present copy
+        for gap in ((240e-9, 260e-9), (320e-9, 340e-9), (160e-9, 180e-9)):
+            with self.subTest(gap=gap):
+                params = {"iok_gap_from": gap[0], "iok_gap_to": gap[1]}
+                figures, log = run_deck("iref.sp", STUBS, params=params)
+                self.assertEqual(figures["iref_flag_errors"], 3)
+                self.assertIn("copy 2: IREF_OK 0, 1 of 5 samples wrong", log)
+
+    def test_gap_between_samples_is_not_seen(self):
+        figures, log = run_deck("iref.sp", STUBS, params={"iok_gap_from": 225e-9,
+                                                          "iok_gap_to": 235e-9})
+        self.assertEqual(figures["iref_flag_errors"], 0)
+
+    # BROKEN RUNS
+    def test_no_switching_prints_no_figure(self):
+        figures, log = run_deck("iref.sp", STUBS, params={"iok_threshold": 2})
+        self.assertIn("IOK of the swept bias never switches", log)
+        self.assert_no_figure(figures, log)
+
+    def test_stopped_transient_prints_no_figure(self):
+        for stop in (5e-9, 250e-9, 345e-9):
+            with self.subTest(stop=stop):
+                figures, log = run_deck("iref.sp", STUBS, stop_at=stop)
+                self.assert_no_figure(figures, log)
+
+
+if __name__ == "__main__":
+    unittest.main()
