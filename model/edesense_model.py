@@ -1,3 +1,4 @@
+import copy
 import math
 import os
 import random
@@ -27,6 +28,22 @@ OFFSET_SEEDS = range(1, 13)
 # A small-signal gain needs inputs well inside the preamplifier's linear range.
 GAIN_WINDOW = 0.012  # V
 
+# MODES OF THE REFERENCE LEG
+# name: (SEL_LO, SEL_HI). Normal shorts the leg's top segment, the intact screen its top two,
+# the blown screen neither (4.5, 3.6 and 5.4 kohm).
+MODES = {"normal": (0, 1), "low": (1, 0), "high": (0, 0)}
+SCREENS = ("low", "high")
+# The bit line does not depend on the mode: the screen modes' front runs need only the band
+# edges, which give their reference level and kickback share.
+SCREEN_POINTS = (INTACT_MAX, BLOWN_MIN)
+# IREF at 0.8 of its value (design review B5)
+LOW_IREF = 0.8
+
+# FIGURES OF THE MARGIN SLICE
+SLICE_TRIP = {mode: f"trip_{mode}_ohm" for mode in MODES}
+SLICE_EDGE = {mode: f"min_diff_{mode}_mv" for mode in MODES}
+SLICE_EDGE_LOW_IREF = {mode: f"min_diff_{mode}_mv_08" for mode in MODES}
+
 
 class SimulationError(Exception):
     pass
@@ -38,6 +55,21 @@ def deck(title, body, header, netlist):
     stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                             "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return (f"{title}\n{header}\n.include {netlist}\n.include {stdcells}\n{body}")
+
+
+def in_mode(body, mode, points=None):
+    """A front-end deck with the reference leg's switch levels of the mode, and its own points."""
+    sel_lo, sel_hi = MODES[mode]
+    body, count = re.subn(r"^\.param sel_lo=\S+ sel_hi=\S+[ \t]*$",
+                          f".param sel_lo={sel_lo} sel_hi={sel_hi}", body, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"column front end: {count} lines '.param sel_lo= sel_hi=', not one")
+    if points is not None:
+        body, count = re.subn(r"^foreach r [^\n]*$", "foreach r " + " ".join(f"{p:g}" for p in points),
+                              body, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"column front end: {count} fuse sweeps, not one")
+    return body
 
 
 def simulate(name, text, folder):
@@ -84,19 +116,32 @@ def fuse_sweep(log):
 
 
 class Column:
-    """Bit line V = I (R_fuse + R_sel) up to the clamp; reference V = I R_ref plus the kickback."""
+    """Bit line V = I (R_fuse + R_sel) up to the clamp; reference V = I R_ref plus the kickback.
 
-    def __init__(self, points):
+    The bit line comes from the normal mode's sweep; the reference from the mode's own run
+    (reference_points), the normal sweep's if none is given.
+    """
+
+    def __init__(self, points, reference_points=None):
         intact, blown = points[INTACT_MAX], points[BLOWN_MIN]
         open_fuse = points[max(points)]
         self.i_read = (blown["v_bl"] - intact["v_bl"]) / (BLOWN_MIN - INTACT_MAX)
         self.r_select = intact["v_bl"] / self.i_read - INTACT_MAX
+        self.v_clamp = open_fuse["v_bl"]
+        if reference_points is not None:
+            intact, blown = reference_points[INTACT_MAX], reference_points[BLOWN_MIN]
         # The comparator's input pair draws the reference toward the bit line while it
         # integrates: the share of the bit line's swing that reaches the reference node.
         self.kick = (blown["v_ref"] - intact["v_ref"]) / (blown["v_bl"] - intact["v_bl"])
         self.v_ref0 = intact["v_ref"] - self.kick * intact["v_bl"]
         self.r_reference = self.v_ref0 / self.i_read
-        self.v_clamp = open_fuse["v_bl"]
+
+    def scaled(self, factor):
+        """The same column with the read current times factor: every level but the clamp follows."""
+        other = copy.copy(self)
+        other.i_read *= factor
+        other.v_ref0 *= factor
+        return other
 
     def bitline(self, rfuse):
         return min(self.i_read * (rfuse + self.r_select), self.v_clamp)
@@ -107,6 +152,13 @@ class Column:
     def differential(self, rfuse):
         """BL - REF at the firing instant: positive reads as blown."""
         return self.bitline(rfuse) - self.reference(rfuse)
+
+    def trip(self):
+        """The fuse value where BL - REF = 0: I (R + R_sel) (1 - kick) = V_ref0."""
+        rfuse = self.v_ref0 / (self.i_read * (1 - self.kick)) - self.r_select
+        if self.bitline(rfuse) >= self.v_clamp:
+            raise SimulationError("column front end: the reference lies above the bit line's clamp")
+        return rfuse
 
 
 def least_differential(column):
@@ -122,6 +174,47 @@ def preamp_gain(points):
     x = [p["v_bl"] - p["v_ref"] for p in near]
     y = [p["out_diff"] for p in near]
     return statistics.linear_regression(x, y).slope
+
+
+# MODES
+def slice_modes(log):
+    """The margin slice's trip resistance and least differential in each mode, 1 and 0.8 x IREF."""
+    return {mode: dict(trip=figure(log, SLICE_TRIP[mode], "margin slice"),
+                       edge=1e-3 * figure(log, SLICE_EDGE[mode], "margin slice"),
+                       edge_low_iref=1e-3 * figure(log, SLICE_EDGE_LOW_IREF[mode], "margin slice"))
+            for mode in MODES}
+
+
+def model_modes(columns):
+    """The model's trip resistance and least differential in each mode, 1 and 0.8 x IREF."""
+    return {mode: dict(trip=column.trip(), edge=least_differential(column),
+                       edge_low_iref=least_differential(column.scaled(LOW_IREF)))
+            for mode, column in columns.items()}
+
+
+def error_pct(model, simulated):
+    return 100 * abs(model - simulated) / abs(simulated)
+
+
+def mode_figures(model, simulated, columns):
+    """Name and printed value of each mode's figures: the model's, the slice's and the error."""
+    lines = []
+    for mode in MODES:
+        ours, theirs = model[mode], simulated[mode]
+        lines.append((f"r_reference_{mode}_ohm", f"{columns[mode].r_reference:.1f}"))
+        lines.append((f"kick_{mode}", f"{columns[mode].kick:.4f}"))
+        lines.append((f"model_trip_{mode}_ohm", f"{ours['trip']:.1f}"))
+        lines.append((f"slice_trip_{mode}_ohm", f"{theirs['trip']:.1f}"))
+        lines.append((f"model_trip_{mode}_err_pct", f"{error_pct(ours['trip'], theirs['trip']):.3f}"))
+        for key, suffix in (("edge", ""), ("edge_low_iref", "_08")):
+            lines.append((f"model_min_diff_{mode}{suffix}_mv", f"{1e3 * ours[key]:.3f}"))
+            lines.append((f"slice_min_diff_{mode}{suffix}_mv", f"{1e3 * theirs[key]:.3f}"))
+            lines.append((f"model_min_diff_{mode}{suffix}_err_pct",
+                          f"{error_pct(ours[key], theirs[key]):.3f}"))
+    for mode in SCREENS:
+        lines.append((f"model_trip_ratio_{mode}",
+                      f"{model[mode]['trip'] / model['normal']['trip']:.4f}"))
+    return lines
 
 
 # ERROR PROBABILITY
@@ -165,20 +258,34 @@ def main():
         body = open(os.path.join(ROOT, path)).read()
         return simulate(name, deck(f"Edesense model: {name}", body, block_header, netlist), folder)
 
-    # transistors: the sense slice at this corner
+    # transistors: the sense slice at this corner, and the margin slice in each mode
     slice_log = block("slice", "benches/sense.sp")
     slice_mv = figure(slice_log, "min_diff_mv", "sense slice")
+    slice_by_mode = slice_modes(block("margin", "benches/margin.sp"))
 
-    # column front end
-    points = fuse_sweep(block("front", "model/front.sp"))
+    # column front end: the fuse swept in normal mode, the band edges in each screen mode
+    front = open(os.path.join(ROOT, "model/front.sp")).read()
+
+    def front_run(mode, points=None):
+        text = deck(f"Edesense model: front end, {mode} mode", in_mode(front, mode, points),
+                    header, netlist)
+        return fuse_sweep(simulate("front" if mode == "normal" else f"front_{mode}", text, folder))
+
+    points = front_run("normal")
     column = Column(points)
+    columns = {"normal": column}
+    for mode in SCREENS:
+        columns[mode] = Column(points, front_run(mode, SCREEN_POINTS))
     gain = preamp_gain(points)
     with open(os.path.join(folder, "fuse_sweep.csv"), "w") as out:
-        out.write("rfuse_ohm,v_bl_mv,v_ref_mv,diff_mv,model_diff_mv\n")
+        out.write("rfuse_ohm,v_bl_mv,v_ref_mv,diff_mv,model_diff_mv,"
+                  + ",".join(f"model_diff_{mode}_mv" for mode in SCREENS) + "\n")
         for rfuse in sorted(points):
             p = points[rfuse]
             out.write(f"{rfuse:g},{1e3 * p['v_bl']:.3f},{1e3 * p['v_ref']:.3f},"
-                      f"{1e3 * (p['v_bl'] - p['v_ref']):.3f},{1e3 * column.differential(rfuse):.3f}\n")
+                      f"{1e3 * (p['v_bl'] - p['v_ref']):.3f},{1e3 * column.differential(rfuse):.3f},"
+                      + ",".join(f"{1e3 * columns[mode].differential(rfuse):.3f}" for mode in SCREENS)
+                      + "\n")
 
     # comparator: offset samples and the noise estimate
     offsets = [figure(block(f"offset_{seed}", "benches/offset.sp", mismatch_header(header, seed)),
@@ -205,6 +312,8 @@ def main():
     print(f"error_ppm = {ppm:.3f}")
     print(f"error_ppm_expected = {ppm_expected:.3e}")
     print(f"margin_sigma = {least_margin:.2f}")
+    for name, value in mode_figures(model_modes(columns), slice_by_mode, columns):
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

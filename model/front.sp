@@ -9,27 +9,40 @@ Biref IREF 0 I = 15u*(1-exp(-max(V(IREF),0)/30m))
 Riref IREF 0 100Meg
 
 * TIMING
-* release at 10 ns, seven settle cycles, then row 0 as the sequencer reads it
+* Release at 10 ns, seven settle cycles with the bias's kick on, then two cycles for the IREF
+* check's first sample, then row 0 as the sequencer reads it.
 .param edge=150p cycle=20n release=10n settle=140n
-.param row0={release+settle} fire_delay={cycle/2}
+.param row0={release+settle+2*cycle} fire_delay={cycle/2}
 .param rfuse=1k
+
+* MODE
+* The reference leg's switch levels, taken at EN and held for the read: normal SEL_LO=0 SEL_HI=1
+* (4.5 kohm), intact screen 1 0 (3.6 kohm), blown screen 0 0 (5.4 kohm). The model writes this line.
+.param sel_lo=0 sel_hi=1
 
 * CONTROL FROM THE ALWAYS-ON DOMAIN
 Vhdr_step hdr_step 0 PWL(0 0 1n {vdd} {release} {vdd} {release+edge} 0)
 Ven_step en_step 0 PWL(0 0 {release} 0 {release+edge} {vdd})
+* KICK rises with EN and falls at the settle count's end
+Vkick_step kick_step 0 PWL(0 0 {release} 0 {release+edge} {vdd} {release+settle} {vdd} {release+settle+edge} 0)
+Vsel_lo_step sel_lo_step 0 PWL(0 0 {release} 0 {release+edge} {sel_lo*vdd})
+Vsel_hi_step sel_hi_step 0 PWL(0 0 {release} 0 {release+edge} {sel_hi*vdd})
 Vwl0_step wl0_step 0 PWL(0 0 {row0} 0 {row0+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0)
 Vrd_step rd_step 0 PWL(0 0 {row0} 0 {row0+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0)
 Vgo_step go_step 0 PWL(0 0 {row0+fire_delay} 0 {row0+fire_delay+edge} {vdd} {row0+cycle} {vdd} {row0+cycle+edge} 0)
 Xbuf_hdr HDR_N hdr_step VDD 0 sg13g2_buf_2
 Xbuf_en EN en_step VDD 0 sg13g2_buf_2
+Xbuf_kick KICK kick_step VDD 0 sg13g2_buf_2
+Xbuf_sel_lo SELI_LO sel_lo_step VDD 0 sg13g2_buf_2
+Xbuf_sel_hi SELI_HI sel_hi_step VDD 0 sg13g2_buf_2
 Xbuf_wl0 WLI0 wl0_step VDD 0 sg13g2_buf_2
 Xbuf_rd RDI rd_step VDD 0 sg13g2_buf_2
 Xbuf_go GOI go_step VDD 0 sg13g2_buf_2
 
 * GATED DOMAIN
 Xheader VDD VDDG HDR_N 0 header
-Xbias VDDG 0 IREF EN VBP bias
-Xdriver VDDG 0 WLI0 0 0 0 RDI GOI WL0 WL1 WL2 WL3 RDN GO gdrv
+Xbias VDDG 0 IREF EN KICK VBP IOK bias
+Xdriver VDDG 0 WLI0 0 0 0 RDI GOI SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI gdrv
 
 * ONE COLUMN
 * the fuse under test in row 0, blown fuses in the three rows left off
@@ -37,7 +50,7 @@ Xcell0 BL WL0 0 efuse_cell rfuse={rfuse}
 Xcell1 BL WL1 0 efuse_cell rfuse=8k
 Xcell2 BL WL2 0 efuse_cell rfuse=8k
 Xcell3 BL WL3 0 efuse_cell rfuse=8k
-Xfront VDDG 0 VBP RDN BL REF col_front
+Xfront VDDG 0 VBP RDN SEL_LO SEL_HI BL REF col_front
 Xcore VDDG 0 BL REF GO Q sense_core
 Xload qa Q VDD VDD 0 sg13g2_and2_1
 

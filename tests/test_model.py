@@ -4,11 +4,14 @@ import shutil
 import sys
 import tempfile
 import unittest
+from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import edesense_model as model  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CASES_DIR = Path(CASES)
+ROOT_DIR = CASES_DIR.parents[1]
 
 
 def sweep_log(i_read=15e-6, r_select=200.0, v_ref=0.0675, kick=0.0, out_gain=9.0, clamp=0.35,
@@ -68,6 +71,119 @@ class ColumnEquations(unittest.TestCase):
             model.fuse_sweep(log)
         with self.assertRaises(ValueError):
             model.fuse_sweep(sweep_log().replace("point 8000 ", "point 8000 x"))
+
+
+def mode_columns(values=(1000, 8000, 4000, 4500, 5000, 1e9)):
+    """The test column in each mode: legs of 4.5, 3.6 and 5.4 kohm at 15 uA, no kickback."""
+    points = model.fuse_sweep(sweep_log(values=values))
+    columns = {"normal": model.Column(points)}
+    for mode, leg in (("low", 3600), ("high", 5400)):
+        reference = model.fuse_sweep(sweep_log(v_ref=15e-6 * leg, values=model.SCREEN_POINTS))
+        columns[mode] = model.Column(points, reference)
+    return columns
+
+
+class Modes(unittest.TestCase):
+    FRONT = (ROOT_DIR / "model" / "front.sp").read_text()
+
+    def test_switch_levels_of_each_mode(self):
+        # normal shorts the top segment, the intact screen the top two, the blown screen neither
+        self.assertEqual(model.MODES, {"normal": (0, 1), "low": (1, 0), "high": (0, 0)})
+        for mode, (sel_lo, sel_hi) in model.MODES.items():
+            with self.subTest(mode=mode):
+                body = model.in_mode(self.FRONT, mode)
+                self.assertIn(f"\n.param sel_lo={sel_lo} sel_hi={sel_hi}\n", body)
+                self.assertEqual(body.count(".param sel_lo="), 1)
+
+    def test_front_deck_holds_the_mode_and_the_new_ports(self):
+        self.assertRegex(self.FRONT, r"\n\.param sel_lo=0 sel_hi=1\n")
+        self.assertIn("Xbias VDDG 0 IREF EN KICK VBP IOK bias", self.FRONT)
+        self.assertIn("SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI gdrv", self.FRONT)
+        self.assertIn("Xfront VDDG 0 VBP RDN SEL_LO SEL_HI BL REF col_front", self.FRONT)
+        # row 0 two cycles after the settle count, for the IREF check's first sample
+        self.assertIn(".param row0={release+settle+2*cycle}", self.FRONT)
+
+    def test_screen_runs_only_the_band_edges(self):
+        body = model.in_mode(self.FRONT, "high", model.SCREEN_POINTS)
+        self.assertIn("\nforeach r 1000 8000\n", body)
+        self.assertIn("\n.param sel_lo=0 sel_hi=0\n", body)
+
+    def test_deck_without_its_mode_line_fails(self):
+        for text in (self.FRONT.replace(".param sel_lo=0 sel_hi=1", ".param sel=1"),
+                     self.FRONT.replace(".param sel_lo=0 sel_hi=1",
+                                        ".param sel_lo=0 sel_hi=1\n.param sel_lo=0 sel_hi=1")):
+            with self.assertRaises(model.SimulationError):
+                model.in_mode(text, "low")
+        with self.assertRaises(model.SimulationError):
+            model.in_mode(self.FRONT.replace("foreach r ", "foreach rr "), "low", model.SCREEN_POINTS)
+
+    def test_trip_of_each_leg(self):
+        # R_trip = R_leg - R_select when nothing kicks the reference
+        columns = mode_columns()
+        for mode, leg in (("normal", 4500), ("low", 3600), ("high", 5400)):
+            with self.subTest(mode=mode):
+                self.assertAlmostEqual(columns[mode].trip(), leg - 200, delta=0.01)
+                self.assertAlmostEqual(columns[mode].r_reference, leg, delta=0.01)
+                self.assertAlmostEqual(columns[mode].differential(columns[mode].trip()), 0, delta=1e-9)
+
+    def test_screens_share_the_bit_line(self):
+        columns = mode_columns()
+        for mode in model.SCREENS:
+            self.assertEqual(columns[mode].i_read, columns["normal"].i_read)
+            self.assertEqual(columns[mode].r_select, columns["normal"].r_select)
+            self.assertEqual(columns[mode].v_clamp, columns["normal"].v_clamp)
+
+    def test_trip_with_kickback(self):
+        # BL - REF = I (R + R_sel)(1 - k) - V_ref0 = 0
+        column = model.Column(model.fuse_sweep(sweep_log(kick=0.02)))
+        self.assertAlmostEqual(column.trip(), 0.0675 / (15e-6 * 0.98) - 200, delta=0.01)
+        self.assertAlmostEqual(column.differential(column.trip()), 0, delta=1e-9)
+
+    def test_reference_above_the_clamp_fails(self):
+        column = model.Column(model.fuse_sweep(sweep_log(v_ref=0.4)))
+        with self.assertRaises(model.SimulationError):
+            column.trip()
+
+    def test_low_iref_scales_every_level_but_the_clamp(self):
+        column = mode_columns()["high"]
+        low = column.scaled(0.8)
+        self.assertAlmostEqual(model.least_differential(low), 0.8 * 0.042, delta=1e-9)
+        self.assertAlmostEqual(low.trip(), column.trip(), delta=1e-6)
+        self.assertEqual(low.v_clamp, column.v_clamp)
+        self.assertAlmostEqual(column.i_read, 15e-6, delta=1e-10)  # the original stays
+
+    def test_model_against_the_margin_slice(self):
+        log = (CASES_DIR / "margin_log_stub.txt").read_text()
+        simulated = model.slice_modes(log)
+        for key, value in dict(trip=3200, edge=0.040, edge_low_iref=0.0288).items():
+            self.assertAlmostEqual(simulated["low"][key], value, delta=1e-12)
+        found = dict(model.mode_figures(model.model_modes(mode_columns()), simulated, mode_columns()))
+        self.assertEqual(found["model_trip_normal_ohm"], "4300.0")
+        self.assertEqual(found["model_trip_normal_err_pct"], "0.000")
+        self.assertEqual(found["model_trip_low_err_pct"], "6.250")     # 3400 against 3200
+        self.assertEqual(found["model_trip_high_err_pct"], "4.000")    # 5200 against 5000
+        self.assertEqual(found["model_min_diff_low_mv"], "36.000")     # 54 - 18 mV
+        self.assertEqual(found["model_min_diff_low_err_pct"], "10.000")
+        self.assertEqual(found["model_min_diff_high_08_mv"], "33.600")  # 0.8 x (123 - 81)
+        self.assertEqual(found["model_min_diff_normal_08_err_pct"], "0.000")
+        self.assertEqual(found["model_trip_ratio_low"], "0.7907")     # 3400 / 4300
+        self.assertEqual(found["model_trip_ratio_high"], "1.2093")    # 5200 / 4300
+        # every figure once, each a number
+        names = [name for name, _ in model.mode_figures(model.model_modes(mode_columns()), simulated,
+                                                        mode_columns())]
+        self.assertEqual(len(names), len(set(names)))
+        for value in found.values():
+            float(value)
+
+    def test_margin_slice_without_a_figure_fails(self):
+        log = (CASES_DIR / "margin_log_stub.txt").read_text()
+        for name in ("trip_high_ohm", "min_diff_low_mv", "min_diff_normal_mv_08"):
+            with self.subTest(name=name):
+                cut = "".join(line for line in log.splitlines(True) if not line.startswith(name + " ="))
+                with self.assertRaises(model.SimulationError):
+                    model.slice_modes(cut)
+        with self.assertRaises(model.SimulationError):
+            model.slice_modes(log + "trip_low_ohm = 3300\n")
 
 
 class ErrorProbability(unittest.TestCase):
