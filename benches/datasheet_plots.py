@@ -14,6 +14,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 INTACT_MAX = 1e3      # ohm
 BLOWN_MIN = 8e3       # ohm
 MARGIN_MV = 30        # least differential at the band edges
+SCREEN_MARGIN_MV = 26  # least differential at the band edges in a screen mode (6 sigma of offset)
 OPEN_FUSE = 1e8       # ohm; points above stand for an open fuse and stay off the log axis
 ENERGY_LIMIT_PJ = 100
 
@@ -24,6 +25,14 @@ ENERGY_PARTS = (
     ("energy_comparator_pj", "comparators"),
     ("energy_logic_pj", "logic and drivers"),
 )
+# READ MODES: the model's differential column of each mode in fuse_sweep.csv, and its label
+MODE_COLUMNS = (
+    ("model_diff_low_mv", "intact screen, MR = 01, 3.6 kohm leg"),
+    ("model_diff_mv", "normal, MR = 00 or 11, 4.5 kohm leg"),
+    ("model_diff_high_mv", "blown screen, MR = 10, 5.4 kohm leg"),
+)
+MODES_CORNER = "tt"
+MODES_SPAN = 10e3     # ohm; the linear axis of the modes plot, both band edges and every trip
 WAKE_TRACES = ("v(pd)", "v(xtop.hdr_n)", "v(xtop.vddg)", "v(xtop.en)", "v(xtop.go)", "v(ready)")
 
 
@@ -94,6 +103,41 @@ def fuse_sweeps(build):
     if not sweeps:
         raise Missing("no fuse_sweep.csv from the model command (edesense.sim.model)")
     return sweeps
+
+
+def mode_sweeps(build):
+    """The model's BL - REF in each read mode at tt, with the transistors' normal-mode points."""
+    path = os.path.join(build, f"edesense.sim.model/spec/model/{MODES_CORNER}/fuse_sweep.csv")
+    if not os.path.exists(path):
+        raise Missing(f"no fuse_sweep.csv from the model command at {MODES_CORNER} ({path})")
+    with open(path) as source:
+        rows = list(csv.DictReader(source))
+    needed = {"rfuse_ohm", "diff_mv"} | {column for column, _ in MODE_COLUMNS}
+    if not rows or not needed <= set(rows[0]):
+        raise Missing(f"{path} lacks one of the columns {sorted(needed)}")
+    if any(None in row or None in row.values() for row in rows):
+        raise Missing(f"{path} holds a row longer or shorter than its header")
+    try:
+        points = sorted((dict(rfuse=float(row["rfuse_ohm"]), diff=float(row["diff_mv"]),
+                              **{column: float(row[column]) for column, _ in MODE_COLUMNS})
+                         for row in rows), key=lambda point: point["rfuse"])
+    except ValueError:
+        raise Missing(f"{path} holds a value that is not a number")
+    resistances = [point["rfuse"] for point in points]
+    if len(set(resistances)) != len(resistances):
+        raise Missing(f"{path} holds one resistance twice")
+    if INTACT_MAX not in resistances or BLOWN_MIN not in resistances:
+        raise Missing(f"{path} has no point at one of the band edges")
+    return points
+
+
+def zero_crossing(points, column):
+    """The fuse value where a column's differential turns from negative to positive: the model is
+    linear in the fuse value below the clamp, so a straight line between points is exact there."""
+    for low, high in zip(points, points[1:]):
+        if low[column] < 0 <= high[column]:
+            return low["rfuse"] + (high["rfuse"] - low["rfuse"]) * -low[column] / (high[column] - low[column])
+    raise Missing(f"the model's {column} does not cross zero")
 
 
 def offsets(build):
@@ -192,6 +236,12 @@ def summarise(name, data):
             edge = {p["rfuse"]: p["diff"] for p in points}
             print(f"{name}: {corner}, {edge[INTACT_MAX]:.1f} mV at 1 kohm, "
                   f"{edge[BLOWN_MIN]:.1f} mV at 8 kohm")
+    elif name == "modes_vs_fuse":
+        edge = {p["rfuse"]: p for p in data}
+        print(f"{name}: {MODES_CORNER}, " + ", ".join(
+            f"{label.split(',')[0]} trip {zero_crossing(data, column):.0f} ohm, "
+            f"{-edge[INTACT_MAX][column]:.1f} and {edge[BLOWN_MIN][column]:.1f} mV at the edges"
+            for column, label in MODE_COLUMNS))
     elif name == "offset_histogram":
         print(f"{name}: {len(data)} samples, mean {statistics.mean(data):.2f} mV, "
               f"sigma {statistics.stdev(data):.2f} mV, {min(data):.2f} to {max(data):.2f} mV")
@@ -229,6 +279,34 @@ def draw_sense_vs_fuse(plt, sweeps, path):
     axes.set_ylabel("BL - REF at firing (mV)")
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
     axes.grid(True, which="both", linewidth=0.3)
+    save(plt, fig, path)
+
+
+def draw_modes_vs_fuse(plt, points, path):
+    fig, axes = plt.subplots(figsize=(6.4, 3.6))
+    axes.axvspan(0, INTACT_MAX, color="0.92")
+    axes.axvspan(BLOWN_MIN, MODES_SPAN, color="0.92")
+    axes.axhspan(-SCREEN_MARGIN_MV, SCREEN_MARGIN_MV, color="#f4d6d6")
+    shown = [p for p in points if p["rfuse"] <= MODES_SPAN]
+    for column, label in MODE_COLUMNS:
+        line, = axes.plot([p["rfuse"] for p in shown], [p[column] for p in shown], "-",
+                          label=f"model, {label}")
+        trip = zero_crossing(points, column)
+        axes.axvline(trip, color=line.get_color(), linestyle=":", linewidth=1)
+        axes.text(trip, 0, f" {trip / 1e3:.2f}k", rotation=90,
+                  va="bottom", ha="right", fontsize=7, color=line.get_color())
+    axes.plot([p["rfuse"] for p in shown], [p["diff"] for p in shown], "o", markersize=3,
+              color="0.2", label="transistors, normal mode")
+    axes.axhline(0, color="0.4", linewidth=0.8)
+    axes.set_xlim(0, MODES_SPAN)
+    axes.text(0.01, 0.95, "intact", transform=axes.transAxes, va="top", fontsize=8)
+    axes.text(0.99, 0.05, "blown", transform=axes.transAxes, ha="right", fontsize=8)
+    axes.set_title(f"BL - REF at firing in each read mode, {MODES_CORNER}, IREF 15 uA "
+                   f"(band +-{SCREEN_MARGIN_MV} mV shaded)", fontsize=9)
+    axes.set_xlabel("fuse resistance (ohm)")
+    axes.set_ylabel("BL - REF at firing (mV)")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
+    axes.grid(True, linewidth=0.3)
     save(plt, fig, path)
 
 
@@ -302,6 +380,7 @@ def save(plt, fig, path):
 
 PLOTS = (
     ("sense_vs_fuse", fuse_sweeps, draw_sense_vs_fuse),
+    ("modes_vs_fuse", mode_sweeps, draw_modes_vs_fuse),
     ("offset_histogram", offsets, draw_offset_histogram),
     ("read_energy", energy_split, draw_read_energy),
     ("wake_up", wake_waveform, draw_wake_up),

@@ -152,6 +152,59 @@ class FuseSweeps(RunFolder):
                 self.assert_missing(plots.fuse_sweeps)
 
 
+class ModeSweeps(RunFolder):
+    # KNOWN ANSWER
+    def test_each_mode_at_tt(self):
+        points = plots.mode_sweeps(str(self.build))
+        self.assertEqual([p["rfuse"] for p in points], [100, 1000, 4000, 8000, 20000, 1e9])
+        self.assertEqual([p["model_diff_low_mv"] for p in points], [-49.5, -36.0, 9.0, 69.0, 249.0, 296.0])
+        self.assertEqual([p["model_diff_high_mv"] for p in points],
+                         [-76.5, -63.0, -18.0, 42.0, 222.0, 269.0])
+        self.assertEqual([p["diff"] for p in points], [-63.0, -49.5, -4.5, 55.5, 235.5, 282.5])
+
+    def test_trips_between_points(self):
+        points = plots.mode_sweeps(str(self.build))
+        # the stub's legs: 3.6, 4.5 and 5.4 kohm at 15 uA with 200 ohm of select
+        self.assertAlmostEqual(plots.zero_crossing(points, "model_diff_low_mv"), 3400, delta=1e-9)
+        self.assertAlmostEqual(plots.zero_crossing(points, "model_diff_high_mv"), 5200, delta=1e-9)
+        self.assertAlmostEqual(plots.zero_crossing(points, "model_diff_mv"), 4000 + 4000 * 4.4 / 59.7,
+                               delta=1e-9)
+
+    def test_summary(self):
+        self.assertEqual(summary("modes_vs_fuse", plots.mode_sweeps(str(self.build))), [
+            "modes_vs_fuse: tt, intact screen trip 3400 ohm, 36.0 and 69.0 mV at the edges, "
+            "normal trip 4295 ohm, 49.6 and 55.3 mV at the edges, "
+            "blown screen trip 5200 ohm, 63.0 and 42.0 mV at the edges"])
+
+    # MISSING OR GARBLED INPUT
+    def test_no_crossing_fails(self):
+        points = plots.mode_sweeps(str(self.build))
+        for point in points:
+            point["model_diff_high_mv"] = -1.0
+        with self.assertRaises(plots.Missing):
+            plots.zero_crossing(points, "model_diff_high_mv")
+
+    def test_no_sweep_at_tt_fails(self):
+        # the plot is of tt alone: another corner's sweep does not stand in
+        shutil.rmtree(self.build / MODEL / "tt")
+        self.assert_missing(plots.mode_sweeps)
+
+    def test_missing_mode_column_fails(self):
+        self.edit(MODEL / "tt" / "fuse_sweep.csv", ",model_diff_high_mv", ",model_diff_hi_mv")
+        self.assert_missing(plots.mode_sweeps)
+
+    def test_garbled_point_fails(self):
+        for old, new in (("4000,63.000,67.500,-4.500,-4.400,9.000,-18.000",
+                          "4000,63.000,67.500,-4.500,-4.400,9.000,-1B.000"),
+                         ("4000,63.000,67.500,-4.500,-4.400,9.000,-18.000",
+                          "4000,63.000,67.500,-4.500,-4.400,9.000"),
+                         ("1000,", "8000,")):
+            def garbled(text):
+                return text.replace(old, new)
+            with self.subTest(new=new), self.changed(MODEL / "tt" / "fuse_sweep.csv", garbled):
+                self.assert_missing(plots.mode_sweeps)
+
+
 class Offsets(RunFolder):
     # KNOWN ANSWER
     def test_samples_in_numeric_order(self):
