@@ -157,6 +157,54 @@ class ModelFigures(RunFolder):
                          ["to be filled"] * 3 + ["", "to be filled"])
 
 
+class TripTable(RunFolder):
+    MARGIN = SPEC.parent / "spec" / "margin"
+
+    def trip_rows(self):
+        lines = self.trip_text().splitlines()
+        return {cells[0]: cells[1:] for cells in
+                ([cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines
+                 if line.startswith("| ") and not line.startswith("| corner"))}
+
+    def trip_text(self):
+        return generator.trip_table(str(self.build), "the test run")
+
+    # KNOWN ANSWER
+    def test_corners_in_the_order_of_the_configuration(self):
+        # tt and ss_cold were run, ff_hot is a corner of the configuration with no run yet
+        self.assertEqual(list(self.trip_rows()), ["tt", "ss_cold", "ff_hot"])
+
+    def test_figures_of_a_corner(self):
+        self.assertEqual(self.trip_rows()["ss_cold"], ["4470", "3580", "5371", "0.8008", "1.201",
+                                                       "50.88", "38.57", "33.25", "25.31"])
+        self.assertEqual(self.trip_rows()["tt"][:5], ["4498", "3604", "5384", "0.8012", "1.197"])
+
+    def test_corner_not_run_is_marked(self):
+        self.assertEqual(self.trip_rows()["ff_hot"], [generator.FILL] * len(generator.MARGIN_FIGURES))
+
+    def test_names_the_run_between_its_markers(self):
+        text = self.trip_text()
+        self.assertTrue(text.startswith(generator.TRIP_BEGIN + " from the test run;"))
+        self.assertTrue(text.endswith(generator.TRIP_END))
+        self.assertNotIn(generator.BEGIN, text)
+
+    def test_no_margin_run(self):
+        shutil.rmtree(self.build / self.MARGIN)
+        self.assertEqual(set(map(tuple, self.trip_rows().values())),
+                         {tuple([generator.FILL] * len(generator.MARGIN_FIGURES))})
+
+    # MISSING OR GARBLED INPUT
+    def test_missing_twice_or_garbled_figure_fails(self):
+        path = self.build / self.MARGIN / "tt" / "run.log"
+        original = path.read_text()
+        for new in ("", "trip_low_ohm = 3603.75\ntrip_low_ohm = 3603.75", "trip_low_ohm = 36O3.75"):
+            with self.subTest(new=new):
+                path.write_text(original.replace("trip_low_ohm = 3603.75", new))
+                with self.assertRaises(ValueError):
+                    self.trip_text()
+        path.write_text(original)
+
+
 class Numbers(unittest.TestCase):
     def test_four_digits_and_small_values(self):
         for value, text in (("", ""), ("0.0", "0"), (0, "0"), ("4.364144672068146", "4.364"),
@@ -257,6 +305,25 @@ class Script(unittest.TestCase):
         self.assertTrue(written.endswith(generator.END + "\n\nAfter.\n"))
         self.assertNotIn("| old |", written)
         self.assertEqual(len(rows(written)), 11)
+
+    def test_trip_table_between_its_markers(self):
+        text = (self.DATASHEET.format(BEGIN=generator.BEGIN, END=generator.END)
+                + f"\nModes.\n\n{generator.TRIP_BEGIN} from an older run -->\n\n| old trips |\n\n"
+                + f"{generator.TRIP_END}\n\nEnd.\n")
+        result = self.run_script(text)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        written = self.datasheet.read_text()
+        self.assertNotIn("| old trips |", written)
+        self.assertIn("\nModes.\n\n" + generator.TRIP_BEGIN + " from the test run;", written)
+        self.assertTrue(written.endswith(generator.TRIP_END + "\n\nEnd.\n"))
+        self.assertIn("| ss_cold | 4470 | 3580 |", written)
+        self.assertEqual(len(rows(written)), 11)
+
+    def test_no_trip_markers_leaves_the_rest(self):
+        text = self.DATASHEET.format(BEGIN=generator.BEGIN, END=generator.END)
+        result = self.run_script(text)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("trip table not written", result.stdout)
 
     def test_no_markers_fails(self):
         for text in ("# Sheet\n\nNo table.\n",

@@ -44,3 +44,15 @@ max = 0.5
 unit = "mV"
 stretch = true
 about = "Comparator input-referred noise, rms"
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.32
+temp = 85
