@@ -287,14 +287,17 @@ def draw_modes_vs_fuse(plt, points, path):
     axes.axvspan(0, INTACT_MAX, color="0.92")
     axes.axvspan(BLOWN_MIN, MODES_SPAN, color="0.92")
     axes.axhspan(-SCREEN_MARGIN_MV, SCREEN_MARGIN_MV, color="#f4d6d6")
-    shown = [p for p in points if p["rfuse"] <= MODES_SPAN]
+    # the lines run on to the first point past the axis, which clips them
+    beyond = next((index for index, p in enumerate(points) if p["rfuse"] > MODES_SPAN), len(points))
+    drawn = points[:beyond + 1]
     for column, label in MODE_COLUMNS:
-        line, = axes.plot([p["rfuse"] for p in shown], [p[column] for p in shown], "-",
+        line, = axes.plot([p["rfuse"] for p in drawn], [p[column] for p in drawn], "-",
                           label=f"model, {label}")
         trip = zero_crossing(points, column)
         axes.axvline(trip, color=line.get_color(), linestyle=":", linewidth=1)
-        axes.text(trip, 0, f" {trip / 1e3:.2f}k", rotation=90,
+        axes.text(trip, 0.03, f"trip {trip / 1e3:.2f}k ", rotation=90, transform=axes.get_xaxis_transform(),
                   va="bottom", ha="right", fontsize=7, color=line.get_color())
+    shown = points[:beyond]
     axes.plot([p["rfuse"] for p in shown], [p["diff"] for p in shown], "o", markersize=3,
               color="0.2", label="transistors, normal mode")
     axes.axhline(0, color="0.4", linewidth=0.8)
