@@ -178,10 +178,19 @@ def preamp_gain(points):
 
 # MODES
 def slice_modes(log):
-    """The margin slice's trip resistance and least differential in each mode, 1 and 0.8 x IREF."""
+    """The margin slice's trip resistance and least differential in each mode, 1 and 0.8 x IREF.
+
+    The figures at 0.8 x IREF carry no row (design review B5, printed only): a slice that printed
+    none of them leaves them out (None), one that printed some of them is garbled.
+    """
+    low_iref = [name for name in SLICE_EDGE_LOW_IREF.values()
+                if re.search(rf"^{name} = ", log, re.M)]
+    if low_iref and len(low_iref) != len(SLICE_EDGE_LOW_IREF):
+        raise SimulationError(f"margin slice: only {', '.join(low_iref)} printed at 0.8 x IREF")
     return {mode: dict(trip=figure(log, SLICE_TRIP[mode], "margin slice"),
                        edge=1e-3 * figure(log, SLICE_EDGE[mode], "margin slice"),
-                       edge_low_iref=1e-3 * figure(log, SLICE_EDGE_LOW_IREF[mode], "margin slice"))
+                       edge_low_iref=(1e-3 * figure(log, SLICE_EDGE_LOW_IREF[mode], "margin slice")
+                                      if low_iref else None))
             for mode in MODES}
 
 
@@ -207,6 +216,8 @@ def mode_figures(model, simulated, columns):
         lines.append((f"slice_trip_{mode}_ohm", f"{theirs['trip']:.1f}"))
         lines.append((f"model_trip_{mode}_err_pct", f"{error_pct(ours['trip'], theirs['trip']):.3f}"))
         for key, suffix in (("edge", ""), ("edge_low_iref", "_08")):
+            if theirs[key] is None:
+                continue
             lines.append((f"model_min_diff_{mode}{suffix}_mv", f"{1e3 * ours[key]:.3f}"))
             lines.append((f"slice_min_diff_{mode}{suffix}_mv", f"{1e3 * theirs[key]:.3f}"))
             lines.append((f"model_min_diff_{mode}{suffix}_err_pct",
@@ -312,6 +323,8 @@ def main():
     print(f"error_ppm = {ppm:.3f}")
     print(f"error_ppm_expected = {ppm_expected:.3e}")
     print(f"margin_sigma = {least_margin:.2f}")
+    if slice_by_mode["normal"]["edge_low_iref"] is None:
+        print("note: the margin slice printed no figures at 0.8 x IREF, so the model's stand alone")
     for name, value in mode_figures(model_modes(columns), slice_by_mode, columns):
         print(f"{name} = {value}")
 

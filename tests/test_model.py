@@ -175,6 +175,17 @@ class Modes(unittest.TestCase):
         for value in found.values():
             float(value)
 
+    def test_margin_slice_without_the_low_iref_reads(self):
+        # the reads at 0.8 x IREF carry no row: without them the model's own figures stand alone
+        log = "".join(line for line in (CASES_DIR / "margin_log_stub.txt").read_text().splitlines(True)
+                      if "_08 = " not in line)
+        simulated = model.slice_modes(log)
+        self.assertIsNone(simulated["high"]["edge_low_iref"])
+        found = dict(model.mode_figures(model.model_modes(mode_columns()), simulated, mode_columns()))
+        self.assertNotIn("model_min_diff_high_08_err_pct", found)
+        self.assertNotIn("model_min_diff_high_08_mv", found)
+        self.assertEqual(found["model_min_diff_low_err_pct"], "10.000")
+
     def test_margin_slice_without_a_figure_fails(self):
         log = (CASES_DIR / "margin_log_stub.txt").read_text()
         for name in ("trip_high_ohm", "min_diff_low_mv", "min_diff_normal_mv_08"):
