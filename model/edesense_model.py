@@ -72,6 +72,15 @@ def in_mode(body, mode, points=None):
     return body
 
 
+def full_iref_only(body):
+    """The margin slice's reads at 15 uA alone: its reads at 0.8 x IREF would double its time
+    in the model's corner budget, and the margin bench prints them in CI itself."""
+    body, count = re.subn(r"^foreach si 1 0[ \t]*$", "foreach si 1", body, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"margin slice: {count} loops 'foreach si 1 0' over IREF, not one")
+    return body
+
+
 def simulate(name, text, folder):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as out:
@@ -272,7 +281,9 @@ def main():
     # transistors: the sense slice at this corner, and the margin slice in each mode
     slice_log = block("slice", "benches/sense.sp")
     slice_mv = figure(slice_log, "min_diff_mv", "sense slice")
-    slice_by_mode = slice_modes(block("margin", "benches/margin.sp"))
+    margin = full_iref_only(open(os.path.join(ROOT, "benches/margin.sp")).read())
+    slice_by_mode = slice_modes(simulate("margin", deck("Edesense model: margin", margin, header, netlist),
+                                         folder))
 
     # column front end: the fuse swept in normal mode, the band edges in each screen mode
     front = open(os.path.join(ROOT, "model/front.sp")).read()
@@ -324,7 +335,7 @@ def main():
     print(f"error_ppm_expected = {ppm_expected:.3e}")
     print(f"margin_sigma = {least_margin:.2f}")
     if slice_by_mode["normal"]["edge_low_iref"] is None:
-        print("note: the margin slice printed no figures at 0.8 x IREF, so the model's stand alone")
+        print("note: the margin slice runs at 15 uA here; the model's figures at 0.8 x IREF stand alone")
     for name, value in mode_figures(model_modes(columns), slice_by_mode, columns):
         print(f"{name} = {value}")
 

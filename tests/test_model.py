@@ -186,6 +186,18 @@ class Modes(unittest.TestCase):
         self.assertNotIn("model_min_diff_high_08_mv", found)
         self.assertEqual(found["model_min_diff_low_err_pct"], "10.000")
 
+    def test_margin_slice_at_full_iref_only(self):
+        margin = (ROOT_DIR / "benches" / "margin.sp")
+        deck = ("x\n.control\nforeach si 1 0\n  if $si eq 1\n  end\nend\n.endc\n" if not margin.exists()
+                else margin.read_text())
+        body = model.full_iref_only(deck)
+        self.assertIn("\nforeach si 1\n", body)
+        self.assertNotIn("foreach si 1 0", body)
+        for broken in (deck.replace("foreach si 1 0", "foreach s 1 0"),
+                       deck.replace("foreach si 1 0", "foreach si 1 0\nforeach si 1 0")):
+            with self.assertRaises(model.SimulationError):
+                model.full_iref_only(broken)
+
     def test_margin_slice_without_a_figure_fails(self):
         log = (CASES_DIR / "margin_log_stub.txt").read_text()
         for name in ("trip_high_ohm", "min_diff_low_mv", "min_diff_normal_mv_08"):
