@@ -913,3 +913,61 @@ Every run is one thread; times are wall-clock minutes on the shared machine.
   ('rfnmos_code_pre.py' not found, the dummy_device fault's build failed, which is no catch). Six
   builds at once in a shared /tmp failed once here; four with a folder each never did. `make
   layout` now gives each build a temporary folder of its own.
+
+## Error and noise model: read modes (issue 14)
+
+The model bench now gives each read mode's trip resistance and least band-edge differential from
+its column's equations and prints its error against the margin slice. What it runs at each corner:
+
+| block simulation | deck | what the model takes from it |
+|---|---|---|
+| the sense slice | `benches/sense.sp` | the transistors' least differential, for `model_match` (unchanged) |
+| the margin slice at 15 uA, three reads | `benches/margin.sp`, its loop over IREF cut to 15 uA | each mode's trip and least band-edge differential on transistors |
+| one column front end, normal mode, fuse swept 100 ohm to 1 Gohm | `model/front.sp` | as before: read current, select resistance, reference, kickback, clamp, gain |
+| the same front end in each screen mode, at 1 and 8 kohm only | `model/front.sp` with `.param sel_lo sel_hi` rewritten | that mode's reference level and kickback share |
+| twelve offset samples, `.noise` | `benches/offset.sp`, `benches/noise.sp` | unchanged |
+
+The bit line does not depend on the mode, so a screen mode's column takes the bit line (I, R_sel,
+clamp) from the normal sweep and only its reference (V_ref0, k) from its own two points. The trip
+is where BL - REF = 0: I (R_trip + R_sel)(1 - k) = V_ref0. At 0.8 x IREF every level but the clamp
+scales with the current. The front end has the new ports (SEL_LO, SEL_HI from gdrv; KICK high for
+the seven settle cycles, IOK left open) and reads row 0 two cycles after the settle count.
+
+Runs: `signoff sim -j 2 signoff/edesense.toml model --corner tt,ss_cold`, on the analog helper's
+cells of commit 29325f6 and its margin deck before it was committed (copied into this worktree for
+the run only), with the slice's reads at 0.8 x IREF still in (model commit 508e5f2):
+
+| figure | tt model | tt slice | error % | ss_cold model | ss_cold slice | error % |
+|---|---|---|---|---|---|---|
+| trip, normal (ohm) | 4567.5 | 4498.9 | 1.53 | 4977.6 | 4895.6 | 1.68 |
+| trip, intact screen (ohm) | 3642.9 | 3603.9 | 1.08 | 3978.0 | 3924.6 | 1.36 |
+| trip, blown screen (ohm) | 5452.1 | 5383.7 | 1.27 | 5932.0 | 5848.5 | 1.43 |
+| least edge, normal (mV) | 50.94 | 51.13 | 0.37 | 44.81 | 44.99 | 0.40 |
+| least edge, intact screen (mV) | 39.20 | 38.70 | 1.29 | 44.24 | 43.63 | 1.41 |
+| least edge, blown screen (mV) | 37.91 | 37.69 | 0.58 | 30.66 | 30.56 | 0.32 |
+| least edge at 0.8 x IREF, normal (mV) | 40.75 | 40.90 | 0.36 | 35.84 | 35.96 | 0.33 |
+| least edge at 0.8 x IREF, intact screen (mV) | 31.36 | 30.87 | 1.60 | 35.39 | 34.82 | 1.65 |
+| least edge at 0.8 x IREF, blown screen (mV) | 30.33 | 30.03 | 0.99 | 24.53 | 24.25 | 1.13 |
+| trip ratio, intact / normal | 0.7976 | 0.8011 | | 0.7992 | 0.8017 | |
+| trip ratio, blown / normal | 1.1937 | 1.1967 | | 1.1917 | 1.1946 | |
+
+The slice's figures in this table are the margin deck's own. model_match stayed met (sense_err_pct
+0.39% at tt, 0.42% at ss_cold), no draw read wrong (error_ppm 0), margin 9.59 and 8.85 sigma.
+
+- **The model's trips sit 1.1 to 1.7% high.** The reference is not linear in the bit line: in the
+  normal sweep at tt it falls from 71.16 mV (100 ohm) to 70.81 mV near 3 kohm and rises to 73.16 mV
+  at 8 kohm, so the kickback is about 0.5% on the intact side and 4% on the blown side of balance.
+  The one share k, taken between the band edges, puts the reference about 1 mV high at balance,
+  that is 70 ohm of trip. Both edges are exact by construction, and the ratios agree within
+  0.3%, since the same error enters each mode. A two-sided kickback (a share each side of balance,
+  with a point near balance in each mode's run) would remove most of it, at three more front-end
+  points a corner; not done.
+- **A first run with the bias's inner node named kick.** SPICE names are case-blind, so it was the
+  KICK pin, and the kick held VBP through the settle count; the slice's VBP settled 156 ns after EN
+  instead of 30 to 35. The analog helper renamed the node (commit 29325f6); the figures above are
+  from the renamed cell.
+- **Time.** In that run the margin slice with its six reads took 5.7 minutes of the tt corner's
+  11.3 (slice 1.0, fronts 1.6, offsets and noise about 3), the machine shared by four workers. At about
+  twice that in CI the model would pass its 20 minutes, so it now runs the margin deck's loop over
+  IREF at 15 uA only (three reads); the margin bench itself still prints the 0.8 x figures in CI,
+  and the model prints its own 0.8 x figures without a comparison.
