@@ -174,8 +174,8 @@ Every band-edge bit read right in every mode, at 15 uA and at 12 uA. At 0.8 x IR
 screen's edge at ss_cold, 24.25 mV, is below the 26 mV of 6 sigma of offset (design review B5; the
 review's hand count was 25.3 mV): hence the condition on IREF below.
 
-**Differential against fuse resistance in each mode.** The model's column (bench `model`,
-`signoff sim signoff/edesense.toml model --corner tt`) in its three modes: BL - REF at the firing
+**Differential against fuse resistance in each mode.** The model's column at tt, from the run
+above (its `fuse_sweep.csv`, drawn by `benches/datasheet_plots.py`) in its three modes: BL - REF at the firing
 instant against the fuse value, with each mode's trip where its line crosses zero, beside the
 transistors' points of the normal mode's one-column sweep. The shaded band is +-26 mV. The model
 sets each trip 1.1 to 1.7% above the slice's (4568 against 4499 ohm in normal mode at tt): its one
@@ -209,15 +209,14 @@ to 32 cycles; on a good sample it runs the settle with KICK again before the fir
 |---|---|---|
 | IREF present at every sample | 1 with READY | the fuses, in the selected mode |
 | IREF absent at the first sample and for 32 cycles after | 0 with READY | unchanged from before the read |
-| IREF dropped at a row's sample | 0 with READY | rows read, possibly wrong |
+| IREF dropped at a row's sample | 0 with READY | every row written; a row read without IREF may be wrong |
 | RST_N low | 0 | cleared |
 
 ### Condition of use: IREF for a screen read
 
 A screen read wants IREF within 5% of 15 uA for its full margin (design review B5). At 0.8 x IREF
 the blown screen's band edge falls below the comparator's 6-sigma offset at ss_cold (24.25 mV in
-the run above, 26 mV wanted); the normal mode keeps the
-+-20% of the IREF condition above.
+the run above, 26 mV wanted). The normal mode keeps the +-20% of the IREF condition above.
 
 ## Electrical characteristics
 
