@@ -225,9 +225,9 @@ def mode_figures(model, simulated, columns):
         lines.append((f"slice_trip_{mode}_ohm", f"{theirs['trip']:.1f}"))
         lines.append((f"model_trip_{mode}_err_pct", f"{error_pct(ours['trip'], theirs['trip']):.3f}"))
         for key, suffix in (("edge", ""), ("edge_low_iref", "_08")):
+            lines.append((f"model_min_diff_{mode}{suffix}_mv", f"{1e3 * ours[key]:.3f}"))
             if theirs[key] is None:
                 continue
-            lines.append((f"model_min_diff_{mode}{suffix}_mv", f"{1e3 * ours[key]:.3f}"))
             lines.append((f"slice_min_diff_{mode}{suffix}_mv", f"{1e3 * theirs[key]:.3f}"))
             lines.append((f"model_min_diff_{mode}{suffix}_err_pct",
                           f"{error_pct(ours[key], theirs[key]):.3f}"))

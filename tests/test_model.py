@@ -183,7 +183,8 @@ class Modes(unittest.TestCase):
         self.assertIsNone(simulated["high"]["edge_low_iref"])
         found = dict(model.mode_figures(model.model_modes(mode_columns()), simulated, mode_columns()))
         self.assertNotIn("model_min_diff_high_08_err_pct", found)
-        self.assertNotIn("model_min_diff_high_08_mv", found)
+        self.assertNotIn("slice_min_diff_high_08_mv", found)
+        self.assertEqual(found["model_min_diff_high_08_mv"], "33.600")  # the model's own stays
         self.assertEqual(found["model_min_diff_low_err_pct"], "10.000")
 
     def test_margin_slice_at_full_iref_only(self):
