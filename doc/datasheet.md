@@ -170,7 +170,9 @@ and its margin deck before it was committed; IREF 15 uA, last column 12 uA):
 | tt | 4499 | 3604 | 5384 | 0.8011 | 1.197 | 51.13 | 38.70 | 37.69 | 30.03 |
 | ss_cold | 4896 | 3925 | 5848 | 0.8017 | 1.195 | 44.99 | 43.63 | 30.56 | 24.25 |
 
-Every band-edge bit read right in every mode, at 15 uA and at 12 uA. At 0.8 x IREF the blown
+Every band-edge bit read right in every mode, at 15 uA and at 12 uA. The same run at 15 uA on the
+cells and decks of the analog helper's commit 00003ae (the bias's floor sink changed) gave the same
+figures within 0.1% (design notes, error and noise model, read modes). At 0.8 x IREF the blown
 screen's edge at ss_cold, 24.25 mV, is below the 26 mV of 6 sigma of offset (design review B5; the
 review's hand count was 25.3 mV): hence the condition on IREF below.
 

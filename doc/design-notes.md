@@ -971,3 +971,14 @@ The slice's figures in this table are the margin deck's own. model_match stayed 
   twice that in CI the model would pass its 20 minutes, so it now runs the margin deck's loop over
   IREF at 15 uA only (three reads); the margin bench itself still prints the 0.8 x figures in CI,
   and the model prints its own 0.8 x figures without a comparison.
+
+Run with the model as committed (commit 943245d: the margin slice at 15 uA only), on the analog
+helper's cells, sense slice and margin deck of its commit 00003ae (the bias's floor sink at 33 um
+since the run above): `signoff sim -j 2 signoff/edesense.toml model --corner tt,ss_cold`, two runs
+side by side on the machine shared by four workers (load about 8). tt took 7.1 minutes (slice
+0.8, margin slice 2.5, fronts 1.2, offsets and noise 2.6), ss_cold 7.8; a tt run alone just before
+took 7.1 minutes too (425.6 s). That is 0.6 minutes over the 6.5 measured alone before the modes,
+on a busier machine. Every figure matched the run above within 0.1% (tt: trips 4567.4, 3642.7 and
+5451.5 ohm in the model against 4498.9, 3603.8 and 5383.8 in the slice; errors 1.52, 1.08 and
+1.26%; least edges 0.37, 1.28 and 0.60%; ss_cold: trips 1.68, 1.36 and 1.39%, least edges 0.40,
+1.41 and 0.50%); model_match 0.381% at tt and 0.419% at ss_cold; error_ppm 0 at both.
