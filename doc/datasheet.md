@@ -176,11 +176,12 @@ figures within 0.1% (design notes, error and noise model, read modes). At 0.8 x 
 screen's edge at ss_cold, 24.25 mV, is below the 26 mV of 6 sigma of offset (design review B5; the
 review's hand count was 25.3 mV): hence the condition on IREF below.
 
-**Differential against fuse resistance in each mode.** The model's column at tt, from the run
-above (its `fuse_sweep.csv`, drawn by `benches/datasheet_plots.py`) in its three modes: BL - REF at the firing
+**Differential against fuse resistance in each mode.** The model's column at tt, from the model
+bench's run on the cells of the analog helper's commit 00003ae (its `fuse_sweep.csv`, drawn by
+`benches/datasheet_plots.py`) in its three modes: BL - REF at the firing
 instant against the fuse value, with each mode's trip where its line crosses zero, beside the
 transistors' points of the normal mode's one-column sweep. The shaded band is +-26 mV. The model
-sets each trip 1.1 to 1.7% above the slice's (4568 against 4499 ohm in normal mode at tt): its one
+sets each trip 1.1 to 1.7% above the slice's (4567 against 4499 ohm in normal mode at tt): its one
 kickback share, taken between the band edges, overstates the reference near balance, where the
 transistors' reference dips by about 1 mV (design notes, error and noise model, read modes). Its
 trip ratios, 0.798 and 1.194 at tt, are within 0.3% of the slice's.
