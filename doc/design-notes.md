@@ -516,6 +516,16 @@ reference leg, and the read waits for the bias's IREF flag before it writes any 
   = 0`, `setup_slack_ns = 4.9356`, `hold_slack_ns = 0.1213`. IOK and MR are false paths in the
   SDC (IOK asynchronous into its synchroniser, MR static and sampled once a read). The only hold
   buffer is again the one on the GO latch's RESET_B (`hold60`).
+- **Order of the new strobes on the routed core.** `benches/go_reset.sp` now also runs the new
+  strobes of the flow's final netlist (from `make build/go_reset/edesense_seq_routed.spice`, the
+  flow rerun into `build/flow`), with MR = 00 and IOK falling within row 3's read, so that the last
+  row's sample moves IREF_OK one cycle before LD_OK rises, the closest the sequencer brings them.
+  Run `signoff sim -j 1 benches/long.toml go_reset --corner ff_hot` (13.0 minutes of one thread,
+  sharing the machine, to 500 ns): KICK rises 11 ps before EN and is high 139.998 ns; SEL_HI rises
+  3.5 ps before EN and falls 0.5 ps after it; IREF_OK falls 19.99 ns before LD_OK rises; LD_OK rises
+  19.97 ns after LD3 falls and falls 19.96 ns before EN (and ISO_N) fall; IREF_OK stays at 4.7 uV
+  through LD_OK's fall and EN's. The GO latch as before: GO rose once each of the four RD pulses in
+  both copies, removal margin 0.413 ns with the hold buffer and 0.186 ns without it.
 - **Power-down current of the added devices** (design review B6). `signoff sim
   signoff/edesense.toml leak --corner ff_hot` (1.8 minutes): a copy of the added always-on
   devices on a supply of its own (two MR gates with MR high, the hold gates of KICK, both selects
