@@ -525,7 +525,12 @@ reference leg, and the read waits for the bias's IREF flag before it writes any 
   3.5 ps before EN and falls 0.5 ps after it; IREF_OK falls 19.99 ns before LD_OK rises; LD_OK rises
   19.97 ns after LD3 falls and falls 19.96 ns before EN (and ISO_N) fall; IREF_OK stays at 4.7 uV
   through LD_OK's fall and EN's. The GO latch as before: GO rose once each of the four RD pulses in
-  both copies, removal margin 0.413 ns with the hold buffer and 0.186 ns without it.
+  both copies, removal margin 0.413 ns with the hold buffer and 0.186 ns without it. At ff, 1.32 V,
+  -40 C (`--corner ff_hot --at temp=-40`, 13.3 minutes): KICK 12 ps before EN, 139.996 ns long;
+  SEL_HI 4.8 ps before EN's rise and 0.4 ps before its fall; IREF_OK 19.99 ns before LD_OK; LD_OK
+  19.97 ns after LD3 and 19.96 ns before EN; IREF_OK at 0.1 uV; GO margins 0.345 / 0.176 ns. The
+  new strobes are whole cycles apart by design, and the routed core keeps them so: the flow put
+  no buffer on them.
 - **Power-down current of the added devices** (design review B6). `signoff sim
   signoff/edesense.toml leak --corner ff_hot` (1.8 minutes): a copy of the added always-on
   devices on a supply of its own (two MR gates with MR high, the hold gates of KICK, both selects
