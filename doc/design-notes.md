@@ -531,6 +531,9 @@ reference leg, and the read waits for the bias's IREF flag before it writes any 
   19.97 ns after LD3 and 19.96 ns before EN; IREF_OK at 0.1 uV; GO margins 0.345 / 0.176 ns. The
   new strobes are whole cycles apart by design, and the routed core keeps them so: the flow put
   no buffer on them.
+  The ss_cold run (`--corner ss_cold`) did not finish within the bench's 30 minutes of one thread
+  with the machine shared (it took 17 minutes to 420 ns before; the deck now runs to 500 ns):
+  not yet run to its end.
 - **Power-down current of the added devices** (design review B6). `signoff sim
   signoff/edesense.toml leak --corner ff_hot` (1.8 minutes): a copy of the added always-on
   devices on a supply of its own (two MR gates with MR high, the hold gates of KICK, both selects
