@@ -304,5 +304,29 @@ class ModesReadDeck(PowerDownFigures, unittest.TestCase):
     WORD = [0xA5, 0x3C, 0xC9, 0x00]
 
 
+class ModesReadReset(unittest.TestCase):
+    """An RST_N pulse in the first read of benches/modes_read.sp, no PD pulse: the stub's shell
+    clears the word and READY while RST_N is low and reads again 270 ns after it rises; its IREF_OK
+    is stuck high, so one output counts as not cleared."""
+
+    @classmethod
+    def setUpClass(cls):
+        params = {"t_pd": 10, "t_rst": 400e-9, "w_rst": 40e-9, "t_end": 900e-9}
+        cls.figures, cls.log = run_decks({"reset": ("modes_read.sp", ModesReadDeck.STUBS,
+                                                    {"params": params, "stop_at": None})})["reset"]
+
+    def test_reset_clears_and_reads_again(self):
+        wanted = {"ones_in_reset": 1, "errors_reset": 0, "iref_ok_reset": 1, "errors_first": 0}
+        for figure, value in wanted.items():
+            with self.subTest(figure=figure):
+                self.assertIn(figure, self.figures, self.log[-1500:])
+                self.assertEqual(self.figures[figure], value)
+        # counted from RST_N's step; the stub's reset input slews (S_RESET) before its count starts
+        self.assertAlmostEqual(self.figures["wake_reset_ns"], ns(T_WAKE1 + EDGE), delta=0.5)
+
+    def test_no_pd_figures_without_a_pulse(self):
+        self.assertEqual(printed(self.log, POWERDOWN + SECOND), [])
+
+
 if __name__ == "__main__":
     unittest.main()

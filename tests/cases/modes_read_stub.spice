@@ -48,19 +48,21 @@ Xcell_3_6 S_3_6 VSS fuse_probe rfuse={rf_3_6}
 Xcell_3_7 S_3_7 VSS fuse_probe rfuse={rf_3_7}
 .ends fuse_grid
 
-.subckt edesense VDD VSS IREF CLK RST_N PD READY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31
+.subckt edesense VDD VSS IREF CLK RST_N PD MR0 MR1 READY IREF_OK Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31
 + rf_0_0=1k rf_0_1=1k rf_0_2=1k rf_0_3=1k rf_0_4=1k rf_0_5=1k rf_0_6=1k rf_0_7=1k
 + rf_1_0=1k rf_1_1=1k rf_1_2=1k rf_1_3=1k rf_1_4=1k rf_1_5=1k rf_1_6=1k rf_1_7=1k
 + rf_2_0=1k rf_2_1=1k rf_2_2=1k rf_2_3=1k rf_2_4=1k rf_2_5=1k rf_2_6=1k rf_2_7=1k
 + rf_3_0=1k rf_3_1=1k rf_3_2=1k rf_3_3=1k rf_3_4=1k rf_3_5=1k rf_3_6=1k rf_3_7=1k
 
 * BLOCKS
-Xlogic VDD VSS CLK RST_N PD QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY
-+ D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN WLI0 WLI1 WLI2 WLI3 RDI GOI edesense_logic
+Xlogic VDD VSS CLK RST_N PD MR0 MR1 IOK QR0 QR1 QR2 QR3 QR4 QR5 QR6 QR7 READY IREF_OK
++ D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR HDR_N EN KICK WLI0 WLI1 WLI2 WLI3 RDI GOI
++ SELI_LO SELI_HI edesense_logic
 Xshadow VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 LD0 LD1 LD2 LD3 CLR
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 shadow_reg
 Xheader VDD VDDG HDR_N VSS header
-Xdriver VDDG VSS WLI0 WLI1 WLI2 WLI3 RDI GOI WL0 WL1 WL2 WL3 RDN GO gdrv
+Xdriver VDDG VSS WLI0 WLI1 WLI2 WLI3 RDI GOI SELI_LO SELI_HI WL0 WL1 WL2 WL3 RDN GO SEL_LO SEL_HI gdrv
+Riok IOK VSS 1Meg
 Riref IREF VSS 10k
 
 * ARRAY
