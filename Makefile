@@ -86,7 +86,9 @@ pattern2: logic layout
 # GO LATCH RESET ON THE ROUTED CORE
 # The flow's final netlist and SPEF as SPICE, with and without the hold buffer that the flow puts on
 # the GO latch's reset, then benches/go_reset.sp at ff_hot, at the flow's fast corner (ff, 1.32 V,
-# -40 C) and at ss_cold side by side, one thread each, outside CI: 5, 6 and 17 minutes.
+# -40 C) and at ss_cold side by side, one thread each, outside CI: with the IREF check's strobes
+# (deck to 500 ns) 13.0 and 13.3 minutes at ff_hot and ff cold with the machine shared; ss_cold
+# took over its 30 minutes there.
 FLOW_FINAL := build/flow/results/ihp-sg13g2/edesense_seq/base
 ROUTED := build/go_reset/edesense_seq_routed.spice
 $(FLOW_FINAL)/6_final.v: rtl/edesense_seq.sv $(wildcard flow/*)
@@ -101,7 +103,7 @@ go_reset: $(ROUTED)
 	signoff sim -j 1 benches/long.toml go_reset --corner ff_hot --at temp=-40 --out build/go_reset/ff_cold > build/go_reset/ff_cold.log 2>&1 & \
 	signoff sim -j 1 benches/long.toml go_reset --corner ss_cold --out build/go_reset/ss_cold > build/go_reset/ss_cold.log 2>&1 & \
 	status=0; for job in 1 2 3; do wait -n || status=1; done; \
-	for run in ff_hot ff_cold ss_cold; do echo "$$run:"; grep -h -E "^(removal_margin_ns|go_rises|goi_rises|go_early_mv)_" build/go_reset/$$run/spec/go_reset/*/run.log; tail -n 1 build/go_reset/$$run.log; done; exit $$status
+	for run in ff_hot ff_cold ss_cold; do echo "$$run:"; grep -h -E "^((removal_margin_ns|go_rises|goi_rises|go_early_mv)_|(kick_after_en_ps|kick_ns|sel_after_en_ps|sel_fall_after_en_ps|d_ok_before_ld_ok_ns|ld_ok_after_ld3_ns|en_after_ld_ok_ns|d_ok_held_mv) )" build/go_reset/$$run/spec/go_reset/*/run.log; tail -n 1 build/go_reset/$$run.log; done; exit $$status
 
 # TESTS
 # The configurations run side by side, each printing its report once it ends; then our own
