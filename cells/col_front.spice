@@ -62,7 +62,8 @@ XCclamp_hold vclamp VDDG cap_cmim w=20u l=20u
 * Six equal segments over a select replica held on. 3.205 um gives 893 ohm at the typical sheet
 * resistance (70 ohm of it in the two heads), so that five segments and SEL_HI's switch make the
 * 4.50 kohm of the single 17.25 um leg before it: REF within 0.05 mV of it at tt, 0.6 mV at slow
-* and hot. Four segments and a switch are 0.81 of the normal leg, six are 1.18, with the replica.
+* and hot. Trip resistance of the intact and blown screens over the normal mode's, select
+* devices included: 0.800 to 0.802 and 1.194 to 1.203 over the five corners (margin bench).
 XRsegment1 REF leg1 VSS rppd w=1u l=3.205u
 XRsegment2 leg1 leg2 VSS rppd w=1u l=3.205u
 XRsegment3 leg2 leg3 VSS rppd w=1u l=3.205u

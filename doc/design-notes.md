@@ -913,3 +913,38 @@ Every run is one thread; times are wall-clock minutes on the shared machine.
   ('rfnmos_code_pre.py' not found, the dummy_device fault's build failed, which is no catch). Six
   builds at once in a shared /tmp failed once here; four with a folder each never did. `make
   layout` now gives each build a temporary folder of its own.
+
+## Margin read and IREF check
+
+Figures from the sense slice and the bias on the schematic, `signoff sim signoff/edesense.toml
+BENCH --corner CORNER -j 1` (benches sense with `--samples 0`, margin, iref; one thread a run),
+unless a run says otherwise.
+
+- **The kick pulled VBP for the whole settle count, whatever the comparator said.** The fast
+  start's inverter output was a node named `kick`, and the new enable pin is `KICK`: SPICE names
+  are case-blind, so the inverter drove the pin's line and the kick's gate was KICK itself. The
+  sense rows still held (sense at tt: 50.9 mV), but VBP came off the kick only when KICK fell and
+  settled to 0.5% 156 ns after EN instead of 30 ns. It showed when the IREF bench's stand-in of
+  the bias was refused as a shorted source. The node is now `pull`.
+- **The IREF check's threshold was 0.28 of 15 uA at fs_hot.** With the fast start's 1.7 uA floor
+  (0.5u/40u), the iref bench gave thresholds of 0.447 (tt), 0.462 (ss_cold), 0.423 (ff_hot),
+  0.483 (sf_cold) and 0.278 (fs_hot), and at fs_hot the copy with IREF at 0.25 x read present at
+  one of its five samples (iref_flag_errors = 1): design review B9's case, at fs_hot rather than
+  ss_cold. DC sweeps of the bias alone (kick off) showed the floor itself moving: 1.14 uA at
+  fs_hot against 1.83 at tt and 2.00 at sf_cold, the nMOS with its gate at a 1.08 V VDDG, hot and
+  slow. The copy-to-floor ratio has no corner-free reference to lean on, so the floor was raised
+  to centre the spread in the 0.3 to 0.7 window: 0.5u/33u gives 0.335 (fs_hot) to 0.585
+  (sf_cold), 0.536 at tt in the same sweeps. This moves the kick's let-go point from about 45% to
+  about 54% of the final current at tt; the sense rows are unchanged within 0.1 mV and VBP
+  settles to 0.5% 30 ns after EN at tt (35 ns at ss_cold, 44 ns at fs_hot).
+- **Trip ratios and band edges in the screen modes (margin bench, all five corners, after both
+  fixes above).** Trip ratio of the intact screen 0.800 (ff_hot) to 0.802 (fs_hot), of the blown
+  screen 1.194 (fs_hot) to 1.203 (ff_hot), against 0.80 and 1.20 within 3%; the normal trip is
+  4.09 kohm (ff_hot) to 4.90 kohm (ss_cold), following the rppd corner. Least band-edge
+  differential in a screen mode 30.6 mV (blown screen, ss_cold) against 26 mV; every band-edge bit
+  right in every mode. At 0.8 x IREF (design review B5, printed only) it falls to 24.2 mV at
+  ss_cold and 26.9 mV at ff_hot (intact screen), as the review's arithmetic said: a screen read
+  needs IREF within 5% of 15 uA for its full margin.
+- **IREF check after the fix (iref bench, all five corners).** No sample wrong at any corner
+  (0 and 0.25 x read absent, 0.8, 1.0 and 1.2 x present, at the first sample and at each row);
+  threshold 0.337 (fs_hot), 0.515 (ff_hot), 0.538 (tt), 0.553 (ss_cold), 0.583 (sf_cold).
