@@ -150,23 +150,24 @@ end
 set tran_ok = "$&ok"
 set flag_errors = "$&errors"
 
-* THRESHOLD: IOK of the sixth bias against its sink, kick off
+* THRESHOLD: IOK of the sixth bias against its sink, kick off. The measure may find nothing
+* (a comparator stuck either way): the bench lists it in may_fail, and then prints no threshold.
 dc Vratio 0 1 0.005
 let half = 0.5*v(vddg_sweep)[0]
 let threshold = -1
 meas dc threshold when v(iok_sweep)=$&half rise=1
-let ok = $tran_ok
-if (threshold le 0) or (threshold ge 1)
-  let ok = 0
-  echo "iref check: IOK of the swept bias never switches"
-end
 
 * FIGURES
-if ok
+* The flags come from the transient alone, the threshold from the DC sweep alone.
+if $tran_ok
   echo "iref_flag_errors = $flag_errors"
+else
+  echo "iref check: no flag figure"
+end
+if (threshold gt 0) and (threshold lt 1)
   echo "iref_threshold_ratio = $&threshold"
 else
-  echo "iref check: no figure"
+  echo "iref check: IOK of the swept bias never switches"
 end
 .endc
 .end

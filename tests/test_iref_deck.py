@@ -3,7 +3,6 @@ import unittest
 from tests.stubbed_deck import printed, run_deck
 
 STUBS = ["kit_cells.spice", "iref_stub.spice"]
-FIGURES = ["iref_flag_errors", "iref_threshold_ratio"]
 
 # STUB VALUES (tests/cases/iref_stub.spice): IOK is high while the sink draws more than
 # iok_threshold x 15 uA. The deck's copies draw 0, 0.25, 0.8, 1.0 and 1.2 x 15 uA, and each is
@@ -14,9 +13,6 @@ SAMPLES = 5
 
 
 class IrefDeck(unittest.TestCase):
-    def assert_no_figure(self, figures, log):
-        self.assertEqual(printed(log, FIGURES), [], log[-2000:])
-
     # KNOWN ANSWER
     def test_known_answer(self):
         figures, log = run_deck("iref.sp", STUBS)
@@ -57,16 +53,24 @@ class IrefDeck(unittest.TestCase):
         self.assertEqual(figures["iref_flag_errors"], 0)
 
     # BROKEN RUNS
-    def test_no_switching_prints_no_figure(self):
+    def test_no_switching_prints_no_threshold(self):
+        # a comparator that never switches: every present copy wrong, and no threshold
         figures, log = run_deck("iref.sp", STUBS, params={"iok_threshold": 2})
         self.assertIn("IOK of the swept bias never switches", log)
-        self.assert_no_figure(figures, log)
+        self.assertEqual(figures["iref_flag_errors"], 3 * SAMPLES)
+        self.assertEqual(printed(log, ["iref_threshold_ratio"]), [])
 
-    def test_stopped_transient_prints_no_figure(self):
+    def test_stuck_present_is_counted(self):
+        # IOK high whatever the current, as the iref_stuck fault: both absent copies wrong
+        figures, log = run_deck("iref.sp", STUBS, params={"iok_threshold": -1})
+        self.assertEqual(figures["iref_flag_errors"], 2 * SAMPLES)
+        self.assertEqual(printed(log, ["iref_threshold_ratio"]), [])
+
+    def test_stopped_transient_prints_no_flag_figure(self):
         for stop in (5e-9, 250e-9, 345e-9):
             with self.subTest(stop=stop):
                 figures, log = run_deck("iref.sp", STUBS, stop_at=stop)
-                self.assert_no_figure(figures, log)
+                self.assertEqual(printed(log, ["iref_flag_errors"]), [], log[-2000:])
 
 
 if __name__ == "__main__":
