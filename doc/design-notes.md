@@ -948,3 +948,8 @@ unless a run says otherwise.
 - **IREF check after the fix (iref bench, all five corners).** No sample wrong at any corner
   (0 and 0.25 x read absent, 0.8, 1.0 and 1.2 x present, at the first sample and at each row);
   threshold 0.337 (fs_hot), 0.515 (ff_hot), 0.538 (tt), 0.553 (ss_cold), 0.583 (sf_cold).
+- **The IREF bench printed nothing for a comparator stuck at 'present'.** Its flags and its
+  threshold were printed together, and the DC sweep finds no threshold when IOK never switches,
+  so the iref_stuck fault left row iref_flag unmeasured rather than failed. The flags now come
+  from the transient alone and the threshold from the sweep alone (its measure in the bench's
+  may_fail): with the fault, 10 samples wrong at tt (the two absent copies, five samples each).
