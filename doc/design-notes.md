@@ -1015,7 +1015,7 @@ Every run is one thread; times are wall-clock minutes on the shared machine.
   builds at once in a shared /tmp failed once here; four with a folder each never did. `make
   layout` now gives each build a temporary folder of its own.
 
-## Error and noise model: read modes (issue 14)
+## Error and noise model: read modes
 
 The model bench now gives each read mode's trip resistance and least band-edge differential from
 its column's equations and prints its error against the margin slice. What it runs at each corner:
