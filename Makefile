@@ -45,14 +45,16 @@ measure:
 	python3 -m unittest discover -s tests -t .
 
 # MAIN JOB
-# The read at tt, about 15 minutes of one thread. Its power-down runs 2.8 us in place of the
-# 1.2 us that CI gives it: at tt the current of the unpowered sequencer core and of the shadow
-# register still falls by 13% between the CI run's two windows, and settles within 5% only here,
-# so that every row of the read is measured at tt (design notes, whole-macro read bench).
+# The read at tt, one run of the read deck in normal mode (benches/long.toml's read_long, so
+# that the rows' runs in the screen modes and with IREF absent are left to CI). Its power-down runs
+# 2.8 us in place of the 1.2 us that CI gives it: at tt the current of the unpowered sequencer
+# core and of the shadow register still falls by 13% between the CI run's two windows, and settles
+# within 5% only here (design notes, whole-macro read bench). The deck to 2.8 us took 22.6
+# minutes of one thread at tt with the machine loaded to about 8; this one runs longer.
 READ_TT := --at t_end=4.4u
 read: logic layout
-	signoff sim signoff/edesense.toml read --corner tt $(READ_TT)
-	@python3 benches/show_word.py build/signoff/edesense.sim.read/spec/read/tt_t_end_4.4u/run.log
+	signoff sim -j 1 benches/long.toml read_long --corner tt $(READ_TT) --out build/read
+	@python3 benches/show_word.py build/read/spec/read_long/tt_t_end_4.4u/run.log
 
 sim: logic layout
 	signoff sim signoff/edesense.toml $(BENCH) --corner $(CORNER)

@@ -102,8 +102,8 @@ verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that everyt
 on the pending list, `signoff/pending`, which `make test` prints).
 
 ```
-make read    # the read bench at the typical corner, about 15 minutes of one thread: the two
-             # words read and the macro's figures (power-down run to 2.8 us so that it settles)
+make read    # the read bench at the typical corner in normal mode, over 20 minutes of one
+             # thread: the two words read and the macro's figures (power-down to 4.4 us)
 make test    # builds the logic and the core's layout, runs signoff on each configuration in
              # signoff/, our own LU.b and wide-metal measure on the core, the tests of our
              # measurement code and of the model (make measure), prints signoff/pending
