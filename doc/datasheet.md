@@ -190,23 +190,26 @@ trip ratios, 0.798 and 1.194 at tt, are within 0.3% of the slice's.
 
 ### Sequence with the IREF check
 
-From the sequencer's fixed timing (CLK 20 ns); not yet run on the new sequencer here. It replaces
-the rows from the settle count on in the operation table above once the new sequencer lands.
+From the sequencer's RTL (CLK 20 ns), as the logic bench checks it; edge E is the rising CLK
+edge on which EN rises (the synchronised release). On transistors the whole-macro read at tt
+dropped KICK 186 ns after PD fell (design notes, margin read and IREF check on
+the whole macro).
 
-| rising CLK edge after release | event |
+| rising CLK edge | event |
 |---|---|
-| 2 | EN = 1, HDR_N = 0, KICK = 1; SEL_LO and SEL_HI set from MR as sampled with the release |
-| 2 to 9 | settle count, 7 cycles, with the bias's fast-start kick on |
-| 9 | KICK = 0: from here only IREF holds VBP |
-| 10 | first IOK sample (first flop), one full cycle after KICK falls |
-| 11 | second flop: IREF present, row 0 read (WL0, RD), 2 cycles later than without the check |
-| 11, 13, 15, 17 | rows 0 to 3; IOK sampled again on the edge ending each row's read |
-| 12, 14, 16, 18 | LD0 to LD3 |
-| after LD3 | IREF_OK = AND of every sample written into its latch, then READY = 1 |
+| E | EN = 1, HDR_N = 0, KICK = 1; SEL_LO and SEL_HI set from MR as taken on this edge |
+| E+1 to E+7 | settle count, 7 cycles, with the bias's fast-start kick on |
+| E+7 | KICK = 0: from here only IREF holds VBP |
+| E+8 | IOK taken by the first flip-flop, one full cycle after KICK falls |
+| E+9 | second flip-flop decides: IREF present, row 0 read (WL0, RD, GO on the falling edge), 180 ns after EN (140 ns without the check) |
+| E+9, E+11, E+13, E+15 | rows 0 to 3 read |
+| E+10, E+12, E+14, E+16 | LD0 to LD3; IOK sampled again on each of these edges |
+| E+18 to E+19 | the IREF_OK latch loads the AND of every sample |
+| E+20 | READY = 1, EN = 0 |
 
-If the first sample finds IREF absent, the sequencer waits with KICK off, sampling every cycle, up
-to 32 cycles; on a good sample it runs the settle with KICK again before the first sample. After
-32 failing cycles it writes no row (the held word stays), stores IREF_OK = 0 and raises READY.
+If the first sample finds IREF absent, the sequencer waits with KICK off, deciding every cycle, up
+to 32 failing samples in all; on a good sample it runs the settle with KICK again before the first sample. After
+32 failing samples it writes no row (the held word stays), stores IREF_OK = 0 and raises READY.
 
 | event | IREF_OK | word |
 |---|---|---|
