@@ -1123,3 +1123,46 @@ unless a run says otherwise.
   so the iref_stuck fault left row iref_flag unmeasured rather than failed. The flags now come
   from the transient alone and the threshold from the sweep alone (its measure in the bench's
   may_fail): with the fault, 10 samples wrong at tt (the two absent copies, five samples each).
+
+## Margin read and IREF check on the whole macro
+
+Runs of the read deck on the whole macro (top netlist with the new pins, the logic helper's
+sequencer and shell, the analog helper's cells), one thread each, with the machine shared by up
+to eight runs (load 6 to 9), so the times are those of a loaded machine:
+`signoff sim signoff/edesense.toml read --corner tt -j 3` (the normal read and both rows' runs),
+and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the others
+(`benches/modes_runs.txt` lists each with its parameters; `make modes` runs them).
+
+- **Normal read at tt (2.8 us, 22.6 minutes).** Both words right (0 of 64 bits wrong),
+  IREF_OK = 1 with each READY, READY 0.446 us after PD falls (0.366 us before the IREF check: two
+  cycles before row 0 and two at the end for the IREF_OK load), KICK falling 186 ns after PD falls.
+  Energy of the first read 89.8 pJ against 100 pJ (75.2 pJ before): read currents 40.1, bias 9.0,
+  comparators 6.8, logic and drivers 26.4, the rest of the gated domain 7.5 pJ. EN is high 20
+  cycles instead of 16, and the sequencer has 27 flip-flops in 98 cells instead of 15 in 45;
+  most of the rise is the logic's. The next step (a shorter read) works on this.
+- **Margin read, both screen modes, tt** (row margin_read: `--at mr_first=1 --at mr_second=2
+  --at swap=0 --at r_intact_odd=4.05k --at r_blown_odd=4.94k --at step_max=0.2n --at t_down2=2u
+  --at t_end=1.55u`, 19.7 minutes). The odd columns hold fuses midway between the normal trip and
+  each screen's trip as the margin bench measured them at tt (4499, 3604 and 5384 ohm): 4.05 kohm
+  reads 1 in the intact screen and 0 in the blown screen, 4.94 kohm 1 and 0 as well, and the band
+  edges read as fuses. 0 of 64 bits wrong (words 0xAABEAFAF read as rows 175, 190, 235, 170 in the
+  intact screen and 5, 20, 65, 0 in the blown screen), IREF_OK = 1 with both READYs.
+- **The margin read stopped with 'timestep too small' (node vdd) at the read's 0.5 ns step bound.**
+  At 1.2389 us, about 3 ns after row 0's GO of the blown-screen read, where the columns with
+  4.95 kohm decide on about 7 mV: the latch regenerates from near balance for longer than with the
+  band-edge fuses, and a Newton attempt over a 0.5 ns step ran away there (kit notes, cause of the
+  whole-macro stops). A step bound of 0.2 ns (`step_max`, a parameter of the deck now) ran the same
+  case to its end with 0 bits wrong (23.4 minutes to 2.8 us); the row's run uses it and ends 0.1 us
+  after the second READY.
+- **IREF absent in the second read, tt** (row iref_absent: `--at iref_second=0 --at t_down2=2.5u
+  --at t_end=2.05u`, 22.1 minutes). The second read waited its 32 failing samples, wrote no row
+  and raised READY with IREF_OK = 0; the word stayed the first read's (0xA5, 0x3C, 0xC9, 0x00)
+  although the fuses had swapped to the complement: iref_absent_failures = 0. The same case run to
+  3.6 us (28.8 minutes) gave the same.
+- **IREF 10 to 70 ns after the settle count ends (design review B4)** (`--at iref_delay=T
+  --at t_down1=1.2u --at t_swap=1.25u --at t_release2=1.4u --at t_down2=2u --at t_end=1.3u`, first
+  read only, 13.5 to 13.7 minutes at tt). At tt, with IREF starting 10, 30 and 50 ns after KICK
+  falls (T = 396, 416, 436 ns), the first sample found IREF absent, the read waited, ran the settle
+  again once IOK rose and read the word right with IREF_OK = 1 (0 of 32 bits wrong each).
+- **The header's discharge.** VDDG falls to 10 mV 39.5 ns after HDR_N rises at the end of the read
+  at tt (the normal read's run).
