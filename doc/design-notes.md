@@ -1145,8 +1145,8 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
   --at t_end=1.55u`, 19.7 minutes). The odd columns hold fuses midway between the normal trip and
   each screen's trip as the margin bench measured them at tt (4499, 3604 and 5384 ohm): 4.05 kohm
   reads 1 in the intact screen and 0 in the blown screen, 4.94 kohm 1 and 0 as well, and the band
-  edges read as fuses. 0 of 64 bits wrong (words 0xAABEAFAF read as rows 175, 190, 235, 170 in the
-  intact screen and 5, 20, 65, 0 in the blown screen), IREF_OK = 1 with both READYs.
+  edges read as fuses. 0 of 64 bits wrong (rows 175, 190, 235, 170 in the intact screen and 5, 20, 65, 0 in
+  the blown screen), IREF_OK = 1 with both READYs.
 - **The margin read stopped with 'timestep too small' (node vdd) at the read's 0.5 ns step bound.**
   At 1.2389 us, about 3 ns after row 0's GO of the blown-screen read, where the columns with
   4.95 kohm decide on about 7 mV: the latch regenerates from near balance for longer than with the
