@@ -39,6 +39,13 @@ LABELS = {
     "sense_margin_mismatch": "Least differential, 10 mismatch samples",
     "core_energy": "Drawn core energy per decision",
     "core_firing": "GO to latch firing, drawn core",
+    "margin_trip_low": "Intact-screen trip over normal trip",
+    "margin_trip_high": "Blown-screen trip over normal trip",
+    "margin_edges": "Least band-edge differential, screen modes",
+    "margin_read": "Bits read wrong in both screen modes, whole macro",
+    "iref_flag": "IREF flags wrong at 0 to 1.2 x IREF",
+    "iref_threshold": "IREF flag threshold",
+    "iref_absent": "Failures of a read with IREF absent, whole macro",
 }
 COMMANDS = {"logic": "RTL and mapped gates", "flow": "routed gates", "model": "model"}
 
