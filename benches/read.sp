@@ -14,8 +14,8 @@ edesense read: pattern and complement, power-down between, then power-down curre
 * on (0: the second read has no reference current); a reset pulse of w_reset at t_reset_pulse, by
 * default after the run.
 .param mr_first=0 mr_second=0 swap=1 iref_second=1 t_reset_pulse=10 w_reset=50n
-* the transient's step bound (design notes, step control)
-.param step_max=0.5n
+* the transient's step bound (see STEP CONTROL)
+.param step_max=0.3n
 
 * SUPPLIES
 * The macro's VDD comes through 0.1 ohm of grid; the pin drivers have a supply of their own so that
@@ -27,8 +27,8 @@ Vpins vpins 0 {vdd}
 * CLOCK
 * Stopped low while PD = 1, restarted one cycle after PD falls; enable edges fall in the low phase.
 * The 50 MHz source runs only over the two reads (a pulse count each, on one phase grid), so that
-* the power-down stretches carry no clock breakpoints and the run takes the bound's 0.5 ns steps
-* there (see STEP CONTROL).
+* the power-down stretches carry no clock breakpoints and the run takes the bound's steps there
+* (see STEP CONTROL).
 .param cycles1={floor((t_down1+20n)/20n)+1} start2={20n*floor(t_release2/20n)+5n}
 .param cycles2={floor((t_down2-start2+20n)/20n)+2}
 Vclock_first clock_raw clock_second pulse(0 {vdd} 5n 150p 150p 9.85n 20n {cycles1})
@@ -124,10 +124,13 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 * The kit's PSP103 does not limit its terminal voltages, and ngspice retries a rejected step from
 * the failed iterate, so one Newton attempt that runs away where the circuit regenerates (the
 * replica trips, a latch, the core's flip-flops powering up) leaves a NaN that no smaller step
-* recovers from ('timestep too small', design review N1). Steps of at most 0.5 ns and a truncation
-* tolerance of 4 in place of 7 keep every attempt short there; with 5 ns and 7 the read stopped at
-* every corner. A current tolerance of 100 pA against the milliamperes of a firing; KLU runs about
-* 1.5 times faster than Sparse here.
+* recovers from ('timestep too small', design review N1). Steps of at most step_max and a
+* truncation tolerance of 4 in place of 7 keep every attempt short there; with 5 ns and 7 the read
+* stopped at every corner. With the IREF check's timing 0.5 ns stopped at ff_hot 2.8 ns after row
+* 0's GO (437.8 ns), and in the blown-screen read at tt 3.9 ns after row 0's GO; 0.3 ns read ff_hot
+* through, and the screen-mode row's run takes 0.2 ns (design notes, margin read and IREF check on
+* the whole macro). A current tolerance of 100 pA against the milliamperes of a firing; KLU runs
+* about 1.5 times faster than Sparse here.
 .options method=gear reltol=1e-4 abstol=1e-10 trtol=4 klu
 .save V(READY) V(PD) V(VDD) I(Vsupply) V(xtop.VDDG) V(xtop.HDR_N) V(xtop.EN) V(xtop.GO) V(IREF)
 + V(IREF_OK) V(xtop.KICK) V(MR0) V(MR1)
