@@ -16,9 +16,10 @@ XMswitch VDDG gate VDD VDD sg13_hv_pmos w=1000u l=0.4u ng=100 ad=170p as=173.4p 
 * DISCHARGE
 * Holds VDDG at VSS while the switch is off, so that the gated domain has a defined state in
 * power-down and the header draws only the switch's off current; left floating, VDDG took over
-* 10 us to come down. 4 um: about 1.1 kohm on the domain's 4 pF (1 um, 4 to 5 kohm, took VDDG
-* below 10 mV in 0.13 to 0.23 us in the reviewer's runs; 4 um is about four times faster, an
-* estimate from the width), and strong enough to take back the charge of the domain's nodes that VDDG's fall pushed below
+* 10 us to come down. 4 um: about 1.1 kohm on the domain's 4 pF; on the whole macro VDDG falls to
+* 10 mV 39.5 ns (tt), 54.9 ns (ff_hot) and 59.2 ns (ss_cold) after HDR_N rises at the end of a
+* read (read deck; 1 um took 0.13 to 0.23 us in the reviewer's runs), and it is strong enough to
+* take back the charge of the domain's nodes that VDDG's fall pushed below
 * VSS (1 um left the header's current 8.7% apart between 0.4 and 0.8 us and 0.8 and 1.2 us after
 * PD at ff_hot, 4 um 1.3%). It shares the switch's gate: the two conduct together only for the
 * gate's edge of a few ns, about 0.1 pC at ff_hot at each turn-off and under 2 fC at each wake.

@@ -1164,5 +1164,9 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
   read only, 13.5 to 13.7 minutes at tt). At tt, with IREF starting 10, 30 and 50 ns after KICK
   falls (T = 396, 416, 436 ns), the first sample found IREF absent, the read waited, ran the settle
   again once IOK rose and read the word right with IREF_OK = 1 (0 of 32 bits wrong each).
-- **The header's discharge.** VDDG falls to 10 mV 39.5 ns after HDR_N rises at the end of the read
-  at tt (the normal read's run).
+- **The header's discharge, measured.** The header's comment gave the 4 um discharge device's
+  time to 10 mV as an estimate from its width. The read deck now prints `vddg_off_ns`, from HDR_N
+  rising at the end of the first read (the header is off from there through power-down) to VDDG
+  at 10 mV: 39.5 ns at tt (the normal read), 59.2 ns at ss_cold (the B4 runs below) and 54.9 ns at
+  ff_hot (`--at t_end=0.9u --at step_max=0.3n`, 9.9 minutes), against 0.13 to 0.23 us with 1 um in
+  the reviewer's runs. The comment now gives these.
