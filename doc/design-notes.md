@@ -1161,9 +1161,13 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
   3.6 us (28.8 minutes) gave the same.
 - **IREF 10 to 70 ns after the settle count ends (design review B4)** (`--at iref_delay=T
   --at t_down1=1.2u --at t_swap=1.25u --at t_release2=1.4u --at t_down2=2u --at t_end=1.3u`, first
-  read only, 13.5 to 13.7 minutes at tt). At tt, with IREF starting 10, 30 and 50 ns after KICK
-  falls (T = 396, 416, 436 ns), the first sample found IREF absent, the read waited, ran the settle
-  again once IOK rose and read the word right with IREF_OK = 1 (0 of 32 bits wrong each).
+  read only, 13.4 to 15.5 minutes each). KICK fell 186 ns after PD at tt and 207 ns at ss_cold (a
+  cycle later: the core's reset releases after the first edge there); IREF started 10, 30, 50 and
+  70 ns after it at tt (T = 396, 416, 436, 456 ns) and 9, 29, 49 and 69 ns after it at ss_cold
+  (T = 416, 436, 456, 476 ns). In all eight runs the first read gave the word right (0 of 32 bits
+  wrong) with IREF_OK = 1: the first sample, one full cycle after KICK fell, found IREF absent,
+  the read waited, ran the settle with the kick again once IOK rose, and read with IREF flowing.
+  No run gave IREF_OK = 1 over a wrong word.
 - **The header's discharge, measured.** The header's comment gave the 4 um discharge device's
   time to 10 mV as an estimate from its width. The read deck now prints `vddg_off_ns`, from HDR_N
   rising at the end of the first read (the header is off from there through power-down) to VDDG
