@@ -1165,9 +1165,11 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
   cycle later: the core's reset releases after the first edge there); IREF started 10, 30, 50 and
   70 ns after it at tt (T = 396, 416, 436, 456 ns) and 9, 29, 49 and 69 ns after it at ss_cold
   (T = 416, 436, 456, 476 ns). In all eight runs the first read gave the word right (0 of 32 bits
-  wrong) with IREF_OK = 1: the first sample, one full cycle after KICK fell, found IREF absent,
-  the read waited, ran the settle with the kick again once IOK rose, and read with IREF flowing.
-  No run gave IREF_OK = 1 over a wrong word.
+  wrong) with IREF_OK = 1; no run gave IREF_OK = 1 over a wrong word. The first read's energy
+  tells whether the read waited and ran the settle again: at tt 110.3 to 114.0 pJ against 89.8 pJ
+  with IREF on from the start, so each tt run waited; at ss_cold 71.3 pJ with IREF 9 ns after
+  KICK fell (the first sample, 20 ns after KICK fell, already saw IOK high, and the rows read with
+  IREF flowing for 31 ns before row 0) and 87.1 to 88.8 pJ in the three later cases.
 - **The header's discharge, measured.** The header's comment gave the 4 um discharge device's
   time to 10 mV as an estimate from its width. The read deck now prints `vddg_off_ns`, from HDR_N
   rising at the end of the first read (the header is off from there through power-down) to VDDG
