@@ -461,3 +461,49 @@ are runs outside CI, each named in the design notes.
      - shown in the CI run: 22.42 nA (logic 3.66, shadow register 6.13, header and gated domain 12.64 nA) with
        its two windows 3.6% apart and VDDG at 0.39 mV; run to 8 us, the same deck gave 20.83 nA with
        its windows 0.19% apart (design notes, power-down current)
+   * - B1
+     - ``logic`` bench check that D moves only with every LD low; LD, D and GO order on the routed
+       sequencer at ff_hot and sf_cold; ``read`` at every corner
+     - next step (a shorter read): rows keep two cycles each in this step, and the ``logic``
+       bench's check stands (failures = 0)
+   * - B2
+     - ``read`` at tt with the energy split by line
+     - next step (a shorter read); in this step the read at tt takes 89.8 pJ (read currents 40.1,
+       bias 9.0, comparators 6.8, logic and drivers 26.4, rest of the gated domain 7.5 pJ; by
+       hand, design notes, margin read and IREF check on the whole macro)
+   * - B3
+     - ``read`` at ss_cold
+     - next step (a shorter read)
+   * - B4
+     - whole macro with IREF 10 to 70 ns after the settle count ends, at tt and ss_cold
+     - shown by hand: with IREF starting 10, 30, 50 and 70 ns after KICK falls at tt and 9, 29,
+       49 and 69 ns after it at ss_cold, all eight first reads gave the word right with
+       IREF_OK = 1; none gave IREF_OK = 1 over a wrong word (design notes, margin read and IREF
+       check on the whole macro)
+   * - B5
+     - ``margin`` slice in each mode at every corner at 15 uA, with the 0.8 times figures printed
+     - shown: rows margin_trip_low, margin_trip_high and margin_edges met at all five corners on
+       the slice (least screen band edge 30.6 mV, blown screen at ss_cold); at 0.8 times IREF the
+       same edge is 24.2 mV, printed, and the datasheet asks for IREF within 5% of 15 uA for a
+       screen read
+   * - B6
+     - ``leak`` at ff_hot measures the added always-on devices
+     - shown: 0.315 nA at ff_hot for the MR gates, the hold gates of KICK and the selects and the
+       IREF_OK latch with its gates (``leak`` figure added_pd_na, by hand; design notes, margin
+       read and IREF check: sequencer and shell)
+   * - B7
+     - netlist read at the review of a drawn block
+     - next step (more drawn blocks)
+   * - B8
+     - whole macro with IREF absent in a read: word unchanged, IREF_OK = 0, READY = 1
+     - shown by hand at tt (row iref_absent's run: iref_absent_failures = 0, the first word kept
+       although the fuses had swapped to the complement) and in the ``logic`` bench (IREF absent,
+       the wait's limit on both sides)
+   * - B9
+     - short bias bench: flag at 0, 0.25, 0.8, 1.0 and 1.2 times IREF at every corner
+     - shown: row iref_flag met at all five corners (no sample wrong); the threshold is 0.337
+       (fs_hot) to 0.583 (sf_cold) of 15 uA, inside 0.3 to 0.7 (row iref_threshold). The low case
+       was fs_hot, not ss_cold: with the plan's floor (0.5/40 um) the threshold was 0.278 there and
+       one sample at 0.25 times read present, so the floor was shortened to 0.5/33 um, which moves
+       the kick's let-go point from about 45% to about 54% of 15 uA at tt (design notes, margin
+       read and IREF check)
