@@ -4,17 +4,19 @@ Edesense is a 32-bit eFuse read macro for IHP SG13G2, on one supply of 1.08 to 1
 85 C. When PD falls it switches on a gated sense domain, reads its 4 x 8 fuse array one row at a
 time, loads the word into an always-on shadow register, raises READY and switches the sense domain
 off again. The word stays on Q0 to Q31 through power-down. An intact fuse is 1 kohm or less and
-reads 0, a blown fuse is 8 kohm or more and reads 1.
+reads 0, a blown fuse is 8 kohm or more and reads 1. MR0 and MR1 select a normal read or a margin
+read against a threshold 20% below or above the normal one, and IREF_OK says whether the reference
+current flowed through the read (section Modes and the IREF check).
 
 | block | function |
 |---|---|
 | header | 1 mm thick-oxide pMOS between VDD and the gated supply VDDG, about 24 ohm at ss_cold, with 2.4 pF of MIM decoupling on VDDG |
-| bias | diode master mirrored to the 16 column sources from the 15 uA IREF, with a fast start, parked while EN is low |
-| row driver | word lines, read enable (RDN) and comparator start (GO) in the gated domain |
+| bias | diode master mirrored to the 16 column sources from the 15 uA IREF, with a fast start whose kick has its own enable (KICK), a flag IOK that IREF flows, parked while EN is low |
+| row driver | word lines, read enable (RDN), comparator start (GO) and the reference legs' selects (SEL_LO, SEL_HI) in the gated domain |
 | fuse array | 4 x 8 cells, each a fuse over an nMOS select transistor |
-| column front end (8) | two cascoded 15 uA sources, one into the bit line and one into a 4.5 kohm rppd reference leg with a replica select transistor, and a clamp on each side |
+| column front end (8) | two cascoded 15 uA sources, one into the bit line and one into a reference leg of six 0.9 kohm rppd segments over a replica select transistor (4.5 kohm in normal mode: two nMOS switches short one or two top segments), and a clamp on each side |
 | sense core (8, drawn) | pMOS-input preamplifier with cross-coupled nMOS loads, pMOS latch fired by a local replica delay, output hold latch |
-| sequencer | synthesised SystemVerilog on the kit's standard cells (45 cells, 15 flip-flops), on a supply switched off in power-down, inside an always-on shell of thick-oxide gates that holds every output |
+| sequencer | synthesised SystemVerilog on the kit's standard cells (98 cells, 27 flip-flops), on a supply switched off in power-down, inside an always-on shell of thick-oxide gates that holds every output |
 | shadow register | 32 thick-oxide latches on VDD, written row by row through isolation clamps, cleared by RST_N |
 
 A read drives 15 uA into each bit line and each reference leg for one clock cycle. The intact band
@@ -33,9 +35,11 @@ replica delay, about 2.5 ns after GO at tt, rather than on a clock edge.
 | RST_N | input | asynchronous reset, active low: word cleared, READY = 0, a read requested |
 | PD | input | 1 = power-down. Its rising edge aborts a read and clears READY, its falling edge starts a read of every fuse |
 | READY | output | 1 once a read has completed, 0 within a few ns of PD rising and until the next read completes |
+| MR0, MR1 | input | read mode, thick-oxide gates: 00 and 11 normal, 01 intact screen, 10 blown screen; taken with the synchronised release and held for the read |
+| IREF_OK | output | valid with READY: 1 when IREF flowed at every sample of the read; held through power-down, cleared by RST_N |
 | Q0 .. Q31 | output | Q[8r + c] = 1 for a blown fuse in row r, column c. Held through power-down |
 
-The inputs are CMOS levels on VDD. In the benches PD and RST_N come from an sg13g2_buf_2 and CLK
+The inputs are CMOS levels on VDD. In the benches PD, RST_N, MR0 and MR1 come from an sg13g2_buf_2 and CLK
 from an sg13g2_buf_4, and every output drives one sg13g2_inv_1. PD drives the gate of the sequencer's
 60 um supply switch directly.
 
