@@ -119,9 +119,8 @@ given with CLK stopped.
 ## Modes and the IREF check
 
 This section describes the margin read and the IREF check of the architecture's first step beyond
-the specification. The cells and the benches of these runs are the analog helper's (leg select
-in `col_front`, its drivers in `gdrv`, KICK and IOK in `bias`); the sequencer's part is given by
-its fixed timing and has not been run here yet. Each figure names its run.
+the specification: the leg select in `col_front` with its drivers in `gdrv`, KICK and IOK in
+`bias`, and the sequencer's mode, kick and IREF check. Each figure names its run.
 
 ### Pins
 
@@ -166,8 +165,8 @@ Not yet filled: the first CI run with the margin bench fills this table.
 <!-- end of the generated trip table -->
 
 Before that run, the margin slice ran inside the model bench at two corners (`signoff sim -j 2
-signoff/edesense.toml model --corner tt,ss_cold`, on the analog helper's cells of commit 29325f6
-and its margin deck before it was committed; IREF 15 uA, last column 12 uA):
+signoff/edesense.toml model --corner tt,ss_cold`, on the cells of commit 29325f6
+and the margin deck before it was committed; IREF 15 uA, last column 12 uA):
 
 | corner | trip, normal (ohm) | trip, intact screen (ohm) | trip, blown screen (ohm) | intact / normal | blown / normal | least edge, normal (mV) | least edge, intact screen (mV) | least edge, blown screen (mV) | least screen edge at 0.8 x IREF (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -175,13 +174,13 @@ and its margin deck before it was committed; IREF 15 uA, last column 12 uA):
 | ss_cold | 4896 | 3925 | 5848 | 0.8017 | 1.195 | 44.99 | 43.63 | 30.56 | 24.25 |
 
 Every band-edge bit read right in every mode, at 15 uA and at 12 uA. The same run at 15 uA on the
-cells and decks of the analog helper's commit 00003ae (the bias's floor sink changed) gave the same
+cells and decks of commit 00003ae (the bias's floor sink changed) gave the same
 figures within 0.1% (design notes, error and noise model, read modes). At 0.8 x IREF the blown
 screen's edge at ss_cold, 24.25 mV, is below the 26 mV of 6 sigma of offset (design review B5; the
 review's hand count was 25.3 mV): hence the condition on IREF below.
 
 **Differential against fuse resistance in each mode.** The model's column at tt, from the model
-bench's run on the cells of the analog helper's commit 00003ae (its `fuse_sweep.csv`, drawn by
+bench's run on the cells of commit 00003ae (its `fuse_sweep.csv`, drawn by
 `benches/datasheet_plots.py`) in its three modes: BL - REF at the firing
 instant against the fuse value, with each mode's trip where its line crosses zero, beside the
 transistors' points of the normal mode's one-column sweep. The shaded band is +-26 mV. The model

@@ -1034,9 +1034,8 @@ is where BL - REF = 0: I (R_trip + R_sel)(1 - k) = V_ref0. At 0.8 x IREF every l
 scales with the current. The front end has the new ports (SEL_LO, SEL_HI from gdrv; KICK high for
 the seven settle cycles, IOK left open) and reads row 0 two cycles after the settle count.
 
-Runs: `signoff sim -j 2 signoff/edesense.toml model --corner tt,ss_cold`, on the analog helper's
-cells of commit 29325f6 and its margin deck before it was committed (copied into this worktree for
-the run only), with the slice's reads at 0.8 x IREF still in (model commit 508e5f2):
+Runs: `signoff sim -j 2 signoff/edesense.toml model --corner tt,ss_cold`, on the
+cells of commit 29325f6 and the margin deck before it was committed, with the slice's reads at 0.8 x IREF still in (model commit 508e5f2):
 
 | figure | tt model | tt slice | error % | ss_cold model | ss_cold slice | error % |
 |---|---|---|---|---|---|---|
@@ -1065,18 +1064,18 @@ The slice's figures in this table are the margin deck's own. model_match stayed 
   points a corner; not done.
 - **A first run with the bias's inner node named kick.** SPICE names are case-blind, so it was the
   KICK pin, and the kick held VBP through the settle count; the slice's VBP settled 156 ns after EN
-  instead of 30 to 35. The analog helper renamed the node (commit 29325f6); the figures above are
+  instead of 30 to 35. The node was renamed (commit 29325f6); the figures above are
   from the renamed cell.
 - **Time.** In that run the margin slice with its six reads took 5.7 minutes of the tt corner's
-  11.3 (slice 1.0, fronts 1.6, offsets and noise about 3), the machine shared by four workers. At about
+  11.3 (slice 1.0, fronts 1.6, offsets and noise about 3), the machine shared by four runs. At about
   twice that in CI the model would pass its 20 minutes, so it now runs the margin deck's loop over
   IREF at 15 uA only (three reads); the margin bench itself still prints the 0.8 x figures in CI,
   and the model prints its own 0.8 x figures without a comparison.
 
-Run with the model as committed (commit 943245d: the margin slice at 15 uA only), on the analog
-helper's cells, sense slice and margin deck of its commit 00003ae (the bias's floor sink at 33 um
+Run with the model as committed (commit 943245d: the margin slice at 15 uA only), on the
+cells, sense slice and margin deck of commit 00003ae (the bias's floor sink at 33 um
 since the run above): `signoff sim -j 2 signoff/edesense.toml model --corner tt,ss_cold`, two runs
-side by side on the machine shared by four workers (load about 8). tt took 7.1 minutes (slice
+side by side on the machine shared by four runs (load about 8). tt took 7.1 minutes (slice
 0.8, margin slice 2.5, fronts 1.2, offsets and noise 2.6), ss_cold 7.8; a tt run alone just before
 took 7.1 minutes too (425.6 s). That is 0.6 minutes over the 6.5 measured alone before the modes,
 on a busier machine. Every figure matched the run above within 0.1% (tt: trips 4567.4, 3642.7 and
@@ -1126,8 +1125,8 @@ unless a run says otherwise.
 
 ## Margin read and IREF check on the whole macro
 
-Runs of the read deck on the whole macro (top netlist with the new pins, the logic helper's
-sequencer and shell, the analog helper's cells), one thread each, with the machine shared by up
+Runs of the read deck on the whole macro (top netlist with the new pins, the new
+sequencer and shell, the new cells), one thread each, with the machine shared by up
 to eight runs (load 6 to 9), so the times are those of a loaded machine:
 `signoff sim signoff/edesense.toml read --corner tt -j 3` (the normal read and both rows' runs),
 and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the others
