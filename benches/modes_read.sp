@@ -95,7 +95,12 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 * the read bench's 15 uA sink
 Biref IREF 0 I = 15u*(1-exp(-max(V(IREF),0)/30m))
 
-.options method=gear reltol=1e-4 abstol=1e-10 klu
+* STEP CONTROL
+* as the read bench: steps of at most 0.3 ns and a truncation tolerance of 4 where the latches
+* regenerate; with 2 ns and the default tolerance the screen-mode runs at ff_hot stopped with
+* 'timestep too small' (node vdd) 2.7 ns after a GO (design notes, margin read and IREF check on
+* the whole macro)
+.options method=gear reltol=1e-4 abstol=1e-10 trtol=4 klu
 .save V(CLK) V(PD) V(RST_N) V(READY) V(VDD) V(xtop.HDR_N) V(xtop.EN) V(xtop.VDDG) V(xtop.CLR)
 + V(xtop.RDI) V(xtop.GOI) V(xtop.LD0) V(xtop.LD1) V(xtop.LD2) V(xtop.LD3) V(xtop.WLI0) V(xtop.WLI1)
 + V(xtop.WLI2) V(xtop.WLI3) V(xtop.D0) V(xtop.D1) V(xtop.D2) V(xtop.D3) V(xtop.D4) V(xtop.D5)
@@ -111,7 +116,7 @@ Biref IREF 0 I = 15u*(1-exp(-max(V(IREF),0)/30m))
 .control
 * THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
 stop when time = $&t_swap
-tran 10p $&t_end 0 2n
+tran 10p $&t_end 0 0.3n
 let row = 0
 while row < 4
   let col = 0
