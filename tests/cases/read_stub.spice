@@ -96,8 +96,11 @@ Rrst RST_N VSS 1Meg
 Rmr0 MR0 VSS 1Meg
 Rmr1 MR1 VSS 1Meg
 Bkick KICK VSS V = V(VDD)*V(awake)*0.5*(1 - tanh((V(timer) - 0.2)/0.002))
-Bflows flows VSS V = V(IREF) < 1.15 ? 1 : 0
-Biref_ok IREF_OK VSS V = V(VDD)*max(V(flows), {ok_stuck})*(1 - {ok_dead})
+* smooth, as the stub's other edges: a hard step stopped the transient at 0.3 ns steps
+Bflows flows VSS V = 0.5*(1 - tanh((V(IREF) - 1.15)/0.005))
+* through 1 kohm, as a driver's output: driven straight, the pin's load stopped the transient
+Biref_ok iref_ok_drive VSS V = V(VDD)*max(V(flows), {ok_stuck})*(1 - {ok_dead})
+Riref_ok iref_ok_drive IREF_OK 1k
 Bthreshold threshold VSS V = 4.5m - 0.9m*(V(MR0) > 0.5*V(VDD))*(V(MR1) < 0.5*V(VDD))
 + + 0.9m*(V(MR1) > 0.5*V(VDD))*(V(MR0) < 0.5*V(VDD))
 
