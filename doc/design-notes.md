@@ -1169,6 +1169,37 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
   with IREF on from the start, so each tt run waited; at ss_cold 71.3 pJ with IREF 9 ns after
   KICK fell (the first sample, 20 ns after KICK fell, already saw IOK high, and the rows read with
   IREF flowing for 31 ns before row 0) and 87.1 to 88.8 pJ in the three later cases.
+- **The normal read at every corner with steps of at most 0.3 ns** (`signoff sim -j 1
+  benches/long.toml read_long --corner C`, the deck as CI runs it, five runs side by side with the
+  machine loaded to 8 to 10, 26.5 to 28.0 minutes each). Both words right at every corner with
+  IREF_OK = 1 at each READY; READY 0.446 (tt, ff_hot, sf_cold) to 0.467 us (ss_cold, fs_hot) after
+  PD falls; first read 90.1 pJ at tt (114.1 at ff_hot, 71.9 to 75.0 at the other three); power-down
+  current at ff_hot 23.6 nA with its two windows 4.7% apart; READY low 10 ns after PD at every
+  corner. With 0.5 ns the ff_hot read stopped with 'timestep too small' (node vdd) at 437.8 ns,
+  2.8 ns after row 0's GO (the discharge run below, and the R1 run with it). A breakpoint grid
+  0.2 ns apart over the 5.4 ns after each GO, tried to keep the 0.5 ns bound elsewhere, ran slower
+  than 0.3 ns everywhere (ngspice cuts the step and the order at each breakpoint) and was dropped.
+  The read bench's time-out went from 30 to 45 minutes for these times.
+- **IREF absent at 0.3 ns steps.** The row's case ran to its end in 30 minutes of one thread with
+  the machine loaded (0 failures, as at 0.5 ns in 22.1 minutes); the row keeps 0.5 ns.
+- **A screen read aborted by PD in row 1, then the wake-up read** (`make modes` cases screen_pd;
+  `benches/modes_read.sp` with `mr` held on the pins). ss_cold, intact screen (MR = 01), PD at
+  518 ns for 200 ns: row 1's LD fell 6.8 ns after PD and D 2.8 ns after LD, the 8 bits of row 0
+  held through power-down (0 changed), every strobe below 3.4 mV and VDDG at 0.14 mV in it, and
+  the wake-up read gave the complement right (0 of 32 bits wrong) with IREF_OK = 1, 0.470 us after
+  PD fell. The first run, to 1.2 us, ended before the wake-up word could be read; the cases now end
+  0.55 us after PD falls.
+- **A screen read cut by RST_N** (cases screen_rst, RST_N low for 40 ns in row 1, PD low). ss_cold,
+  intact screen: while RST_N was low the word, READY and IREF_OK were all 0; the macro read again
+  after RST_N rose and gave the word right with IREF_OK = 1, 0.430 us after RST_N rose.
+- **The screen-mode runs at ff_hot stopped with 'timestep too small'** (node vdd) 2.7 ns after a
+  GO in the read after PD (977.6 ns) or after RST_N (877.7 ns): `benches/modes_read.sp` had kept
+  its 2 ns step bound and the default truncation tolerance. It now has the read deck's (0.3 ns,
+  `trtol=4`).
+- **The routed sequencer's strobe order at ss_cold** (`make go_reset`'s ss_cold run) did not finish
+  in 60 minutes of one thread with the machine loaded; the order of KICK, the selects and LD_OK
+  stands at ff_hot and at ff, -40 C (design notes, margin read and IREF check: sequencer and
+  shell).
 - **The header's discharge, measured.** The header's comment gave the 4 um discharge device's
   time to 10 mV as an estimate from its width. The read deck now prints `vddg_off_ns`, from HDR_N
   rising at the end of the first read (the header is off from there through power-down) to VDDG
