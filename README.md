@@ -58,15 +58,17 @@ shadow register and sequencer are schematics with estimated wire loads (so signo
 
 The drawn core (`make layout`) is DRC clean and matches its schematic in LVS; our own measure of
 LU.b and of the wide-metal space rule on it (`make rules`) passes (worst tie distance 2.33 um
-against 20 um). The sequencer synthesises to 45 standard cells with 15 flip-flops, one latch and
-one clock gate (settle count 7 cycles; design review R3); the stock flow's own synthesis gives 44.
+against 20 um). The sequencer synthesises to 98 standard cells with 27 flip-flops, one latch and
+one clock gate (settle count 7 cycles, the read modes and the IREF check with its 32-sample wait);
+the stock flow's own synthesis gives 96.
 The error and noise model (`model/edesense_model.py`, bench `model`) takes its parameters from its
 own block runs at each corner and predicts no wrong read in 10^6 fuse draws at any corner (least
 margin 7.2 sigma, ff_hot; the noise in it is an estimate from .noise). The faults of `tests/faults/`
 are each caught: a dummy wired as a device (LVS), a replica that fires the latch early (row
-core_firing), isolation clamps released before the header settles (row logic_bench), and reference
-legs at half their length (row sense_margin; the model's least differential follows it from 50.3 to
-19.2 mV at tt).
+core_firing), isolation clamps released before the header settles (row logic_bench), reference
+legs at half their length (row sense_margin), the leg selects SEL_LO and SEL_HI swapped (row
+margin_trip_low: 1.249 at tt) and the IREF flag stuck at 'present' (row iref_flag: 10 samples
+wrong at tt).
 
 ## Departures from the specification
 
