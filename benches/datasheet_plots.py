@@ -77,29 +77,35 @@ def run_temperature(folder):
 
 
 # DATA
+def sweep_points(path, needed, point):
+    """The rows of a model's fuse_sweep.csv as points sorted by fuse value, each made by point(row);
+    both band edges must be among them, and no resistance twice."""
+    with open(path) as source:
+        rows = list(csv.DictReader(source))
+    if not rows or not needed <= set(rows[0]):
+        raise Missing(f"{path} lacks one of the columns {sorted(needed)}")
+    if any(None in row or None in row.values() for row in rows):
+        raise Missing(f"{path} holds a row longer or shorter than its header")
+    try:
+        points = sorted((point(row) for row in rows), key=lambda item: item["rfuse"])
+    except ValueError:
+        raise Missing(f"{path} holds a value that is not a number")
+    resistances = [item["rfuse"] for item in points]
+    if len(set(resistances)) != len(resistances):
+        raise Missing(f"{path} holds one resistance twice")
+    if INTACT_MAX not in resistances or BLOWN_MIN not in resistances:
+        raise Missing(f"{path} has no point at one of the band edges")
+    return points
+
+
 def fuse_sweeps(build):
     sweeps = {}
     for path in sorted(glob.glob(os.path.join(build, "edesense.sim.model/spec/model/*/fuse_sweep.csv"))):
         corner = os.path.basename(os.path.dirname(path))
-        with open(path) as source:
-            rows = list(csv.DictReader(source))
-        needed = {"rfuse_ohm", "v_bl_mv", "v_ref_mv", "diff_mv"}
-        if not rows or not needed <= set(rows[0]):
-            raise Missing(f"{path} lacks one of the columns {sorted(needed)}")
-        if any(None in row or None in row.values() for row in rows):
-            raise Missing(f"{path} holds a row longer or shorter than its header")
-        try:
-            points = sorted((dict(rfuse=float(row["rfuse_ohm"]), diff=float(row["diff_mv"]),
-                                  model=float(row["model_diff_mv"]) if row.get("model_diff_mv") else None)
-                             for row in rows), key=lambda point: point["rfuse"])
-        except ValueError:
-            raise Missing(f"{path} holds a value that is not a number")
-        resistances = [point["rfuse"] for point in points]
-        if len(set(resistances)) != len(resistances):
-            raise Missing(f"{path} holds one resistance twice")
-        if INTACT_MAX not in resistances or BLOWN_MIN not in resistances:
-            raise Missing(f"{path} has no point at one of the band edges")
-        sweeps[corner] = points
+        sweeps[corner] = sweep_points(
+            path, {"rfuse_ohm", "v_bl_mv", "v_ref_mv", "diff_mv"},
+            lambda row: dict(rfuse=float(row["rfuse_ohm"]), diff=float(row["diff_mv"]),
+                             model=float(row["model_diff_mv"]) if row.get("model_diff_mv") else None))
     if not sweeps:
         raise Missing("no fuse_sweep.csv from the model command (edesense.sim.model)")
     return sweeps
@@ -110,25 +116,10 @@ def mode_sweeps(build):
     path = os.path.join(build, f"edesense.sim.model/spec/model/{MODES_CORNER}/fuse_sweep.csv")
     if not os.path.exists(path):
         raise Missing(f"no fuse_sweep.csv from the model command at {MODES_CORNER} ({path})")
-    with open(path) as source:
-        rows = list(csv.DictReader(source))
-    needed = {"rfuse_ohm", "diff_mv"} | {column for column, _ in MODE_COLUMNS}
-    if not rows or not needed <= set(rows[0]):
-        raise Missing(f"{path} lacks one of the columns {sorted(needed)}")
-    if any(None in row or None in row.values() for row in rows):
-        raise Missing(f"{path} holds a row longer or shorter than its header")
-    try:
-        points = sorted((dict(rfuse=float(row["rfuse_ohm"]), diff=float(row["diff_mv"]),
-                              **{column: float(row[column]) for column, _ in MODE_COLUMNS})
-                         for row in rows), key=lambda point: point["rfuse"])
-    except ValueError:
-        raise Missing(f"{path} holds a value that is not a number")
-    resistances = [point["rfuse"] for point in points]
-    if len(set(resistances)) != len(resistances):
-        raise Missing(f"{path} holds one resistance twice")
-    if INTACT_MAX not in resistances or BLOWN_MIN not in resistances:
-        raise Missing(f"{path} has no point at one of the band edges")
-    return points
+    return sweep_points(
+        path, {"rfuse_ohm", "diff_mv"} | {column for column, _ in MODE_COLUMNS},
+        lambda row: dict(rfuse=float(row["rfuse_ohm"]), diff=float(row["diff_mv"]),
+                         **{column: float(row[column]) for column, _ in MODE_COLUMNS}))
 
 
 def zero_crossing(points, column):
