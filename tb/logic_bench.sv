@@ -280,11 +280,17 @@ module logic_bench;
     release_pd(what);
   endtask
 
-  // a wake-up with the pattern and mode that the scenario set
-  task automatic release_pd(input string what);
+  // PD falls, the clock runs a cycle later, and the scenario acts after offset
+  task automatic release_then(input real offset);
     PD = 1'b0;
     #(PERIOD);
     clock_run = 1'b1;
+    #(offset);
+  endtask
+
+  // a wake-up with the pattern and mode that the scenario set
+  task automatic release_pd(input string what);
+    release_then(0);
     expect_read(what);
   endtask
 
@@ -314,10 +320,7 @@ module logic_bench;
     for (real offset = 0; offset < 420; offset += 7) begin
       power_down(400);
       new_pattern();
-      PD = 1'b0;
-      #(PERIOD);
-      clock_run = 1'b1;
-      #(offset);
+      release_then(offset);
       power_down(1000);
       if (READY !== 1'b0) fail($sformatf("READY high in power-down, offset %0.1f ns", offset));
       wake($sformatf("PD at %0.1f ns", offset));
@@ -349,10 +352,7 @@ module logic_bench;
     for (real offset = 0; offset < 420; offset += 11) begin
       power_down(400);
       new_pattern();
-      PD = 1'b0;
-      #(PERIOD);
-      clock_run = 1'b1;
-      #(offset);
+      release_then(offset);
       RST_N = 1'b0;
       #(2 * PERIOD);
       if (READY !== 1'b0 || Q !== 32'b0 || IREF_OK !== 1'b0) fail("READY, IREF_OK or word with RST_N low");
@@ -366,10 +366,7 @@ module logic_bench;
       for (real offset = 0; offset < 420; offset += 3.1) begin
         power_down(400);
         new_pattern();
-        PD = 1'b0;
-        #(PERIOD);
-        clock_run = 1'b1;
-        #(offset);
+        release_then(offset);
         RST_N = 1'b0;
         #(runts[k]);
         RST_N = 1'b1;
@@ -380,10 +377,7 @@ module logic_bench;
       for (real offset = 0; offset < 420; offset += 3.1) begin
         power_down(400);
         new_pattern();
-        PD = 1'b0;
-        #(PERIOD);
-        clock_run = 1'b1;
-        #(offset);
+        release_then(offset);
         PD = 1'b1;
         #(runts[k]);
         PD = 1'b0;
@@ -413,10 +407,7 @@ module logic_bench;
       power_down(400);
       new_pattern();
       {MR1, MR0} = offset < 250 ? 2'b01 : 2'b10;
-      PD = 1'b0;
-      #(PERIOD);
-      clock_run = 1'b1;
-      #(offset);
+      release_then(offset);
       power_down(1000);
       release_pd($sformatf("PD at %0.1f ns in a screen read", offset));
     end
@@ -534,10 +525,7 @@ module logic_bench;
       power_down(400);
       new_pattern();
       iref_on = 1'b0;
-      PD = 1'b0;
-      #(PERIOD);
-      clock_run = 1'b1;
-      #(offset);
+      release_then(offset);
       power_down(1000);
       iref_on = 1'b1;
       release_pd($sformatf("PD at %0.1f ns in the wait", offset));
