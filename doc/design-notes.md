@@ -1189,6 +1189,16 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
   the wake-up read gave the complement right (0 of 32 bits wrong) with IREF_OK = 1, 0.470 us after
   PD fell. The first run, to 1.2 us, ended before the wake-up word could be read; the cases now end
   0.55 us after PD falls.
+  ff_hot, blown screen (MR = 10), PD at 498 ns: row 1's LD fell 3.1 ns after PD and D 1.0 ns after
+  LD, row 0's 8 bits held (0 changed), strobes below 0.02 mV and VDDG at 1.7 mV in power-down,
+  and the wake-up read right (0 of 32 bits wrong) with IREF_OK = 1, 0.448 us after PD fell.
+- **R1 again after the read deck's first-word fix, ff_hot** (case r1: `--at t_down1=475n --at
+  t_swap=2u --at t_release2=5.5u --at t_down2=6.1u --at t_end=7.3u`, steps of at most 0.3 ns,
+  38 minutes of one thread on a loaded machine). PD rose at 475 ns, in row 1 of the first read,
+  and CLK stopped for 5 us: the macro drew 17.7 nA over the last microsecond of the stop. The deck
+  printed no first-read figure, as it now must for an aborted read; the re-read gave the complement
+  right (rows 0x5A, 0xC3, 0x36, 0xFF) with IREF_OK = 1, and the power-down after it drew 23.6 nA
+  (logic 4.84, shadow register 6.15, header and gated domain 12.65 nA; windows 4.6% apart).
 - **A screen read cut by RST_N** (cases screen_rst, RST_N low for 40 ns in row 1, PD low). ss_cold,
   intact screen: while RST_N was low the word, READY and IREF_OK were all 0; the macro read again
   after RST_N rose and gave the word right with IREF_OK = 1, 0.430 us after RST_N rose.
