@@ -353,10 +353,11 @@ are runs outside CI, each named in the design notes.
        full re-read
      - shown in the ``logic`` bench through the shell model (PD rising at 60 instants across a
        read with the clock stopping, PD pulses of 0.1 to 400 ns, power-up with PD = 1 and no CLK;
-       failures = 0), and on transistors at ff_hot with the final read deck outside CI: PD raised
-       at 430 ns in row 1 and CLK stopped for 5 us, 17.4 nA drawn over the last microsecond of
-       the stop, and the full re-read right (design notes, whole-macro read bench, design review
-       runs on the final deck)
+       failures = 0), and on transistors at ff_hot by hand: with the read deck's first-word fix
+       and the IREF check, PD raised at 475 ns in row 1 and CLK stopped for 5 us, 17.7 nA drawn
+       over the last microsecond of the stop, no first-read figure printed, and the full re-read
+       right with IREF_OK = 1 (design notes, margin read and IREF check on the whole macro; the
+       run before the fix: design notes, design review runs on the final deck)
    * - R2
      - ``read``: pattern with rows all different, then its complement, so row 3 is read all intact
        and then all blown, with a power-down between the reads
