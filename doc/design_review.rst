@@ -461,7 +461,10 @@ are runs outside CI, each named in the design notes.
      - ``read`` at ff_hot prints ipd_na with its two windows within 5%, and vddg_pd_mv
      - shown in the CI run: 22.42 nA (logic 3.66, shadow register 6.13, header and gated domain 12.64 nA) with
        its two windows 3.6% apart and VDDG at 0.39 mV; run to 8 us, the same deck gave 20.83 nA with
-       its windows 0.19% apart (design notes, power-down current)
+       its windows 0.19% apart (design notes, power-down current). The discharge device's time to 10 mV, an estimate
+       in the header's comment until then, measured by hand on the whole macro: 39.5 ns (tt), 54.9
+       ns (ff_hot) and 59.2 ns (ss_cold) after HDR_N rises (design notes, margin read and IREF
+       check on the whole macro)
    * - B1
      - ``logic`` bench check that D moves only with every LD low; LD, D and GO order on the routed
        sequencer at ff_hot and sf_cold; ``read`` at every corner
