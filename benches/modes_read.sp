@@ -12,6 +12,8 @@ edesense modes on the whole macro: one PD pulse in a read, then the wake-up read
 * mr is the MR[1:0] code held on the pins all run (a screen mode's read of the band-edge pattern
 * gives the same word); t_rst and w_rst place one RST_N pulse, by default after the run.
 .param mr=0 t_rst=10 w_rst=40n
+* the transient's step bound (see STEP CONTROL)
+.param step_max=0.3n
 
 * SUPPLIES
 * as the read bench: 0.1 ohm of grid, and pin drivers on a supply of their own
@@ -96,10 +98,10 @@ Xload31 q31_in Q31 vpins 0 sg13g2_inv_1
 Biref IREF 0 I = 15u*(1-exp(-max(V(IREF),0)/30m))
 
 * STEP CONTROL
-* as the read bench: steps of at most 0.3 ns and a truncation tolerance of 4 where the latches
+* as the read bench: steps of at most step_max and a truncation tolerance of 4 where the latches
 * regenerate; with 2 ns and the default tolerance the screen-mode runs at ff_hot stopped with
-* 'timestep too small' (node vdd) 2.7 ns after a GO (design notes, margin read and IREF check on
-* the whole macro)
+* 'timestep too small' (node vdd) 2.7 ns after a GO, and the RST_N case at ff_hot stopped so at
+* 0.3 ns too (design notes, margin read and IREF check on the whole macro)
 .options method=gear reltol=1e-4 abstol=1e-10 trtol=4 klu
 .save V(CLK) V(PD) V(RST_N) V(READY) V(VDD) V(xtop.HDR_N) V(xtop.EN) V(xtop.VDDG) V(xtop.CLR)
 + V(xtop.RDI) V(xtop.GOI) V(xtop.LD0) V(xtop.LD1) V(xtop.LD2) V(xtop.LD3) V(xtop.WLI0) V(xtop.WLI1)
@@ -112,11 +114,12 @@ Biref IREF 0 I = 15u*(1-exp(-max(V(IREF),0)/30m))
 
 .csparam t_release={t_release} t_pd={t_pd} pd_width={pd_width} t_end={t_end}
 .csparam t_swap={t_swap} vhalf={vdd/2} vdd_value={vdd} t_rst={t_rst} w_rst={w_rst}
+.csparam step_max={step_max}
 
 .control
 * THE FUSES SWAP TO THE COMPLEMENT WHILE PD = 1
 stop when time = $&t_swap
-tran 10p $&t_end 0 0.3n
+tran 10p $&t_end 0 $&step_max
 let row = 0
 while row < 4
   let col = 0
