@@ -1202,6 +1202,10 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
 - **A screen read cut by RST_N** (cases screen_rst, RST_N low for 40 ns in row 1, PD low). ss_cold,
   intact screen: while RST_N was low the word, READY and IREF_OK were all 0; the macro read again
   after RST_N rose and gave the word right with IREF_OK = 1, 0.430 us after RST_N rose.
+  ff_hot, blown screen, RST_N at 498 ns: the same (all 0 while RST_N was low, the word right with
+  IREF_OK = 1 0.428 us after RST_N rose), in its third attempt: with 2 ns steps it stopped at
+  877.7 ns and with 0.3 ns at 757.8 ns, each time 2.7 to 2.8 ns after a GO ('timestep too small',
+  node vdd); with 0.2 ns (`--at step_max=0.2n`, now in the case's line) it ran to its end.
 - **The screen-mode runs at ff_hot stopped with 'timestep too small'** (node vdd) 2.7 ns after a
   GO in the read after PD (977.6 ns) or after RST_N (877.7 ns): `benches/modes_read.sp` had kept
   its 2 ns step bound and the default truncation tolerance. It now has the read deck's (0.3 ns,
