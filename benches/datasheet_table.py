@@ -69,6 +69,18 @@ MARGIN_FIGURES = (
 )
 
 
+def limit_text(spec):
+    """A row's limit in words: a window, a bound above or a bound below, with its unit."""
+    unit = spec.get("unit", "")
+    if "max" in spec and "min" in spec:
+        limit = f"{number(spec['min'])} to {number(spec['max'])} {unit}"
+    elif "max" in spec:
+        limit = f"at most {number(spec['max'])} {unit}"
+    else:
+        limit = f"at least {number(spec['min'])} {unit}"
+    return limit + (" (stretch)" if spec.get("stretch") else "")
+
+
 def load(path):
     with open(path, "rb") as source:
         config = tomllib.load(source)
@@ -212,11 +224,7 @@ def table(build, run):
         benches = {bench["name"]: bench for bench in config.get("bench", [])}
         for spec in config["spec"]:
             bench_name = spec["figure"].split(".")[0]
-            unit = spec.get("unit", "")
-            limit = (f"at most {number(spec['max'])} {unit}" if "max" in spec
-                     else f"at least {number(spec['min'])} {unit}")
-            if spec.get("stretch"):
-                limit += " (stretch)"
+            limit = limit_text(spec)
             found = values.get(spec["name"], [])
             judged = status.get(spec.get("about", ""), {})
             if found and not judged:

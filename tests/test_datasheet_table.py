@@ -72,6 +72,13 @@ class KnownTable(RunFolder):
             "where": "ss_cold", "source": "schematic, extracted core", "run": "edesense",
             "state": "met"})
 
+    def test_limit_in_words(self):
+        self.assertEqual(generator.limit_text({"min": 0.776, "max": 0.824, "unit": "ratio"}),
+                         "0.776 to 0.824 ratio")
+        self.assertEqual(generator.limit_text({"max": 0.5, "unit": "mV", "stretch": True}),
+                         "at most 0.5 mV (stretch)")
+        self.assertEqual(generator.limit_text({"min": 26, "unit": "mV"}), "at least 26 mV")
+
     def test_row_with_a_most_limit(self):
         row = rows(self.table())["read_current_high"]
         self.assertEqual((row["limit"], row["least"], row["typical"], row["worst"], row["where"]),
