@@ -98,8 +98,10 @@ without a load between reads.
 | absent during the read (1 us late) | 3.0 to 19.5 | 7.1 (ss_cold), 14.5 (tt) | decisions right by chance, limit not met |
 
 Without IREF the fast start of the bias relaxes and the sources run uncontrolled, so the word can
-be wrong while READY still rises. These runs predate the IREF check, which is to flag such a read
-with IREF_OK = 0 (section Modes and the IREF check; not yet run on the whole macro). The slice runs are those of
+be wrong while READY still rises. These runs predate the IREF check, which now waits for IREF and,
+if it never comes, keeps the word and flags the read with IREF_OK = 0 (section Modes and the IREF
+check; on the whole macro in row iref_absent of the CI run of commit 68e344f, and with IREF 10 to
+70 ns late by hand, design notes, margin read and IREF check on the whole macro). The slice runs are those of
 the design review's rows R6 and R9, at all five corners for the 20% cases and at tt and ss_cold for
 the late one (design notes, read current and corners).
 
