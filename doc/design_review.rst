@@ -337,7 +337,9 @@ Review table
 
 Each finding above, with the test or run that shows it fixed and the state of that evidence.
 "Open" says what will show it. "The CI run" is the CI run of commit 4f279dc (``.ci/run`` on a
-clean clone, 16.0 minutes); its figures are in the README and the datasheet. Runs named "by hand"
+clean clone, 16.0 minutes) for R1 to H1, and the CI run of commit 68e344f (75.6 minutes; design
+notes, CI run of commit 68e344f) for B1 to B9; the README and the datasheet give the latter's
+figures. Runs named "by hand"
 are runs outside CI, each named in the design notes.
 
 .. list-table::
@@ -472,9 +474,10 @@ are runs outside CI, each named in the design notes.
        bench's check stands (failures = 0)
    * - B2
      - ``read`` at tt with the energy split by line
-     - next step (a shorter read); in this step the read at tt takes 89.8 pJ (read currents 40.1,
-       bias 9.0, comparators 6.8, logic and drivers 26.4, rest of the gated domain 7.5 pJ; by
-       hand, design notes, margin read and IREF check on the whole macro)
+     - next step (a shorter read); in this step the read at tt takes 90.1 pJ in the CI run (by
+       hand at 0.5 ns steps 89.8 pJ: read currents 40.1, bias 9.0, comparators 6.8, logic and
+       drivers 26.4, rest of the gated domain 7.5 pJ; design notes, margin read and IREF check on
+       the whole macro)
    * - B3
      - ``read`` at ss_cold
      - next step (a shorter read)
@@ -486,8 +489,8 @@ are runs outside CI, each named in the design notes.
        check on the whole macro)
    * - B5
      - ``margin`` slice in each mode at every corner at 15 uA, with the 0.8 times figures printed
-     - shown: rows margin_trip_low, margin_trip_high and margin_edges met at all five corners on
-       the slice (least screen band edge 30.6 mV, blown screen at ss_cold); at 0.8 times IREF the
+     - shown in the CI run: rows margin_trip_low, margin_trip_high and margin_edges met at all
+       five corners on the slice (least screen band edge 30.6 mV, blown screen at ss_cold); at 0.8 times IREF the
        same edge is 24.2 mV, printed, and the datasheet asks for IREF within 5% of 15 uA for a
        screen read
    * - B6
@@ -500,12 +503,12 @@ are runs outside CI, each named in the design notes.
      - next step (more drawn blocks)
    * - B8
      - whole macro with IREF absent in a read: word unchanged, IREF_OK = 0, READY = 1
-     - shown by hand at tt (row iref_absent's run: iref_absent_failures = 0, the first word kept
-       although the fuses had swapped to the complement) and in the ``logic`` bench (IREF absent,
+     - shown in the CI run at tt (row iref_absent: 0 failures, the first word kept although the
+       fuses had swapped to the complement) and in the ``logic`` bench (IREF absent,
        the wait's limit on both sides)
    * - B9
      - short bias bench: flag at 0, 0.25, 0.8, 1.0 and 1.2 times IREF at every corner
-     - shown: row iref_flag met at all five corners (no sample wrong); the threshold is 0.337
+     - shown in the CI run: row iref_flag met at all five corners (no sample wrong); the threshold is 0.337
        (fs_hot) to 0.583 (sf_cold) of 15 uA, inside 0.3 to 0.7 (row iref_threshold). The low case
        was fs_hot, not ss_cold: with the plan's floor (0.5/40 um) the threshold was 0.278 there and
        one sample at 0.25 times read present, so the floor was shortened to 0.5/33 um, which moves

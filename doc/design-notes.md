@@ -1217,6 +1217,34 @@ and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the o
 - **The header's discharge, measured.** The header's comment gave the 4 um discharge device's
   time to 10 mV as an estimate from its width. The read deck now prints `vddg_off_ns`, from HDR_N
   rising at the end of the first read (the header is off from there through power-down) to VDDG
-  at 10 mV: 39.5 ns at tt (the normal read), 59.2 ns at ss_cold (the B4 runs below) and 54.9 ns at
+  at 10 mV: 39.5 ns at tt (the normal read), 59.2 ns at ss_cold (the B4 runs above) and 54.9 ns at
   ff_hot (`--at t_end=0.9u --at step_max=0.3n`, 9.9 minutes), against 0.13 to 0.23 us with 1 um in
   the reviewer's runs. The comment now gives these.
+
+
+### CI run of commit 68e344f
+
+`.ci/run` on a clean clone beside the shared folder, with an empty HOME (`env -i`), on this 8-core
+machine: exit 0 in 75.6 minutes, 332 CPU-minutes (user 314.6, system 18.0); SIGNOFF PASS edesense
+(spec 25 of 25 in 3236 s, faults 4 of 4 in 1116 s, the lock compared) and SIGNOFF PASS sense_core
+(faults 2 of 2); 257 tests. For its last 18 minutes a second CI run (of commit b0c986e) and for
+most of it one or two runs of the mode changes shared the machine. Runs of one thread each:
+
+| bench | corner or case | minutes |
+|---|---|---|
+| read | tt, ss_cold, ff_hot, sf_cold, fs_hot | 27, 28, 27, 28, 26 |
+| read | margin_read's case (tt, 0.2 ns steps) | 19 |
+| read | iref_absent's case (tt, 0.5 ns steps) | 21 |
+| model | five corners | 7 to 9 |
+| margin | five corners | 5 to 7 |
+| iref | five corners | 2 to 3, ff_hot 10 |
+| sense | five corners | 1 to 4 |
+
+The issue's bound of 45 minutes on 8 cores is not met. The read runs take twice their time before
+the IREF check (12.3 to 13.6 minutes in the CI run of 4f279dc): with the 0.5 ns bound the tt read
+alone took 22.6 minutes on a loaded machine, so most of the rise comes with the new netlist (the
+sequencer's 98 cells in place of 45, the 48 rppd segments of the legs, EN high 20 cycles in place of 16)
+rather than with the 0.3 ns bound. The two rows' runs started 32 minutes in, after every other
+bench's (they now stand first among the project's rows), and the four faults add 19 minutes after
+the rows (sel_swap runs the margin bench and iref_stuck the iref bench at all five corners). The
+shorter read of the next step cuts the read's cycles; the CI time stays open until then.
