@@ -128,7 +128,8 @@ make test    # builds the logic and the core's layout, runs signoff on each conf
 core into `build/layout/sense_core.gds`. Four longer jobs stay outside CI: `make datasheet` runs
 the benches behind the datasheet's plots and draws them (29 minutes of one thread), `make modes`
 runs the mode changes on transistors of the design review (PD in each phase, PD pulses, runts on
-RST_N, IREF late; 1 to 16 minutes a case, three at a time), and `make pattern2` reads a second
+RST_N, IREF late, and the margin read's and IREF check's cases: IREF 10 to 70 ns after the settle
+count, PD or RST_N in a screen read; 1 to 40 minutes a case, three at a time), and `make pattern2` reads a second
 fuse pattern with fuses at both ends of each band at the five corners (design review L2; five
 threads, 15 minutes), and `make go_reset` checks the order of RD and the GO latch's reset on the
 flow's routed sequencer with and without the flow's hold buffer (three threads, 18 minutes).
