@@ -1132,7 +1132,7 @@ to eight runs (load 6 to 9), so the times are those of a loaded machine:
 and `signoff sim -j 1 benches/long.toml read_long --corner C --at ...` for the others
 (`benches/modes_runs.txt` lists each with its parameters; `make modes` runs them).
 
-- **Normal read at tt (2.8 us, 22.6 minutes).** Both words right (0 of 64 bits wrong),
+- **Normal read at tt (2.8 us at the 0.5 ns step bound of then, 22.6 minutes).** Both words right (0 of 64 bits wrong),
   IREF_OK = 1 with each READY, READY 0.446 us after PD falls (0.366 us before the IREF check: two
   cycles before row 0 and two at the end for the IREF_OK load), KICK falling 186 ns after PD falls.
   Energy of the first read 89.8 pJ against 100 pJ (75.2 pJ before): read currents 40.1, bias 9.0,
