@@ -1248,3 +1248,8 @@ rather than with the 0.3 ns bound. The two rows' runs started 32 minutes in, aft
 bench's (they now stand first among the project's rows), and the four faults add 19 minutes after
 the rows (sel_swap runs the margin bench and iref_stuck the iref bench at all five corners). The
 shorter read of the next step cuts the read's cycles; the CI time stays open until then.
+
+A second CI run, of commit b0c986e (the code as it stands; later commits touch only the docs), the
+same way with the machine to itself but for its first 18 minutes: exit 0 in 65.3 minutes, 321
+CPU-minutes; SIGNOFF PASS edesense (spec 25 of 25 in 2891 s, faults 4 of 4 in 888 s) and
+sense_core; 258 tests. With the rows first, their two runs started 20 and 24 minutes in.
