@@ -53,8 +53,8 @@ project's own, not the specification's.
 | margin_trip_high (1.164 to 1.236, all five; project row) | 1.202 to 1.224 | ff_hot | met |
 | margin_edges (at least 26 mV, all five; project row) | 30.4 mV | ss_cold, blown screen | met |
 | margin_read (0 bits wrong, both screen modes, tt; project row) | 0 | tt, fuses of 4.02 and 4.93 kohm and the band edges | met |
-| iref_flag (0 wrong samples, all five; project row) | 0 | every corner, IREF at 0 to 1.2 x | met |
-| iref_threshold (0.3 to 0.7 x 15 uA, all five; project row) | 0.335 to 0.582 | fs_hot to sf_cold | met |
+| iref_flag (0 wrong samples, all five, with a reference of high output resistance; project row) | 0 | every corner, IREF at 0 to 1.2 x | met |
+| iref_threshold (0.3 to 0.7 x 15 uA, all five, with a reference of high output resistance; project row) | 0.335 to 0.582 | fs_hot to sf_cold | met |
 | iref_absent (0 failures, tt; project row) | 0 | tt: READY with IREF_OK = 0, word kept | met |
 | comparator_offset (sigma at most 6 mV, 50 samples at tt, extracted core) | 4.36 mV | tt | met |
 | comparator_energy (at most 300 fJ, tt, extracted core) | 214.1 fJ | tt | met |

@@ -90,7 +90,10 @@ in those runs cleared the word with READY high (design notes, mode changes on tr
 and held until READY rises. The read current follows IREF within 0.5%. It must keep its current
 down to 0.35 V on the pin, since the pin fell to 0.357 V at 1.2 times IREF and to 0.377 V at ss_cold
 in the sense slice. While EN is low the pin is open, so the reference must tolerate being left
-without a load between reads.
+without a load between reads. The IREF check's threshold and flags (rows iref_flag and
+iref_threshold) hold for a reference of high output resistance, as in the benches (a current
+source with 100 Mohm). With a transistor-mirror sink the first sample can read a weak IREF as
+present at fast-pMOS hot corners, and the read then runs, with IREF_OK = 0 from the rows' samples.
 
 | IREF in the sense slice | read current (uA) | least differential (mV) | result |
 |---|---|---|---|
@@ -273,8 +276,8 @@ Figures from the CI run of commit ac3737a (.ci/run on a clean clone beside the s
 | Intact-screen trip over normal trip (`margin_trip_low`) | 0.776 to 0.824 ratio | 0.7986 | 0.8004 | 0.7986 | ff_hot | schematic, extracted core | edesense | met |
 | Blown-screen trip over normal trip (`margin_trip_high`) | 1.164 to 1.236 ratio | 1.202 | 1.206 | 1.224 | ff_hot | schematic, extracted core | edesense | met |
 | Least band-edge differential, screen modes (`margin_edges`) | at least 26 mV | 30.36 | 37.41 | 30.36 | ss_cold | schematic, extracted core | edesense | met |
-| IREF flags wrong at 0 to 1.2 x IREF (`iref_flag`) | at most 0 samples | 0 | 0 | 0 | tt | schematic | edesense | met |
-| IREF flag threshold (`iref_threshold`) | 0.3 to 0.7 x 15 uA | 0.335 | 0.5375 | 0.335 | fs_hot | schematic | edesense | met |
+| IREF flags wrong at 0 to 1.2 x IREF, with a reference of high output resistance (`iref_flag`) | at most 0 samples | 0 | 0 | 0 | tt | schematic | edesense | met |
+| IREF flag threshold, with a reference of high output resistance (`iref_threshold`) | 0.3 to 0.7 x 15 uA | 0.335 | 0.5375 | 0.335 | fs_hot | schematic | edesense | met |
 | Read errors in 10^6 fuse draws, ppm (`error_ppm`) | none | 0 | 0 | 0 | ff_hot | model | edesense | printed |
 | Comparator noise, rms, mV, estimate from .noise (`vn_est_mv`) | none | 0.2418 | 0.3214 | 0.3954 | ff_hot | model | edesense | printed |
 | Drawn core energy per decision (`core_energy`) | at most 300 fJ | 213.8 | 213.8 | 213.8 | tt | extracted layout | sense_core | met |
