@@ -48,6 +48,10 @@ LABELS = {
     "iref_absent": "Failures of a read with IREF absent, whole macro",
     "read_energy_budget": "Energy of one read against the specification's own split",
     "wake_fast": "PD falling to READY, shorter read",
+    "screen_after_normal_hot": "Bits wrong, blown-screen read after a normal one, ss 1.08 V 85 C",
+    "iref_absent_hot": "Failures of a read with IREF absent after a good one, ss 1.08 V 85 C",
+    "shadow_write": "Bits written wrong, shadow register and IREF_OK latch",
+    "shadow_write_hot": "Bits written wrong, shadow register and IREF_OK latch, slow nMOS at 85 C",
 }
 COMMANDS = {"logic": "RTL and mapped gates", "flow": "routed gates", "model": "model"}
 

@@ -530,3 +530,7 @@ are runs outside CI, each named in the design notes.
        one sample at 0.25 times read present, so the floor was shortened to 0.5/33 um, which moves
        the kick's let-go point from about 45% to about 54% of 15 uA at tt (design notes, margin
        read and IREF check)
+   * - W1
+     - Shadow bit's storage node shared the pin Q: 0 over 1 failed at slow nMOS, 85 C
+     - fixed, own storage nodes; rows shadow_write, shadow_write_hot, screen_after_normal_hot,
+       iref_absent_hot met by hand; fault shadow_store_on_pin (design notes, shadow register)

@@ -85,8 +85,9 @@ are each caught: a dummy wired as a device (LVS), a replica that fires the latch
 core_firing), isolation clamps released before the header settles (row logic_bench), reference
 legs at half their length (row sense_margin), the leg selects SEL_LO and SEL_HI swapped (row
 margin_trip_low: 1.249 at tt), the IREF flag stuck at 'present' (row iref_flag: 10 samples
-wrong at tt) and each LD held a full cycle, so that the next row's decision reaches D while LD is
-high (row logic_bench).
+wrong at tt), each LD held a full cycle, so that the next row's decision reaches D while LD is
+high (row logic_bench), and the shadow bit's storage node on the output pin's net, so that the
+output driver fights each write of 0 (row shadow_write_hot).
 
 ## Departures from the specification
 

@@ -81,10 +81,12 @@ bench releases it 50 ns after a valid VDD, and the logic bench covers power-up w
 low and CLK stopped. Without this reset the shadow register and the sequencer power up in no defined
 state. A reset during a read clears the word and READY and starts a new read once RST_N rises.
 Each reset must hold RST_N low for at least 50 ns, as the read bench does. The word's clear line
-is slow: in transistor runs it needed 3.8 to 5.8 ns of low pulse at ff_hot and more than 5.8 ns at
-ss_cold, while the sequencer's reset acted on 0.4 to 1.7 ns, so a shorter reset can restart the
-sequencer and leave the old word in place with READY low until the next read rewrites it. No runt
-in those runs cleared the word with READY high (design notes, mode changes on transistors).
+is slow: in transistor runs of runts on RST_N a low pulse of 3.8 ns cleared the word at ff_hot and
+one of 2.6 ns did not, and no pulse up to 3.8 ns cleared it at ss_cold, while the sequencer's reset
+acted on 0.5 ns (ff_hot) to 1.7 ns (ss_cold). A shorter reset can therefore restart the sequencer
+and leave the old word in place with READY low until the next read rewrites it. No runt in those
+runs cleared the word with READY high (design notes, shadow register: the storage node and the
+output pin).
 
 **IREF.** The reference must be a sink of 15 uA within +-20%, flowing at its value before PD falls
 and held until READY rises. The read current follows IREF within 0.5%. It must keep its current
@@ -306,8 +308,7 @@ configuration's `spec/table.md` and `spec/values.csv`, and names the commit of t
 writes each plot into `doc/` or says which run it lacks. It installs matplotlib if python3 lacks it.
 The plots of the sense differential, the read modes, the offset, the energy split and the
 wake-up below were drawn by that script from the CI run of commit ac3737a (its read, model and
-offset runs); the power-down plot comes from the last `make datasheet` run (29.2 minutes of one
-thread), from before the shorter read.
+offset runs); the power-down plot comes from the leak run named below it.
 
 **Sense differential against fuse resistance.** The model's column front end at tt, one column read
 through its sense core with the fuse swept from 100 ohm to 20 kohm (`signoff sim -j 1
@@ -348,7 +349,9 @@ header's discharge device in 22.7 ns.
 signoff/edesense.toml leak --corner ff_hot --at temp=-40,0,27,85`) holds one shadow bit at 0 and
 one at 1 and puts the sequencer into power-down with CLK stopped. The header and the gated domain
 are not in this bench, so its figures are parts of the power-down current, not the whole. At 85 C
-the 32 shadow bits and the sequencer add up to at most 3.3 nA.
+a shadow bit draws 0.039 nA holding 0 and 0.052 nA holding 1, so the 32 bits take at most 1.65 nA,
+and the sequencer 1.95 nA (run of that command on the cell with its own storage nodes, design
+notes, shadow register: the storage node and the output pin).
 
 ![Power-down current against temperature](powerdown_leakage.png)
 

@@ -1773,3 +1773,59 @@ compared. SIGNOFF PASS sense_core. 262 tests.
   (about 4 minutes a corner) and iref_stuck's iref bench the same way. The means left: the margin
   bench's 0.8 x IREF transients (printed only) in a bench of their own, so that the fault's row
   runs half the transients; cheaper screen-mode and IREF-absent runs on the whole macro.
+
+## Shadow register: the storage node and the output pin
+- **A 0 written over a 1 did not take with slow nMOS at 85 C.** The storage node of `shadow_bit`
+  was named `q`, and SPICE, blind to case, joined it to the output pin `Q`. The output driver
+  (hv pMOS 1.2/0.4 and nMOS 0.6/0.45, gated by the complement) so drove the storage node itself:
+  a write of 0 had to pull it down through two 1.2/0.45 hv nMOS in series against that pMOS as
+  well as the 0.3/1 keeper, while a write of 1 met only the keeper on the other side. With slow
+  hot nMOS at 1.08 V the stack lost. No bench showed it: the hold bench writes only ones over a
+  cleared row, the read bench writes the complement over a held word only at the five corners,
+  where the hv nMOS are cold or fast, and margin_read and iref_absent run at tt alone.
+- **The rows that show it** (shadow_write, shadow_write_hot, screen_after_normal_hot,
+  iref_absent_hot; `benches/shadow.sp` and the read deck), run on the cell as it was (signoff
+  sim, one thread a run):
+  - `shadow` at ss 1.08 V 85 C, sf 1.08 V 85 C and sf 1.32 V 85 C: 66 of 132 written bits wrong,
+    every one a 0 that should have replaced a 1 (64 of the word, 2 of the IREF_OK latch); 0 at
+    ss 1.32 V 85 C and at the five corners.
+  - The whole macro at ss, 1.08 V, 85 C: the blown-screen read after a normal read gave 0xA5
+    0x3C 0xC9 0x00 again, the six blown fuses of 5.17 kohm in the odd columns left at 1
+    (margin_errors = 6, 21 minutes of one thread); after a good read, the read with IREF absent
+    raised READY and kept the word, but IREF_OK stayed at 1 (iref_absent_failures = 1).
+  - The fuse of 5.17 kohm: the margin bench at ss_cold with temp = 85 gives trips of 4930 ohm
+    (normal) and 5909 ohm (blown screen), since the rppd legs are 10% long at wcs; the read deck
+    expects each bit against the nominal 4.5 and 5.4 kohm legs, so the fuse lies between 4930 and
+    5400 ohm.
+- **Fix.** The storage nodes are `bit` and `bit_b`, and the output driver is an inverter from
+  `bit_b` to Q, so the pin and its load stay off the latch. Every device and size is as before.
+  The fault `shadow_store_on_pin` plants the old name again; on a copy, `shadow` at sf_cold with
+  temp = 85 gave 66 bits wrong at 1.08 and at 1.32 V.
+- **Runs on the mended cell** (by hand, outside CI, six to ten runs sharing the machine):
+  - `shadow`: 0 bits wrong at the five corners and at ss, sf, ff and fs at 85 C with 1.08 and
+    1.32 V. With shorter strobes every bit was written with LD 3.9 ns wide at the pin at ss 1.08 V
+    85 C (2.4 ns failed) and 3.2 ns at sf 1.08 V 85 C (1.6 ns failed), against the 9 ns of the
+    read; there the writes of 1 over 0 fail first.
+  - The whole macro at ss, 1.08 V, 85 C: the blown-screen read gave 0x05 0x14 0x41 0x00, the
+    odd columns' 5.17 kohm fuses read 0 and every other bit as before (margin_errors = 0, 18
+    minutes of one thread); after a good read (IREF_OK = 1), the read with IREF absent raised
+    READY, kept the word and stored IREF_OK = 0 (iref_absent_failures = 0, 23 minutes of one
+    thread).
+  - Hold (`make modes` case hold): D may now fall 1.88 ns (ff_hot) and 4.19 ns (ss_cold) before
+    LD falls and a written one still holds, against 5.59 and 6.41 ns before. A 0 now overwrites a
+    1 within the strobe, as it must in a latch that is open while LD is high. D stays at least
+    1.94 ns after LD falls on the routed sequencer (design review B1), so the order keeps 3.8 ns
+    or more.
+  - Runts on RST_N (`make modes` cases runt and runt_half at ff_hot and ss_cold, and runt at
+    ss_cold with temp = 85): after a read with 16 ones, runts of 0.1 to 3.8 ns, each 1.5 times the
+    one before. At ff_hot the core's reset acted from 0.51 ns (0.76 ns at half swing) and the word
+    was cleared at 3.84 ns, not at 2.56 ns; at ss_cold the core's reset acted from 1.71 ns (3.84
+    ns at half swing), at ss 85 C from 1.14 ns, and no runt up to 3.84 ns cleared a bit. No runt
+    cleared a bit while READY stayed high, so the order that the review of the power-gated core
+    wanted still holds with the faster clear. A scratch bisection outside the project (the shadow
+    deck with one runt after the first word) needed 2.73 ns at ff_hot and 4.79 ns at tt to clear,
+    against 5.09 ns and more than 6 ns on the old cell; at ss_cold 6 ns cleared nothing on
+    either.
+  - Leakage (`signoff sim -j 1 signoff/edesense.toml leak --corner ff_hot --at
+    temp=-40,0,27,85`): at 85 C a bit draws 0.039 nA holding 0 and 0.052 nA holding 1, the same
+    as the old cell's to 0.01% at 85 C; the datasheet's plot is drawn from this run.
