@@ -533,4 +533,4 @@ are runs outside CI, each named in the design notes.
    * - W1
      - Shadow bit's storage node shared the pin Q: 0 over 1 failed at slow nMOS, 85 C
      - fixed, own storage nodes; rows shadow_write, shadow_write_hot, screen_after_normal_hot,
-       iref_absent_hot met by hand; fault shadow_store_on_pin (design notes, shadow register)
+       iref_absent_hot met in CI (commit ca1b684); fault shadow_store_on_pin (design notes)

@@ -24,9 +24,10 @@ kit's devices; the sequencer is synthesisable SystemVerilog mapped onto the kit'
 
 ## Results
 
-Worst value of each row over its corners, from the CI run of commit ac3737a (`.ci/run` on a
+Worst value of each row over its corners, from the CI run of commit ca1b684 (`.ci/run` on a
 clean clone beside the shared folder, with an empty HOME: `signoff run` of each configuration
-within `make test`; 63.2 minutes, design notes, a shorter read: CI run of commit ac3737a). Its
+within `make test`; 84.2 minutes, design notes, shadow register: the storage node and the output
+pin). Its
 verdicts: SIGNOFF OPEN for edesense, all that failed being on the pending list (the project's
 own row read_energy_budget, missed), and SIGNOFF PASS for sense_core; the lock compared. Which
 netlist each figure comes from: the sense core is the drawn core extracted with its capacitance
@@ -56,6 +57,10 @@ project's own, not the specification's.
 | iref_flag (0 wrong samples, all five, with a reference of high output resistance; project row) | 0 | every corner, IREF at 0 to 1.2 x | met |
 | iref_threshold (0.3 to 0.7 x 15 uA, all five, with a reference of high output resistance; project row) | 0.335 to 0.582 | fs_hot to sf_cold | met |
 | iref_absent (0 failures, tt; project row) | 0 | tt: READY with IREF_OK = 0, word kept | met |
+| screen_after_normal_hot (0 bits wrong, ss at 1.08 V and 85 C; project row) | 0 | a normal read, then a blown-screen read: the 5.17 kohm fuses turn from 1 to 0 | met |
+| iref_absent_hot (0 failures, ss at 1.08 V and 85 C; project row) | 0 | after a good read: READY with IREF_OK = 0, word kept | met |
+| shadow_write (0 bits wrong, all five; project row) | 0 | every corner, each value written over each | met |
+| shadow_write_hot (0 bits wrong, ss and sf at 85 C, 1.08 and 1.32 V; project row) | 0 | every crossing | met |
 | comparator_offset (sigma at most 6 mV, 50 samples at tt, extracted core) | 4.36 mV | tt | met |
 | comparator_energy (at most 300 fJ, tt, extracted core) | 214.1 fJ | tt | met |
 | core_energy (at most 300 fJ, tt, drawn core's own configuration) | 213.8 fJ | tt | met |

@@ -1829,3 +1829,20 @@ compared. SIGNOFF PASS sense_core. 262 tests.
   - Leakage (`signoff sim -j 1 signoff/edesense.toml leak --corner ff_hot --at
     temp=-40,0,27,85`): at 85 C a bit draws 0.039 nA holding 0 and 0.052 nA holding 1, the same
     as the old cell's to 0.01% at 85 C; the datasheet's plot is drawn from this run.
+- **CI run of commit ca1b684.** `.ci/run` on a clean clone beside the shared folder (`env -i
+  PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow bash .ci/run`), the machine
+  otherwise idle: exit 0 in 84.2 minutes, 397 CPU-minutes (63.2 and 275 for ac3737a). SIGNOFF
+  OPEN edesense: spec 30 of 31 items in 2932 s, read_energy_budget missed and pending as before;
+  faults 6 of 6 in 1909 s; SIGNOFF PASS sense_core; 269 tests.
+  - The four rows met: shadow_write 0 bits at the five corners, shadow_write_hot 0 at ss and sf,
+    85 C, 1.08 and 1.32 V (the `shadow` runs took 1.1 to 3.5 minutes), screen_after_normal_hot 0
+    bits (19.0 minutes), iref_absent_hot 0 failures (24.9 minutes). The fault
+    shadow_store_on_pin failed shadow_write_hot.
+  - Energy at tt 63.70 pJ, of which the shadow register 0.39 pJ and the sequencer with its shell
+    20.4 pJ; power-down current at ff_hot 15.66 nA, the shadow register 6.04 nA of it. Every row
+    of the specification gave the figure of ac3737a's run to the digits that the README gives.
+  - Time: the two new whole-macro runs, the nine shadow runs and the new fault's four runs take
+    about 65 CPU-minutes. The other reads took 24 to 26 minutes each with them sharing the
+    machine, against about 20 in ac3737a's run; we read that as load, not measured apart. The
+    read bench's limit is 45 minutes. The CPU time is now past what a 2-core machine finishes
+    in an hour.
