@@ -1823,7 +1823,7 @@ compared. SIGNOFF PASS sense_core. 262 tests.
     ns at half swing), at ss 85 C from 1.14 ns, and no runt up to 3.84 ns cleared a bit. No runt
     cleared a bit while READY stayed high, so the order that the review of the power-gated core
     wanted still holds with the faster clear. A scratch bisection outside the project (the shadow
-    deck with one runt after the first word) needed 2.73 ns at ff_hot and 4.79 ns at tt to clear,
+    deck with one runt after the first word) needed 2.73 ns at ff_hot and 4.79 ns at tt to clear a bit,
     against 5.09 ns and more than 6 ns on the old cell; at ss_cold 6 ns cleared nothing on
     either.
   - Leakage (`signoff sim -j 1 signoff/edesense.toml leak --corner ff_hot --at
